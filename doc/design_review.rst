@@ -1,0 +1,134 @@
+Design review findings
+======================
+
+The plan was reviewed twice before and during the first circuit. Every finding
+below was worked as a concrete case. The first twelve (R) come from the review
+of the plan. The last four (S) come from a second reading of the plan and the
+specification and were each checked with the shortest simulation that shows
+them. "Later" names the part that will cover a finding once it is built; those
+parts stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An FVF loop crossing over near 180 kHz with its ``in`` pole at 300 kHz
+       rings at ff_hot and 1.2 uA once the poles at ``out_i`` and the follower
+       are counted.
+     - Fatal
+     - Crossover near 150 kHz with a series zero (80 kohm with the 6.5 pF at
+       ``g``) near the ``in`` pole. The margin is taken at 0.1 and 1.2 uA.
+     - ``fvf_loop`` and ``step`` (every code) at three corners
+   * - R2
+     - A follower or error device with its well on vdd moves ``in`` with the
+       supply through the body effect, which alone costs the supply rejection
+       row at ss_cold.
+     - Serious
+     - Wells of M1b, the replica, M3, M4 and the array switches sit on their
+       own sources (``in`` or ``vr``).
+     - ``psrr`` at three corners. LVS of the drawn FVF and trim array later.
+   * - R3
+     - The top of the output range is 0.81 to 0.86 V at ss_cold with the
+       pedestal at its maximum, above a 0.8 V follower window.
+     - Serious
+     - Follower and output window 0.085 to 0.86 V.
+     - ``window`` (``out_high_margin_v``) and ``linearity`` at three corners
+   * - R4
+     - M3 gated by the full output leaves triode at 0.55 V and turns off near
+       0.65 V at ss_cold, so the null is lost at the top of the sweep.
+     - Fatal
+     - M3 and M4 sense a third of the output through a res_xhigh_po divider,
+       as minimum-width lvt stacks.
+     - ``window`` (``triode_margin_v``), ``trim`` and ``linearity``
+   * - R5
+     - Plain-VT M1 and M2 leave ``g`` too low for a cascoded sink at ss_cold.
+     - Fatal
+     - Folded FVF through a common-gate fold device, lvt M1 and M2.
+     - ``window`` (``sink_margin_v``, ``fold_margin_v``)
+   * - R6
+     - M1 just above saturation has about 108 nS of output conductance against
+       M2's few nS, and the supply rejection drops to 24 dB.
+     - Serious
+     - M1's source-drain voltage is set by conductance, so that go1 and go2
+       differ by at most 4 nS.
+     - ``window`` (``go_difference_ns``) and ``psrr``
+   * - R7
+     - At ff_hot and 0.1 uA the output is 85 mV, below the input range of an
+       NMOS-input or PMOS-on-NMOS-mirror follower.
+     - Serious
+     - PMOS-input folded-cascode first stage.
+     - ``window`` (``follower_error_mv``) and ``linearity`` at ff_hot
+   * - R8
+     - A follower crossing over at 1 MHz reaches only 54 to 56 degrees at
+       ff_hot with its 5 pF load.
+     - Serious
+     - Crossover near 400 kHz with at least 65 degrees.
+     - ``follower`` at three corners
+   * - R9
+     - A 1.4 uA sink at L = 20 um and its 1:5.6 reference alone reach 276 pA
+       of input noise.
+     - Fatal
+     - Current sources budgeted by current over L squared, references sized
+       against their mirror ratio.
+     - ``noise`` at three corners, device groups printed
+   * - R10
+     - The load resistor is silent in .noise, so its 18 pA is missing.
+     - Minor
+     - The noise bench adds 4kT/RL at the corner temperature with RL from the
+       operating point and prints the term apart.
+     - ``noise``, and a test of the term on 500 kohm at 27 C
+   * - R11
+     - No bench drives the array through the trim register, so a reversed bit
+       order would ship a wrong code while every row passes.
+     - Serious
+     - A channel bench writes its codes only through the register, with a
+       planted reversed-bit fault.
+     - Later: the register-driven channel bench and its fault
+   * - R12
+     - Model and transistors trimming apart can pick neighbouring codes and
+       disagree by more than the model row allows.
+     - Serious
+     - The model is judged at the code the transistor trim chose.
+     - Later: the ``model`` bench
+   * - S1
+     - A part trimmed once at 1.8 V and 27 C keeps its code over supply and
+       temperature. Trimming afresh at every corner hides that drift. In this
+       circuit gout moves by about -1.1 nS from 1.8 V and 27 C to ff_hot.
+     - Serious
+     - The ``trim`` and ``linearity`` benches trim at 1.8 V and 27 C at the
+       corner's process and mismatch, freeze the code and judge at the
+       corner's supply and temperature. The procedure aims a guard band into
+       the positive window.
+     - ``trim`` (``flat``, ``rout_positive``, ``trim_yield``) at three corners
+   * - S2
+     - A least-squares slope can be positive while part of the sweep has
+       negative output resistance. Here the local slope bends by about 1.5 nS
+       across 0.1 to 0.7 V, because the triode gm of M3 and M4 falls as
+       ``sense`` rises.
+     - Serious
+     - gout is the smallest local slope over the 13-point sweep for the row,
+       ``flat_ok`` and the verify step. The least-squares slope only feeds
+       the code prediction.
+     - ``trim`` (``gout_ns``), procedure tests with a curved case
+   * - S3
+     - ngspice drops the poly resistor's temperature coefficient (about
+       -2.5e-3 per C), so bias, load and divider run up to 11% off at 70 C in
+       every simulation.
+     - Serious
+     - Every res_xhigh_po length is scaled by 1 - 2.5e-3 (T - 27 C) in every
+       bench, the frozen trim code is judged with it, and the window is
+       rechecked.
+     - Every bench at three corners, ``window``
+   * - S4
+     - A model that compares unsigned flatness passes with the wrong sign of
+       gout.
+     - Serious
+     - The model row will subtract signed current changes between 0.1 and
+       0.7 V before taking the magnitude.
+     - Later: the ``model`` bench

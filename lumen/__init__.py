@@ -1,0 +1,1 @@
+"""Athwart-Lumen receiver tools."""

@@ -1,0 +1,171 @@
+"""Bench data and simulation back-end tests."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from lumen import figures, sim  # noqa: E402
+
+OP_NAMES = ["v(xrx.out_i)", "iload", "temp", "v(out)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"]
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.option seed=3
+.temp 70
+.param vdd=1.98
+"""
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Reading wrdata files
+
+def test_read_pairs_complex_columns(tmp_path):
+    path = write(tmp_path / "ac", ["frequency", "v(out)", "v(out)", "v(in)"], [[1e3, 1.0, -2.0, 0.5], [1e4, 0.5, -1.0, 0.25]])
+    data = figures.read_wrdata(path)
+    assert list(data) == ["frequency", "v(out)", "v(in)"]
+    assert data["v(out)"][0] == complex(1.0, -2.0)
+    assert data["v(in)"].dtype == float
+    assert data["frequency"][1] == 1e4
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "no data rows"),
+        ("time v(out)\n", "no data rows"),
+        ("time v(out)\n1.0 abc\n", "unreadable number"),
+        ("time v(out)\n1.0 2.0 3.0\n", "do not match"),
+        ("time v(out)\n1.0 nan\n", "non-finite"),
+    ],
+)
+def test_read_refuses_garbled(tmp_path, text, message):
+    path = tmp_path / "bad"
+    path.write_text(text)
+    with pytest.raises(figures.DataError, match=message):
+        figures.read_wrdata(path)
+
+
+def test_read_refuses_missing(tmp_path):
+    with pytest.raises(figures.DataError, match="no such data file"):
+        figures.read_wrdata(tmp_path / "absent")
+
+
+# Pulse gain from a record
+
+def pulse_record(tmp_path, gain_ohm, rise, fall, sense_share=1.0 / 3.0):
+    time = np.linspace(0.0, 130e-6, 2601)
+    current = np.full_like(time, 0.1e-6)
+    current[(time >= rise) & (time < fall)] = 1.2e-6
+    out = 0.05 + gain_ohm * current
+    columns = [time, out, current, out * sense_share, np.full_like(time, 0.85), np.full_like(time, 1.8)]
+    return write(tmp_path / "pulse.tran", ["time", "v(out)", "i(vpd)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"],
+                 np.column_stack(columns))
+
+
+def test_pulse_gain_known(tmp_path):
+    pulse_record(tmp_path, 512e3, 30e-6, 80e-6)
+    assert figures.pulse(tmp_path)["gain_kohm"] == pytest.approx(512.0, rel=1e-9)
+
+
+def test_pulse_refuses_flat_input(tmp_path):
+    time = np.linspace(0.0, 1e-4, 100)
+    flat = np.ones_like(time)
+    write(tmp_path / "pulse.tran", ["time", "v(out)", "i(vpd)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"],
+          np.column_stack([time, 0.3 * flat, flat, 0.1 * flat, 0.85 * flat, 1.8 * flat]))
+    with pytest.raises(figures.DataError, match="never changes"):
+        figures.pulse(tmp_path)
+
+
+def test_pulse_refuses_false_operating_point(tmp_path):
+    # The divider on a false root of the poly resistor model
+    pulse_record(tmp_path, 512e3, 30e-6, 80e-6, sense_share=2000.0)
+    with pytest.raises(figures.DataError, match="false operating point"):
+        figures.pulse(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "out, sense, in_node, message",
+    [
+        (0.5, 0.5 / 3, 0.85, None),
+        (0.5, 880.0, 0.85, "sense at 880"),
+        (-0.96, -0.32, 0.85, "out at -0.96"),
+        (0.5, 0.5 / 3, 2.5, "in at 2.5"),
+        (0.5, 0.2, 0.85, "not a third"),
+    ],
+)
+def test_state_problem(out, sense, in_node, message):
+    problem = figures.state_problem(1.8, out, sense, in_node)
+    if message is None:
+        assert problem is None
+    else:
+        assert message in problem
+
+
+# Noise with the load term
+
+def test_noise_adds_load_term(tmp_path):
+    freq = np.logspace(0, 4, 81)
+    density = np.full_like(freq, 1e-12)
+    write(tmp_path / "noise.spec", ["frequency", "inoise_spectrum"], np.column_stack([freq, density]))
+    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.5, 0.5 / 3, 0.85, 1.8]])
+    (tmp_path / "noise.groups").write_text(
+        "inoise_total = 1e-10\n"
+        "inoise_total.m.xrx.xmirror.xm1a.msky130_fd_pr__pfet_01v8_lvt = 3e-11\n"
+        "inoise_total.m.xrx.xmirror.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf = 2e-11\n"
+        "inoise_total.m.xrx.xmirror.xm2a.msky130_fd_pr__pfet_01v8_lvt = 4e-11\n"
+    )
+    result = figures.noise(tmp_path)
+    white = 1e-12 * math.sqrt(1e4 - 1.0)
+    load = math.sqrt(4 * 1.380649e-23 * 300.15 / 500e3 * (1e4 - 1.0))
+    assert result["transistors_pa"] == pytest.approx(white * 1e12, rel=1e-6)
+    assert result["load_term_pa"] == pytest.approx(load * 1e12, rel=1e-6)
+    assert result["in_rms_pa"] == pytest.approx(math.hypot(white, load) * 1e12, rel=1e-6)
+    assert result["group_mirror_pa"] == pytest.approx(50.0, rel=1e-9)
+
+
+def test_noise_refuses_missing_groups(tmp_path):
+    freq = np.logspace(0, 4, 81)
+    write(tmp_path / "noise.spec", ["frequency", "inoise_spectrum"], np.column_stack([freq, np.ones_like(freq) * 1e-12]))
+    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.5, 0.5 / 3, 0.85, 1.8]])
+    with pytest.raises(figures.DataError, match="no device noise totals"):
+        figures.noise(tmp_path)
+
+
+# Simulation header
+
+def test_simulator_replaces_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    simulator = sim.Simulator(header, tmp_path / "cells.spice", tmp_path, vdd=1.8, temp=27)
+    assert ".param vdd=1.8\n" in simulator.header
+    assert ".temp 27\n" in simulator.header
+    assert ".option seed=3" in simulator.header
+    assert simulator.temp == 27.0
+    corner = sim.Simulator(header, tmp_path / "cells.spice", tmp_path)
+    assert corner.temp == 70.0 and ".param vdd=1.98" in corner.header
+
+
+def test_simulator_refuses_header_without_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".temp 70\n", ""))
+    with pytest.raises(sim.SimulationError, match="temperature"):
+        sim.Simulator(header, tmp_path / "cells.spice", tmp_path, temp=27)
+
+
+def test_simulator_needs_signoff_environment(monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    with pytest.raises(sim.SimulationError, match="SIGNOFF_HEADER"):
+        sim.Simulator.from_environment()

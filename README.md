@@ -1,0 +1,75 @@
+# Athwart-Lumen
+
+Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel of a wearable health chip on SKY130. It turns 0.1 to 1.2 uA of photodiode current into a voltage for an ADC with a 500 kohm transimpedance, from a 1.62 to 1.98 V supply and 0 to 70 C. Its transimpedance element is a PMOS current mirror whose output conductance is nulled by error-current transistors M3 and M4. They sense a third of the output and inject a current into the mirror input, and M3 is a 4-bit array that a production trim sets once per part.
+
+```
+ photodiode -> in --- fvf --g--> mirror M1:M2 --> out_i --+--> follower --> out (ADC, 5 pF)
+ (20 pF)       ^                                          +--> load 500 kohm (off in test mode)
+               |                                          +<-> trim_pad <-> pad
+               +--- trim_array M3, M4 <-- out / 3 <-------------------------- out
+ bias --> pb, pc, nb, nc, vf, vfr to the blocks           t[3:0], test from the trim register
+```
+
+The circuit is hand-written SPICE on the kit's devices, one block a file in `spice/`, with the top level `rx` in `spice/rx.spice`.
+
+| Block | Ports | Contents |
+|---|---|---|
+| `bias` | vdd vss pb pc nb nc vf vfr | Weak-inversion beta multiplier (0.15 uA, PTAT) with start-up, PMOS cascode gate `pc`, NMOS reference `nb`, fold gate `nc`, follower gates `vf` and `vfr` from one resistor string |
+| `fvf` | vdd vss in g vr pb pc nb nc vf vfr | Follower M1b (well on `in`), fold device, sink, fold source, cascoded cancel source, replica follower making `vr`, 6.5 pF with an 80 kohm zero at `g` |
+| `mirror` | vdd in g out_i | M1 and M2 as lvt 5/20 halves placed ABBA, with dummies |
+| `trim_array` | vdd vss in vr out t0 t1 t2 t3 | Divider `out`/3 (3 Mohm), M3 as 28 segments of 0.42/5.95 um with shorting switches and drivers, fixed M4 |
+| `load` | top vss en | 500 kohm res_xhigh_po with a switch to ground |
+| `follower` | vdd vss inp inn out pb | Two-stage Miller OTA with a PMOS-input folded-cascode first stage |
+| `trim_pad` | vdd vss out_i pad test load_en | Transmission gate from `out_i` to `pad`, `load_en` = not `test` |
+| `rx` | vdd vss in out pad t0 t1 t2 t3 test | The channel |
+
+The bias block has two lines more than the first plan: `pc` for the PMOS cascodes and `vfr` for the replica follower's gate, 0.1 V above `vf`.
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Trim
+
+In test mode (`test` high) the load is off and a tester forces `pad` and reads its current at 1 uA of input. The procedure in `lumen/trim.py` measures codes 0 and 15 at 0.1 and 0.7 V, fits the array, and picks the highest code whose predicted output conductance stays at least 0.65 of the array's span inside the positive window. It then verifies the code with a 13-point sweep, judging the smallest local slope, and steps at most two codes. The guard band covers the drift of the null from 1.8 V and 27 C to the supply and temperature corners and the bend of the local slope along the sweep. Each part is trimmed once, at 1.8 V and 27 C, and the `trim` bench judges that frozen code at its corner.
+
+```
+python3 -m lumen.trim --records tests/cases/trim_code7.csv
+```
+
+reads a table of `code,vpad,ipad` records and prints the code and figures. It refuses missing, repeated, non-numeric or inconsistent records.
+
+## Using it
+
+You need ngspice, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3.11 with the packages in `requirements.txt` runs the trim procedure and the figure computations.
+
+```
+make channel     # pulse transimpedance and trim of the whole channel at tt
+make test        # unit tests of the measurements and the trim procedure
+make bench BENCH=step CORNER=ss_cold
+```
+
+`.ci/run` installs the Python packages, runs the tests and then `signoff run` on every configuration in `signoff/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Benches
+
+Every bench is an ngspice deck in `benches/` or a command in `lumen/bench.py`, and the figures come from `lumen/figures.py` and `lumen/measure.py`. The photodiode is a current source with 20 pF, trim and test inputs come through 1 kohm, and the output carries 5 pF. Every bench scales the res_xhigh_po lengths by 1 - 2.5e-3 (T - 27 C), the temperature coefficient that the kit's model loses in ngspice.
+
+| Bench | Figures |
+|---|---|
+| `pulse` | `gain_kohm`, settled output change over a 0.1 to 1.2 uA pulse of 50 us |
+| `linearity` | `dev_pct_fs`, largest deviation from the least-squares line over 0.1 to 1.2 uA after trim, as a share of the fitted span |
+| `trim` | `code`, `flat_pct`, `gout_ns` (smallest local slope), `flat_ok`, and the untrimmed figures at code 8, all at the corner after a trim at 1.8 V and 27 C |
+| `noise` | `in_rms_pa` from 1 Hz to 10 kHz at 1 uA with the load's 4kT/RL added, and the device groups |
+| `ac` | `f3db_khz` at 1 uA |
+| `step` | `overshoot_pct` and `ringing_pct`, worst of both edges of a 1.0 to 1.2 uA step at every code |
+| `follower` | `pm_deg`, loop opened at `inn` by double injection, at 0.1 and 1.2 uA |
+| `fvf_loop` | `pm_deg`, loop opened at `g` by double injection, at 0.1 and 1.2 uA |
+| `startup` | `started_pct`, bias current after a 1 us and a 1 ms supply ramp from zero against a forced start |
+| `psrr` | `psrr_db` at 1 kHz and 1 uA |
+| `power` | `idd_ua`, averaged from a transient after a supply ramp |
+| `window` | margins of the operating-point window at 0.1, 1 and 1.2 uA |
+
+## Documents
+
+`doc/design_review.rst` holds the review findings and the run that covers each. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
