@@ -22,7 +22,7 @@ parts stand on ``signoff/pending``.
        rings at ff_hot and 1.2 uA once the poles at ``out_i`` and the follower
        are counted.
      - Fatal
-     - Crossover near 150 kHz with a series zero (80 kohm with the 6.5 pF at
+     - Crossover near 140 kHz with a series zero (80 kohm with the 8.1 pF at
        ``g``) near the ``in`` pole. The margin is taken at 0.1 and 1.2 uA.
      - ``fvf_loop`` and ``step`` (every code) at three corners
    * - R2

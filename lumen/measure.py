@@ -88,12 +88,12 @@ def _reference(v, i, v_ref):
     return i_ref
 
 
-def _line(x, y):
-    x = _vector("x", x, 2)
-    y = _vector("y", y, 2)
-    _same_length("x", x, "y", y)
+def _line(x, y, names=("x", "y")):
+    x = _vector(names[0], x, 2)
+    y = _vector(names[1], y, 2)
+    _same_length(names[0], x, names[1], y)
     if np.ptp(x) == 0.0:
-        raise ValueError("x holds a single value, no slope can be fitted")
+        raise ValueError(f"{names[0]} holds a single value, no slope can be fitted")
     slope, intercept = np.polyfit(x, y, 1)
     return x, y, slope, intercept
 
@@ -109,12 +109,7 @@ def flatness_pct(v, i, v_ref=0.4):
 
 def gout_ls(v, i):
     """Output conductance -dI/dV from the least-squares slope, in S."""
-    v = _vector("v", v, 2)
-    i = _vector("i", i, 2)
-    _same_length("v", v, "i", i)
-    if np.ptp(v) == 0.0:
-        raise ValueError("v holds a single value, no slope can be fitted")
-    slope, _ = np.polyfit(v, i, 1)
+    _, _, slope, _ = _line(v, i, ("v", "i"))
     return float(-slope)
 
 

@@ -11,6 +11,8 @@ from lumen import figures, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PAD_SWEEP = (0.1, 0.7, 0.05)
+STRATEGIES = ("continuation", "stepping", "small-gmin", "power-up")
+RECOVERED = re.compile(r"^Error: \S+, \S+ out of range for \^$")
 TIMEOUT_S = 600
 
 
@@ -51,6 +53,7 @@ class Simulator:
         self.vdd = float(found.group(1))
         self.header = text
         self.runs = 0
+        self.guess = {}
 
     @classmethod
     def from_environment(cls, folder=None, **conditions):
@@ -62,16 +65,21 @@ class Simulator:
             raise SimulationError(f"{missing.args[0]} is not set; run this bench through signoff") from None
         return cls(header, netlist, folder, **conditions)
 
-    def run(self, name, body, outputs):
-        """Run one deck and return the wrdata tables it wrote, by file name."""
+    def run(self, name, body, outputs, stepping=True):
+        """Run one deck and return the wrdata tables it wrote, by file name.
+
+        stepping False drops noopiter from the header, so that a sweep
+        continues from its previous point by plain Newton iterations.
+        """
         self.runs += 1
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
 
         # Write the deck
         rtc = 1.0 - 2.5e-3 * (self.temp - 27.0)
+        header = self.header if stepping else re.sub(r"^(\.option.*?)\s+noopiter\b", r"\1", self.header, flags=re.M)
         deck = "\n".join([
-            self.header,
+            header,
             f".include {self.netlist}",
             f".include {ROOT / 'spice' / 'rx.spice'}",
             "* res_xhigh_po length scale for the temperature coefficient the model drops",
@@ -93,7 +101,15 @@ class Simulator:
             raise SimulationError(f"{folder}: ngspice ran past {TIMEOUT_S} s") from None
         log = completed.stdout + completed.stderr
         (folder / "run.log").write_text(log)
-        errors = [line for line in log.splitlines() if "error" in line.lower()]
+
+        # An overflow in the poly resistor's expression is an iteration that
+        # ngspice abandons and retries with gmin stepping. The caller's state
+        # check on every point decides whether the retry found the circuit's
+        # own state, so only that message is let through here.
+        errors = [
+            line for line in log.splitlines()
+            if "error" in line.lower() and not RECOVERED.search(line)
+        ]
         if completed.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit {completed.returncode}"
             raise SimulationError(f"{folder}: ngspice failed: {detail}")
@@ -107,24 +123,6 @@ class PadBackend:
         self.simulator = simulator
         self._sweeps = {}
 
-    def _run(self, code, start, stop, step, tag, extra=""):
-        body = f"""* Pad sweep, code {code}
-.param code={code} test=1
-.include {ROOT / 'benches' / 'harness.inc'}
-{extra}
-Vdd vdd 0 dc {{vdd}}
-Ipd in 0 dc 1u
-Vpad pad 0 dc 0.4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc Vpad {start} {stop + step / 2} {step}
-wrdata pad.dc i(vpad) v(out) v(xrx.xtrim.sense) v(in)
-.endc"""
-        name = f"pad_{self.simulator.temp:g}C_code{code}{tag}"
-        return self.simulator.run(name, body, ["pad.dc"])["pad.dc"]
-
     def _sweep(self, code, voltages):
         """Pad currents at equally spaced voltages, from a full sweep when one exists."""
         if code in self._sweeps:
@@ -135,24 +133,28 @@ wrdata pad.dc i(vpad) v(out) v(xrx.xtrim.sense) v(in)
         start, stop, step = voltages[0], voltages[-1], float(steps[0])
         full = abs(start - PAD_SWEEP[0]) <= trim.VOLTAGE_MATCH and abs(stop - PAD_SWEEP[1]) <= trim.VOLTAGE_MATCH \
             and abs(step - PAD_SWEEP[2]) <= trim.VOLTAGE_MATCH
-        data = self._run(code, start, stop, step, "" if full else f"_{len(voltages)}points")
-        swept = _scale(data)
-        currents = np.array(data["i(vpad)"])
-        vdd = self.simulator.vdd
-
-        # Approach any point on a false root again from 20 mV below, in small steps
-        for index, voltage in enumerate(swept):
-            if figures.state_problem(vdd, data["v(out)"][index], data["v(xrx.xtrim.sense)"][index],
-                                     data["v(in)"][index]) is None:
-                continue
-            retry = self._run(code, voltage - 0.02, voltage, 0.001, f"_retry{index}")
-            problem = figures.state_problem(vdd, retry["v(out)"][-1], retry["v(xrx.xtrim.sense)"][-1], retry["v(in)"][-1])
-            if problem is not None or abs(_scale(retry)[-1] - voltage) > trim.VOLTAGE_MATCH:
-                raise SimulationError(f"code {code} at {voltage:g} V: no valid operating point ({problem})")
-            currents[index] = retry["i(vpad)"][-1]
+        body = f"""* Pad sweep, code {code}
+.param code={code} test=1
+.include {ROOT / 'benches' / 'harness.inc'}
+SUPPLY
+GUESS
+Ipd in 0 dc 1u
+Vpad pad 0 dc 0.4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+POWER_UP
+SWEEP
+wrdata sweep.dc i(vpad) v(out) v(xrx.xtrim.sense) v(in)
+wrdata state.dc all
+.endc"""
+        name = f"pad_{self.simulator.temp:g}C_code{code}" + ("" if full else f"_{len(voltages)}points")
+        data = checked_sweep(self.simulator, name, body, ("Vpad", start, stop, step))
+        result = (_scale(data), np.array(data["i(vpad)"]))
         if full:
-            self._sweeps[code] = (swept, currents)
-        return swept, currents
+            self._sweeps[code] = result
+        return result
 
     def measure(self, code, voltages):
         code = int(code)
@@ -167,6 +169,86 @@ wrdata pad.dc i(vpad) v(out) v(xrx.xtrim.sense) v(in)
         return currents
 
 
+def _read_state(data):
+    """Node voltages at the last point of a sweep written with 'wrdata all'."""
+    return {
+        name: float(values[-1])
+        for name, values in data.items()
+        if "#" not in name and "(" not in name and "sweep" not in name and not name.endswith("_probe")
+    }
+
+
+def _problems(simulator, data):
+    points = zip(data["v(out)"], data["v(xrx.xtrim.sense)"], data["v(in)"])
+    return [figures.state_problem(simulator.vdd, *point) for point in points]
+
+
+def checked_sweep(simulator, name, body, sweep):
+    """Run a DC sweep deck until every point is a valid state of the circuit.
+
+    The kit's poly resistor has false roots hundreds of volts away. The deck
+    starts from the last valid state of this part where there is one, as a
+    full set of nodesets, and then tries plain continuation, stepping at
+    every point, a smaller gmin, and a supply ramp that reaches the operating
+    point through time. A point that still lands on a false root is solved
+    again by approaching it from its valid neighbour in 1 mV steps. The body
+    carries SUPPLY, GUESS, POWER_UP and SWEEP, which each run fills in.
+    sweep is (source, start, stop, step).
+    """
+    source, start, stop, step = sweep
+    failures = []
+    for strategy in STRATEGIES:
+        supply, power_up = "Vdd vdd 0 dc {vdd}", ""
+        if strategy == "power-up":
+            supply, power_up = "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})", "tran 100n 200u uic"
+        guess = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in simulator.guess.items())
+        if strategy == "small-gmin":
+            guess += "\n.options gmin=1e-15"
+        deck = body.replace("SUPPLY", supply).replace("POWER_UP", power_up).replace("GUESS", guess)
+
+        def run(tag, first, last, increment):
+            line = f"dc {source} {first:.9g} {last + increment / 2:.9g} {increment:.9g}"
+            return simulator.run(f"{name}_{strategy}{tag}", deck.replace("SWEEP", line), ["sweep.dc", "state.dc"],
+                                 stepping=strategy == "stepping")
+
+        try:
+            outputs = run("", start, stop, step)
+        except (SimulationError, figures.DataError) as error:
+            failures.append(f"{strategy}: {error}")
+            continue
+        data = outputs["sweep.dc"]
+        problems = _problems(simulator, data)
+
+        # Approach each false point from a valid neighbour
+        scale = _scale(data)
+        for index, problem in enumerate(problems):
+            if problem is None:
+                continue
+            neighbours = [other for other in (index - 1, index + 1) if 0 <= other < len(problems) and problems[other] is None]
+            if not neighbours:
+                break
+            origin = scale[neighbours[0]]
+            increment = (0.001 if scale[index] > origin else -0.001) * (1e-6 if source == "Ipd" else 1.0)
+            try:
+                retry = run(f"_point{index}", origin, scale[index], increment)["sweep.dc"]
+            except (SimulationError, figures.DataError):
+                break
+            if _problems(simulator, retry)[-1] is not None or abs(_scale(retry)[-1] - scale[index]) > abs(increment) / 100:
+                break
+            for column in data:
+                data[column][index] = retry[column][-1]
+            problems[index] = None
+        bad = [problem for problem in problems if problem is not None]
+        if not bad:
+            state = _read_state(outputs["state.dc"])
+            if state and figures.state_problem(simulator.vdd, state.get("out", -1.0), state.get("xrx.xtrim.sense", -1.0),
+                                               state.get("in", -1.0)) is None:
+                simulator.guess = state
+            return data
+        failures.append(f"{strategy}: {bad[0]}")
+    raise SimulationError(f"{name}: no valid sweep ({'; '.join(failures)})")
+
+
 def _scale(data):
     """The sweep variable, which wrdata writes first."""
     return next(iter(data.values()))
@@ -178,18 +260,17 @@ def transfer(simulator, code, currents):
     body = f"""* Transfer sweep, code {code}
 .param code={code} test=0
 .include {ROOT / 'benches' / 'harness.inc'}
-Vdd vdd 0 dc {{vdd}}
+SUPPLY
+GUESS
 Ipd in 0 dc 1u
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc Ipd {low} {high + step / 2} {step}
-wrdata transfer.dc v(out) v(xrx.xtrim.sense) v(in)
+POWER_UP
+SWEEP
+wrdata sweep.dc v(out) v(xrx.xtrim.sense) v(in)
+wrdata state.dc all
 .endc"""
-    data = simulator.run(f"transfer_code{code}", body, ["transfer.dc"])["transfer.dc"]
-    for index, current in enumerate(_scale(data)):
-        problem = figures.state_problem(simulator.vdd, data["v(out)"][index], data["v(xrx.xtrim.sense)"][index], data["v(in)"][index])
-        if problem is not None:
-            raise SimulationError(f"transfer at {current:g} A: {problem}")
+    data = checked_sweep(simulator, f"transfer_code{code}", body, ("Ipd", low, high, step))
     return _scale(data), data["v(out)"]

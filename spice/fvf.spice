@@ -78,10 +78,12 @@ XMrc vr pc rc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 XMrep vss vfr vr vr sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Compensation at g, to vdd so that g follows the supply
-* two 20/20 lvt gates, 6.5 pF, with the mirror gates set the crossover near 130 kHz
+* 20/20, 20/20 and 20/10 lvt gates, 8.1 pF, keep the crossover under the in pole at ss_cold,
+* where the bias current and so gm of M1b are 30% low
 XCg1 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCg2 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 80 kohm puts a zero near the in pole, about 300 kHz
+XCg3 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 80 kohm puts a zero near the in pole, about 200 kHz
 XRz g gz vss sky130_fd_pr__res_xhigh_po w=0.35 l={10.5*rtc}
 
 * Wire loads

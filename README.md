@@ -15,7 +15,7 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `spi
 | Block | Ports | Contents |
 |---|---|---|
 | `bias` | vdd vss pb pc nb nc vf vfr | Weak-inversion beta multiplier (0.15 uA, PTAT) with start-up, PMOS cascode gate `pc`, NMOS reference `nb`, fold gate `nc`, follower gates `vf` and `vfr` from one resistor string |
-| `fvf` | vdd vss in g vr pb pc nb nc vf vfr | Follower M1b (well on `in`), fold device, sink, fold source, cascoded cancel source, replica follower making `vr`, 6.5 pF with an 80 kohm zero at `g` |
+| `fvf` | vdd vss in g vr pb pc nb nc vf vfr | Follower M1b (well on `in`), fold device, sink, fold source, cascoded cancel source, replica follower making `vr`, 8.1 pF with an 80 kohm zero at `g` |
 | `mirror` | vdd in g out_i | M1 and M2 as lvt 5/20 halves placed ABBA, with dummies |
 | `trim_array` | vdd vss in vr out t0 t1 t2 t3 | Divider `out`/3 (3 Mohm), M3 as 28 segments of 0.42/5.95 um with shorting switches and drivers, fixed M4 |
 | `load` | top vss en | 500 kohm res_xhigh_po with a switch to ground |

@@ -1,5 +1,5 @@
-# Operating point lost under mismatch
+# False operating points of the poly resistor
 
-With mismatch on, 39 of 40 trim samples at tt stopped with a floating-point overflow in a power term. The operating point started from the all-zero guess, met a singular matrix at `sense`, and the poly resistor's voltage-coefficient expression ran away during gmin stepping.
+The kit's res_xhigh_po has a voltage-coefficient term that turns its resistance negative a few hundred volts out, so ngspice can land on a false root with `sense` near 880 V or `out` below ground. It showed up in three ways: 39 of 40 trim samples at tt stopped with an overflow, one exact pad voltage (0.250 V) gave a pad current 5 nA off, and with `noopiter` set for every run the plain benches at tt settled on `out` at -0.95 V. It only appears under the ngspice settings that signoff uses (HSPICE compatibility, no model check), so a deck replayed by hand with other settings converged and hid it.
 
-The same runaway stopped the window bench and the linearity sweep at ss_cold without mismatch. It only appears under the ngspice settings that signoff uses (HSPICE compatibility, no model check), so a deck replayed by hand converged and hid it. Every simulation now sets `noopiter`, which starts the operating point with stepping instead of a plain Newton iteration, and the channel harness gives `.nodeset` hints for the main nodes. A global `rshunt` also cured it but changes the circuit, so it was not used.
+Every bench now writes `out`, `sense`, `in` and the supply next to its data, and `lumen/figures.py` refuses a record whose state lies outside the rails or whose `sense` is not a third of `out`. The trim and linearity sweeps start from the last valid state of the same part as a full set of nodesets, try plain continuation, stepping, a smaller gmin and a supply ramp in turn, and approach a single bad point from its valid neighbour in 1 mV steps. An overflow message from an iteration that ngspice abandons is let through only because every point is then checked. No `rshunt` is used, because it changes the circuit.
