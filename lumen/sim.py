@@ -133,22 +133,7 @@ class PadBackend:
         start, stop, step = voltages[0], voltages[-1], float(steps[0])
         full = abs(start - PAD_SWEEP[0]) <= trim.VOLTAGE_MATCH and abs(stop - PAD_SWEEP[1]) <= trim.VOLTAGE_MATCH \
             and abs(step - PAD_SWEEP[2]) <= trim.VOLTAGE_MATCH
-        body = f"""* Pad sweep, code {code}
-.param code={code} test=1
-.include {ROOT / 'benches' / 'harness.inc'}
-SUPPLY
-GUESS
-Ipd in 0 dc 1u
-Vpad pad 0 dc 0.4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-POWER_UP
-SWEEP
-wrdata sweep.dc i(vpad) v(out) v(xrx.xtrim.sense) v(in)
-wrdata state.dc all
-.endc"""
+        body = _sweep_body(f"Pad sweep, code {code}", code, 1, "Vpad pad 0 dc 0.4", "i(vpad)")
         name = f"pad_{self.simulator.temp:g}C_code{code}" + ("" if full else f"_{len(voltages)}points")
         data = checked_sweep(self.simulator, name, body, ("Vpad", start, stop, step))
         result = (_scale(data), np.array(data["i(vpad)"]))
@@ -176,6 +161,26 @@ def _read_state(data):
         for name, values in data.items()
         if "#" not in name and "(" not in name and "sweep" not in name and not name.endswith("_probe")
     }
+
+
+def _sweep_body(title, code, test, source, vectors):
+    """Deck body of one channel sweep, with the placeholders that checked_sweep fills."""
+    return f"""* {title}
+.param code={code} test={test}
+.include {ROOT / 'benches' / 'harness.inc'}
+SUPPLY
+GUESS
+Ipd in 0 dc 1u
+{source}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+POWER_UP
+SWEEP
+wrdata sweep.dc {vectors} v(out) v(xrx.xtrim.sense) v(in)
+wrdata state.dc all
+.endc"""
 
 
 def _problems(simulator, data):
@@ -257,20 +262,6 @@ def _scale(data):
 def transfer(simulator, code, currents):
     """Output voltage against photodiode current in normal mode, at one code."""
     low, high, step = currents
-    body = f"""* Transfer sweep, code {code}
-.param code={code} test=0
-.include {ROOT / 'benches' / 'harness.inc'}
-SUPPLY
-GUESS
-Ipd in 0 dc 1u
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-POWER_UP
-SWEEP
-wrdata sweep.dc v(out) v(xrx.xtrim.sense) v(in)
-wrdata state.dc all
-.endc"""
+    body = _sweep_body(f"Transfer sweep, code {code}", code, 0, "", "")
     data = checked_sweep(simulator, f"transfer_code{code}", body, ("Ipd", low, high, step))
     return _scale(data), data["v(out)"]

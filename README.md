@@ -27,7 +27,46 @@ The bias block has two lines more than the first plan: `pc` for the PMOS cascode
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads, no layout yet), simulated by `.ci/run` on a clean clone of this repository on 2026-12-25 at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C). The trim yield used 40 fixed-seed mismatch samples at each corner, all of which passed. The table is that run's `spec/table.md`. Rows that no bench measures yet are on `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 501.18 | kohm | tt | 501.18 | 501.18 | met on the schematic |
+| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 379.74 | kohm | ff_hot | 379.74 | 615.34 | met on the schematic |
+| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.12469 | % | ss_cold | 0.024659 | 0.12469 | met on the schematic |
+| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.24354 | % | ss_cold | 0.10782 | 0.24354 | met on the schematic |
+| Output conductance at the trimmed code (positive output resistance) | at least 0 | 1.1825 | nS | ff_hot | 1.1825 | 2.997 | met on the schematic |
+| Output current change at the reset code, printed only | no limit | 0.1261 | % | tt | 0.069668 | 0.21505 | measured on the schematic (stretch) |
+| Output conductance at the reset code, printed only | no limit | 1.1263 | nS | tt | 0.31923 | 2.4043 | measured on the schematic (stretch) |
+| Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | 1 | 1 | met on the schematic |
+| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 1.9981 | nS | tt | 1.9981 | 1.9981 | missed on the schematic (stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 189.76 | pA | ff_hot | 148.95 | 189.76 | met on the schematic |
+| Input-referred noise goal | at most 150 | 189.76 | pA | ff_hot | 148.95 | 189.76 | missed on the schematic (stretch) |
+| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 135.78 | kHz | ff_hot | 135.78 | 158.17 | met on the schematic |
+| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 3.587 | % | ss_cold | 0.0019593 | 3.587 | met on the schematic |
+| Swing back past the final value after the first peak, worst code | at most 1 | 0.73499 | % | ss_cold | 0 | 0.73499 | met on the schematic |
+| Follower phase margin with its 5 pF load | at least 55 | 64.975 | deg | ff_hot | 64.975 | 73.556 | met on the schematic |
+| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 70.506 | deg | ss_cold | 70.506 | 77.804 | met on the schematic |
+| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.486 | % | ss_cold | 98.486 | 99.394 | met on the schematic |
+| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.244 | dB | ff_hot | 49.244 | 52.399 | met on the schematic |
+| Supply current at 1 uA of input | at most 12 | 10.155 | uA | tt | 10.155 | 10.155 | met on the schematic |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 |  | pp |  |  |  | not measured |
+| Self-checking bench mismatches | at most 0 |  |  |  |  |  | not measured |
+| Unknown output bits after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the trim register | at most 0 |  |  |  |  |  | not measured |
+| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.033086 | V | tt | 0.033086 | 0.035735 | met on the schematic |
+| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.062251 | V | ss_cold | 0.062251 | 0.32199 | met on the schematic |
+| Follower error at both ends of the output range | at most 0.5 | 0.13009 | mV | ff_hot | 0.04035 | 0.13009 | met on the schematic |
+| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.0078485 | V | ss_cold | 0.0078485 | 0.32895 | met on the schematic |
+| Output conductance of M1 against M2 at 1 uA | at most 4 | 5.0442 | nS | ss_cold | 0.78554 | 5.0442 | missed on the schematic |
+| Sink above saturation at 1.2 uA | at least 0 | 0.15344 | V | ss_cold | 0.15344 | 0.17694 | met on the schematic |
+| Fold device above saturation at 1.2 uA | at least 0 | 0.27522 | V | ss_cold | 0.27522 | 0.64419 | met on the schematic |
+
+The transimpedance moves with the poly load from 380 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). The benches include the load's temperature coefficient of about -2.5e-3 per C, which the kit's model loses in ngspice.
 
 ## Trim
 
