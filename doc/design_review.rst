@@ -6,7 +6,10 @@ below was worked as a concrete case. The first twelve (R) come from the review
 of the plan. The last four (S) come from a second reading of the plan and the
 specification and were each checked with the shortest simulation that shows
 them. "Later" names the part that will cover a finding once it is built; those
-parts stand on ``signoff/pending``.
+parts stand on ``signoff/pending``. The figures in the failing cases of R1 to
+R12 are the reviewers' hand estimates for the plan. Those of S1 to S3 come from
+schematic simulations of this circuit: pad sweeps of the whole channel in test
+mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +60,8 @@ parts stand on ``signoff/pending``.
      - Serious
      - M1's source-drain voltage is set by conductance, so that go1 and go2
        differ by at most 4 nS.
-     - ``window`` (``go_difference_ns``) and ``psrr``
+     - ``window`` (``go_difference_ns``) and ``psrr``. Open at ss_cold, where
+       the difference is 5.0 nS so that M3 and M4 stay in triode (R4)
    * - R7
      - At ff_hot and 0.1 uA the output is 85 mV, below the input range of an
        NMOS-input or PMOS-on-NMOS-mirror follower.

@@ -32,7 +32,7 @@ XMS2e s2d vss s2e vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58
 XMS2f s2e vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pulls su low once the core runs
 XMS3 su nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* kick, pulls pb down
+* kick, pulls pb down, 0.5/4 so a partly high su cannot disturb the running core
 XMS1 pb su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * PMOS cascode gate

@@ -20,7 +20,7 @@ XUT5b tail pb ut5m vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8
 XM1 f2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XM2 f1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* Folded branches, three units each, 0.45 uA sets the falling slew at 0.17 V/us
+* Folded branches, three units each, 0.45 uA into the Miller cap gives 0.13 V/us of falling slew
 XUC1a uc1m pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUC1b pc1 pb uc1m vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUC2a uc2m pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

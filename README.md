@@ -27,7 +27,7 @@ The bias block has two lines more than the first plan: `pc` for the PMOS cascode
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads, no layout yet), simulated by `.ci/run` on a clean clone of this repository on 2026-12-25 at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C). The trim yield used 40 fixed-seed mismatch samples at each corner, all of which passed. The table is that run's `spec/table.md`. Rows that no bench measures yet are on `signoff/pending`.
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads, no layout yet), simulated by `.ci/run` on a clean clone of commit 40c62a0 on 2026-12-25 at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C). The trim yield used 40 fixed-seed mismatch samples at each corner, all of which passed. The table is that run's `spec/table.md`. Rows that no bench measures yet are on `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
