@@ -1,5 +1,6 @@
 """Command benches: trim and linearity."""
 
+import os
 import sys
 
 from lumen import measure, trim
@@ -10,6 +11,37 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 LINEARITY_SWEEP = (0.1e-6, 1.2e-6, 0.05e-6)
 
+# Supply and temperature ends for the drift of the trimmed gout, at tt only
+DRIFT_CORNER = "tt"
+DRIFT_CONDITIONS = {
+    "cold": (TRIM_VDD, 0.0),
+    "hot": (TRIM_VDD, 70.0),
+    "vlow": (1.62, TRIM_TEMP),
+    "vhigh": (1.98, TRIM_TEMP),
+}
+
+
+def mismatch_sample():
+    """True in a mismatch sample, False in the run without mismatch.
+
+    signoff sets SIGNOFF_SEED to the sample's seed and leaves it empty in the
+    run without mismatch.
+    """
+    if "SIGNOFF_SEED" not in os.environ:
+        raise SimulationError("SIGNOFF_SEED is not set; run this bench through signoff")
+    seed = os.environ["SIGNOFF_SEED"].strip()
+    if seed == "":
+        return False
+    try:
+        int(seed)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_SEED {seed!r} is neither empty nor a seed") from None
+    return True
+
+
+def _meets_flat(verification):
+    return verification.flat_pct <= trim.FLAT_LIMIT_PCT and verification.gout > 0.0
+
 
 def trim_part():
     """Trim at the tester's conditions and return the result."""
@@ -18,11 +50,14 @@ def trim_part():
     return trim.trim(PadBackend(tester), reset_sweep=False)
 
 
-def trim_bench():
-    result = trim_part()
+def judge(result, corner):
+    """Figures of the frozen code and of the reset code at the corner.
 
-    # Judge the frozen code at the corner's own supply and temperature
-    corner = PadBackend(Simulator.from_environment())
+    A part that the tester rejects still gets its figures, with flat_ok at 0
+    whatever the corner shows, so that the yield row counts it as a failing
+    sample rather than a crashed run.
+    """
+    print(f"judging code {result.code} and reset code {trim.RESET_CODE} at the corner", file=sys.stderr)
     judged = trim.verify(corner, result.code)
     untrimmed = trim.verify(corner, trim.RESET_CODE)
     return {
@@ -30,14 +65,41 @@ def trim_bench():
         "flat_pct": judged.flat_pct,
         "gout_ns": judged.gout * 1e9,
         "gout_ls_ns": judged.gout_ls * 1e9,
-        "flat_ok": int(judged.flat_pct <= trim.FLAT_LIMIT_PCT and judged.gout > 0.0),
+        "flat_ok": int(result.flat_ok and _meets_flat(judged)),
         "flat_untrimmed_pct": untrimmed.flat_pct,
         "gout_untrimmed_ns": untrimmed.gout * 1e9,
+        "untrimmed_ok": int(_meets_flat(untrimmed)),
         "trim_flat_pct": result.flat_pct,
         "trim_gout_ns": result.gout_ns,
         "predicted_code": result.predicted_code,
         "steps": result.steps,
     }
+
+
+def drift(result, backends):
+    """Change of gout at the frozen code from the trim conditions, in nS, by condition name."""
+    figures = {}
+    for name, backend in backends.items():
+        print(f"gout drift of code {result.code} to {name}", file=sys.stderr)
+        gout_ns = trim.verify(backend, result.code).gout * 1e9
+        figures[f"drift_{name}_ns"] = gout_ns - result.gout_ns
+    return figures
+
+
+def trim_bench():
+    result = trim_part()
+    if not result.flat_ok:
+        print(f"tester rejects the part: {trim.reject_reason(result)}", file=sys.stderr)
+    figures = judge(result, PadBackend(Simulator.from_environment()))
+
+    # Drift costs four pad sweeps, so take it in the tt run without mismatch only
+    if os.environ.get("SIGNOFF_CORNER") == DRIFT_CORNER and not mismatch_sample():
+        backends = {
+            name: PadBackend(Simulator.from_environment(vdd=vdd, temp=temp))
+            for name, (vdd, temp) in DRIFT_CONDITIONS.items()
+        }
+        figures.update(drift(result, backends))
+    return figures
 
 
 def linearity_bench():

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ from lumen import figures, trim
 ROOT = Path(__file__).resolve().parent.parent
 PAD_SWEEP = (0.1, 0.7, 0.05)
 STRATEGIES = ("continuation", "stepping", "small-gmin", "power-up")
+APPROACH_STEPS = (0.01, 0.001)
 RECOVERED = re.compile(r"^Error: \S+, \S+ out of range for \^$")
 TIMEOUT_S = 600
 
@@ -65,11 +67,11 @@ class Simulator:
             raise SimulationError(f"{missing.args[0]} is not set; run this bench through signoff") from None
         return cls(header, netlist, folder, **conditions)
 
-    def run(self, name, body, outputs, stepping=True):
+    def run(self, name, body, outputs, stepping=False):
         """Run one deck and return the wrdata tables it wrote, by file name.
 
-        stepping False drops noopiter from the header, so that a sweep
-        continues from its previous point by plain Newton iterations.
+        stepping True skips the first plain Newton solve of every point
+        (noopiter), which a sweep otherwise continues from its last point.
         """
         self.runs += 1
         folder = self.folder / name
@@ -77,7 +79,9 @@ class Simulator:
 
         # Write the deck
         rtc = 1.0 - 2.5e-3 * (self.temp - 27.0)
-        header = self.header if stepping else re.sub(r"^(\.option.*?)\s+noopiter\b", r"\1", self.header, flags=re.M)
+        header = re.sub(r"^(\.option.*?)\s+noopiter\b", r"\1", self.header, flags=re.M)
+        if stepping:
+            header += "\n.options noopiter"
         deck = "\n".join([
             header,
             f".include {self.netlist}",
@@ -133,9 +137,14 @@ class PadBackend:
         start, stop, step = voltages[0], voltages[-1], float(steps[0])
         full = abs(start - PAD_SWEEP[0]) <= trim.VOLTAGE_MATCH and abs(stop - PAD_SWEEP[1]) <= trim.VOLTAGE_MATCH \
             and abs(step - PAD_SWEEP[2]) <= trim.VOLTAGE_MATCH
-        body = _sweep_body(f"Pad sweep, code {code}", code, 1, "Vpad pad 0 dc 0.4", "i(vpad)")
-        name = f"pad_{self.simulator.temp:g}C_code{code}" + ("" if full else f"_{len(voltages)}points")
-        data = checked_sweep(self.simulator, name, body, ("Vpad", start, stop, step))
+        # Force the pad through the probe's 1 kohm, as every other bench input
+        source = "Vpad padd 0 dc 0.4\nRpad padd pad 1k"
+        body = _sweep_body(f"Pad sweep, code {code}", code, 1, source, "i(vpad)")
+        simulator = self.simulator
+        name = f"pad_{simulator.vdd:g}V_{simulator.temp:g}C_code{code}" + ("" if full else f"_{len(voltages)}points")
+        print(f"pad sweep of code {code}, {len(voltages)} points at {simulator.vdd:g} V and {simulator.temp:g} C",
+              file=sys.stderr)
+        data = checked_sweep(simulator, name, body, ("Vpad", start, stop, step))
         result = (_scale(data), np.array(data["i(vpad)"]))
         if full:
             self._sweeps[code] = result
@@ -154,13 +163,17 @@ class PadBackend:
         return currents
 
 
-def _read_state(data):
-    """Node voltages at the last point of a sweep written with 'wrdata all'."""
+def _read_state(data, index=-1):
+    """Node voltages at one point, by default the last, of a sweep written with 'wrdata all'."""
     return {
-        name: float(values[-1])
+        name: float(values[index])
         for name, values in data.items()
         if "#" not in name and "(" not in name and "sweep" not in name and not name.endswith("_probe")
     }
+
+
+def _nodesets(state):
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in state.items())
 
 
 def _sweep_body(title, code, test, source, vectors):
@@ -196,35 +209,35 @@ def checked_sweep(simulator, name, body, sweep):
     full set of nodesets, and then tries plain continuation, stepping at
     every point, a smaller gmin, and a supply ramp that reaches the operating
     point through time. A point that still lands on a false root is solved
-    again by approaching it from its valid neighbour in 1 mV steps. The body
-    carries SUPPLY, GUESS, POWER_UP and SWEEP, which each run fills in.
-    sweep is (source, start, stop, step).
+    again from its valid neighbour (see _approach). The body carries SUPPLY,
+    GUESS, POWER_UP and SWEEP, which each run fills in. sweep is (source,
+    start, stop, step).
     """
     source, start, stop, step = sweep
+    unit = 1e-6 if source == "Ipd" else 1.0
     failures = []
     for strategy in STRATEGIES:
         supply, power_up = "Vdd vdd 0 dc {vdd}", ""
         if strategy == "power-up":
             supply, power_up = "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})", "tran 100n 200u uic"
-        guess = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in simulator.guess.items())
-        if strategy == "small-gmin":
-            guess += "\n.options gmin=1e-15"
-        deck = body.replace("SUPPLY", supply).replace("POWER_UP", power_up).replace("GUESS", guess)
+        options = "\n.options gmin=1e-15" if strategy == "small-gmin" else ""
+        template = body.replace("SUPPLY", supply).replace("POWER_UP", power_up)
 
-        def run(tag, first, last, increment):
+        def run(tag, first, last, increment, state, strategy=strategy, options=options, template=template):
             line = f"dc {source} {first:.9g} {last + increment / 2:.9g} {increment:.9g}"
-            return simulator.run(f"{name}_{strategy}{tag}", deck.replace("SWEEP", line), ["sweep.dc", "state.dc"],
+            deck = template.replace("GUESS", _nodesets(state) + options).replace("SWEEP", line)
+            return simulator.run(f"{name}_{strategy}{tag}", deck, ["sweep.dc", "state.dc"],
                                  stepping=strategy == "stepping")
 
         try:
-            outputs = run("", start, stop, step)
+            outputs = run("", start, stop, step, simulator.guess)
         except (SimulationError, figures.DataError) as error:
             failures.append(f"{strategy}: {error}")
             continue
         data = outputs["sweep.dc"]
         problems = _problems(simulator, data)
 
-        # Approach each false point from a valid neighbour
+        # Solve each false point again from a valid neighbour
         scale = _scale(data)
         for index, problem in enumerate(problems):
             if problem is None:
@@ -232,16 +245,13 @@ def checked_sweep(simulator, name, body, sweep):
             neighbours = [other for other in (index - 1, index + 1) if 0 <= other < len(problems) and problems[other] is None]
             if not neighbours:
                 break
-            origin = scale[neighbours[0]]
-            increment = (0.001 if scale[index] > origin else -0.001) * (1e-6 if source == "Ipd" else 1.0)
-            try:
-                retry = run(f"_point{index}", origin, scale[index], increment)["sweep.dc"]
-            except (SimulationError, figures.DataError):
-                break
-            if _problems(simulator, retry)[-1] is not None or abs(_scale(retry)[-1] - scale[index]) > abs(increment) / 100:
+            origin = neighbours[0]
+            row = _approach(simulator, run, f"_point{index}", scale[origin], scale[index],
+                            _read_state(outputs["state.dc"], origin), unit)
+            if row is None:
                 break
             for column in data:
-                data[column][index] = retry[column][-1]
+                data[column][index] = row[column]
             problems[index] = None
         bad = [problem for problem in problems if problem is not None]
         if not bad:
@@ -252,6 +262,34 @@ def checked_sweep(simulator, name, body, sweep):
             return data
         failures.append(f"{strategy}: {bad[0]}")
     raise SimulationError(f"{name}: no valid sweep ({'; '.join(failures)})")
+
+
+def _approach(simulator, run, tag, origin, target, state, unit):
+    """The row of a false point solved again from its valid neighbour, or None.
+
+    Every try starts from the neighbour's full state as nodesets. The point is
+    first solved alone, then reached from the neighbour in steps of 10 mV and
+    at last 1 mV (10 nA and 1 nA on the photodiode current), because each
+    step costs a Newton solve of the slow poly resistor model. A row is taken
+    only when it passes the state check at the target itself.
+    """
+    direction = 1.0 if target > origin else -1.0
+    coarse, fine = (step * unit for step in APPROACH_STEPS)
+    tries = [
+        ("alone", target, target, fine),
+        ("coarse", origin, target, direction * coarse),
+        ("fine", origin, target, direction * fine),
+    ]
+    for label, first, last, increment in tries:
+        print(f"false point at {target:g} solved again from {origin:g} ({label})", file=sys.stderr)
+        try:
+            retry = run(f"{tag}_{label}", first, last, increment, state)["sweep.dc"]
+        except (SimulationError, figures.DataError):
+            continue
+        if _problems(simulator, retry)[-1] is not None or abs(_scale(retry)[-1] - target) > abs(increment) / 100:
+            continue
+        return {column: values[-1] for column, values in retry.items()}
+    return None
 
 
 def _scale(data):

@@ -18,6 +18,7 @@ V_HIGH = 0.7
 V_REF = 0.4
 SWEEP = tuple(float(v) for v in np.round(np.linspace(V_LOW, V_HIGH, 13), 6))
 VPAD_RANGE = (0.0, 2.0)
+I_INPUT = 1e-6
 VOLTAGE_MATCH = 1e-6
 FLAT_LIMIT_PCT = 0.5
 MAX_STEPS = 2
@@ -30,6 +31,21 @@ LB_RATIO = 13.0
 # local slope along the sweep
 GUARD = 0.65
 HEADER = ("code", "vpad", "ipad")
+COMMENT = "#"
+
+# Pad current band at 1 uA of input. Every corner and code gives 1.0 to
+# 1.4 uA, and a lost or wrong exponent moves a record by decades.
+IPAD_RANGE = (0.5e-6, 2.0e-6)
+
+# Largest spread of one code's currents over their median. Code 0 of a
+# real part holds about 5 nS, 0.3 % over 0.1 to 0.7 V, while 10 % takes
+# 170 nS and a slipped digit moves a record by 10 % or more.
+SPREAD_LIMIT = 0.1
+
+# Exit codes of the command line
+EXIT_TRIMMED = 0
+EXIT_REJECT = 1
+EXIT_REFUSED = 2
 
 
 class RecordError(ValueError):
@@ -93,6 +109,38 @@ def _check_record(code, vpad, ipad, where):
         raise RecordError(f"{where}: vpad {vpad:g} V lies outside {low:g} to {high:g} V")
     if ipad <= 0.0:
         raise RecordError(f"{where}: ipad {ipad:g} A must be positive (current out of the pad)")
+    low, high = IPAD_RANGE
+    if not low <= ipad <= high:
+        raise RecordError(
+            f"{where}: ipad {ipad:g} A lies outside {low * 1e6:g} to {high * 1e6:g} uA, "
+            f"the pad current at {I_INPUT * 1e6:g} uA of input"
+        )
+
+
+def _check_spread(code, currents, places):
+    """Refuse a code whose currents disagree, naming the one farthest from the median."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 2:
+        return
+    median = float(np.median(currents))
+    spread = float(np.ptp(currents)) / median
+    if spread <= SPREAD_LIMIT:
+        return
+    worst = int(np.argmax(np.abs(currents - median)))
+    raise RecordError(
+        f"{places[worst]}: ipad {currents[worst]:g} A of code {code} lies {abs(currents[worst] / median - 1) * 100:.3g} % "
+        f"from the code's median {median:g} A, and the code spreads {spread * 100:.3g} % against "
+        f"at most {SPREAD_LIMIT * 100:g} %"
+    )
+
+
+def _find_inconsistent(records, places):
+    by_code = {}
+    for record, place in zip(records, places):
+        by_code.setdefault(record.code, []).append((record.ipad, place))
+    for code in sorted(by_code):
+        currents, code_places = zip(*by_code[code])
+        _check_spread(code, currents, code_places)
 
 
 def _number(text, name, where):
@@ -141,18 +189,27 @@ def read_records(path):
             rows = list(csv.reader(handle))
         except csv.Error as error:
             raise RecordError(f"{path}: unreadable CSV: {error}") from None
-    if not rows:
+
+    # Skip comment lines, keeping the file's line numbers
+    lines = [
+        (number, row) for number, row in enumerate(rows, start=1)
+        if not (row and row[0].lstrip().startswith(COMMENT))
+    ]
+    if not lines:
         raise RecordError(f"{path}: file is empty")
 
     # Check the header
-    header = tuple(field.strip() for field in rows[0])
+    number, row = lines[0]
+    if not row or all(field.strip() == "" for field in row):
+        raise RecordError(f"{path} line {number}: blank line")
+    header = tuple(field.strip() for field in row)
     if header != HEADER:
-        raise RecordError(f"{path} line 1: header must be {','.join(HEADER)}, got {','.join(header)}")
+        raise RecordError(f"{path} line {number}: header must be {','.join(HEADER)}, got {','.join(header)}")
 
     # Parse every line
     records = []
     places = []
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in lines[1:]:
         where = f"{path} line {number}"
         if not row or all(field.strip() == "" for field in row):
             raise RecordError(f"{where}: blank line")
@@ -161,9 +218,10 @@ def read_records(path):
     if not records:
         raise RecordError(f"{path}: no records after the header")
 
-    # Refuse repeated points
+    # Refuse repeated points and codes that disagree
     try:
         _find_duplicates(records, places)
+        _find_inconsistent(records, places)
     except RecordError as error:
         raise RecordError(f"{path} {error}") from None
     return records
@@ -180,7 +238,9 @@ class TableBackend:
             raise RecordError("no records in the table")
         for index, record in enumerate(records):
             _check_record(record.code, record.vpad, record.ipad, f"record {index}")
-        _find_duplicates(records, [f"record {index}" for index in range(len(records))])
+        places = [f"record {index}" for index in range(len(records))]
+        _find_duplicates(records, places)
+        _find_inconsistent(records, places)
 
         # Sort each code by pad voltage
         self._table = {}
@@ -213,8 +273,10 @@ def _measure(backend, code, voltages):
         raise RecordError(
             f"back end returned {currents.size} currents for {len(voltages)} voltages at code {code}"
         )
-    for voltage, current in zip(voltages, currents):
-        _check_record(code, voltage, float(current), f"code {code} at {voltage:g} V")
+    places = [f"code {code} at {voltage:g} V" for voltage in voltages]
+    for place, voltage, current in zip(places, voltages, currents):
+        _check_record(code, voltage, float(current), place)
+    _check_spread(code, currents, places)
     return currents
 
 
@@ -329,6 +391,20 @@ def trim(backend, lb_ratio=LB_RATIO, guard=GUARD, flat_limit_pct=FLAT_LIMIT_PCT,
     )
 
 
+def reject_reason(result, flat_limit_pct=FLAT_LIMIT_PCT):
+    """Why no code trims the part, or None when the chosen code meets the flat row."""
+    if result.flat_ok:
+        return None
+    where = f"code {result.code} after {result.steps} step{'' if result.steps == 1 else 's'}"
+    if result.gout_ns <= 0.0:
+        if result.code == 0:
+            return f"gout is {result.gout_ns:.3f} nS at code 0, so the null lies below the array"
+        return f"gout is {result.gout_ns:.3f} nS at {where}, negative output resistance"
+    if result.code == 15:
+        return f"flat_pct is {result.flat_pct:.3f} % at code 15 against {flat_limit_pct:g} %, so the null lies above the array"
+    return f"flat_pct is {result.flat_pct:.3f} % at {where} against {flat_limit_pct:g} %"
+
+
 # Command line
 
 def format_result(result):
@@ -350,7 +426,19 @@ def format_result(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="trim", description="Trim the receiver output conductance from pad measurements."
+        prog="trim",
+        description="Trim the receiver output conductance from pad measurements.",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog=(
+            "Lines of the records file that begin with # are comments.\n\n"
+            "exit status:\n"
+            f"  {EXIT_TRIMMED}  the part is trimmed, figures on stdout\n"
+            f"  {EXIT_REJECT}  the part is rejected because no code trims it (the array does not act,\n"
+            f"     or the chosen code keeps gout at or below 0 or flat_pct over {FLAT_LIMIT_PCT:g} %),\n"
+            "     figures on stdout when there are any and the reason on stderr\n"
+            f"  {EXIT_REFUSED}  the records or the arguments are refused (missing, unreadable, garbled\n"
+            "     or inconsistent records), nothing on stdout"
+        ),
     )
     parser.add_argument("--records", required=True, help="CSV file with header code,vpad,ipad")
     parser.add_argument(
@@ -366,14 +454,19 @@ def main(argv=None):
         backend = TableBackend(read_records(args.records))
         result = trim(backend, lb_ratio=args.lb_ratio, guard=args.guard)
     except TrimError as error:
-        print(f"trim: error: {error}", file=sys.stderr)
-        return 1
+        print(f"trim: error: part rejected: {error}", file=sys.stderr)
+        return EXIT_REJECT
     except (ValueError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
-        return 2
+        return EXIT_REFUSED
 
+    # Print the figures, then reject a part that no code trims
     print(format_result(result))
-    return 0
+    reason = reject_reason(result)
+    if reason is not None:
+        print(f"trim: error: part rejected: {reason}", file=sys.stderr)
+        return EXIT_REJECT
+    return EXIT_TRIMMED
 
 
 if __name__ == "__main__":
