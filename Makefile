@@ -4,16 +4,38 @@ CONFIG := signoff/receiver.toml
 BENCH ?= pulse
 CORNER ?= tt
 PYTHON ?= python3
+VENV := build/venv
+CHANNEL := build/channel
 
 .PHONY: channel test bench signoff clean
 
-# Pulse transimpedance and trim of the whole channel at typical
+# Pulse transimpedance and trim of one part at typical, without the
+# mismatch samples of the yield row. signoff keeps a command bench's
+# progress in its log, so the log is followed while the trim runs. The
+# follower stops with the recipe's shell, also after an interrupt.
 channel:
-	signoff sim $(CONFIG) pulse --corner tt
-	signoff sim $(CONFIG) trim --corner tt
+	@echo "make: pulse bench at tt"
+	signoff sim $(CONFIG) pulse --corner tt --samples 0 --out $(CHANNEL)/pulse
+	@echo "make: trim bench at tt, one part, following $(CHANNEL)/trim/spec/trim/tt/command.log"
+	@rm -rf $(CHANNEL)/trim && mkdir -p $(CHANNEL); \
+	  tail -n +1 -F --pid=$$$$ $(CHANNEL)/trim/spec/trim/tt/command.log 2>/dev/null & follower=$$!; \
+	  signoff sim $(CONFIG) trim --corner tt --samples 0 --out $(CHANNEL)/trim > $(CHANNEL)/trim.txt 2>&1; \
+	  status=$$?; \
+	  sleep 1; kill $$follower; \
+	  cat $(CHANNEL)/trim.txt; \
+	  exit $$status
 
-test:
-	$(PYTHON) -m pytest -q tests
+# Build the test environment, again only after requirements.txt changes
+$(VENV)/installed: requirements.txt
+	@echo "make: creating $(VENV) from requirements.txt"
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Unit tests of the measurements and the trim procedure
+test: $(VENV)/installed
+	@echo "make: running the unit tests in $(VENV)"
+	$(VENV)/bin/python -m pytest -q tests
 
 # One bench at one corner, for example make bench BENCH=step CORNER=ss_cold
 bench:
@@ -24,3 +46,29 @@ signoff:
 
 clean:
 	rm -rf build spec
+
+# Layouts of the drawn blocks, drawn by Magic from the kit's generators
+BLOCKS := trim_pad trim_array
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout pictures
+
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+# Magic exits with 0 even when the script fails, so its log must show the
+# written GDS and a clean rule check
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "make: drawing $* with Magic, log in build/layout/$*.log"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@grep -E "^(GDS |DRC [^ ]+: )" build/layout/$*.log
+	@grep -q "^GDS $@" build/layout/$*.log
+	@grep -q "^DRC $*: 0 errors" build/layout/$*.log
+
+# Pictures of the layouts for the documents
+pictures: layout
+	@for block in $(BLOCKS); do \
+	  $(KLAYOUT_PYTHON) layout/picture.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; \
+	done

@@ -21,6 +21,7 @@ Cadc out 0 5p
 Xrx vdd 0 in out pad t0 t1 t2 t3 test rx
 
 * Operating-point hints, because the poly resistor model can run away from
-* the all-zero guess once mismatch is on
-.nodeset v(out)=0.4 v(xrx.out_i)=0.4 v(in)=0.85 v(xrx.g)=1.0 v(xrx.xtrim.sense)=0.13
-.nodeset v(xrx.vr)=0.94 v(xrx.pb)=1.07 v(xrx.nb)=0.87 v(xrx.xfvf.d)=0.45 v(xrx.vf)=0.56 v(xrx.vfr)=0.67
+* the all-zero guess; nodes hung from the supply are given against vdd
+.nodeset v(out)=0.56 v(xrx.out_i)=0.56 v(in)=0.84 v(xrx.g)={vdd-0.7} v(xrx.xtrim.sense)=0.125
+.nodeset v(xrx.vr)=0.93 v(xrx.pb)={vdd-0.73} v(xrx.pc)={vdd-0.98} v(xrx.nb)=0.87 v(xrx.nc)=1.05
+.nodeset v(xrx.xfvf.d)=0.43 v(xrx.vf)=0.56 v(xrx.vfr)=0.67

@@ -25,3 +25,8 @@ Xfollower vdd 0 out_i inn out pb follower
 Xpad vdd 0 out_i pad test load_en trim_pad
 Cwouti out_i 0 40f
 Cwout out 0 60f
+
+* Operating-point hints, as in the closed harness
+.nodeset v(out)=0.56 v(out_i)=0.56 v(inn)=0.56 v(in)=0.84 v(gf)={vdd-0.7} v(gm)={vdd-0.7} v(xtrim.sense)=0.125
+.nodeset v(vr)=0.93 v(pb)={vdd-0.73} v(pc)={vdd-0.98} v(nb)=0.87 v(nc)=1.05
+.nodeset v(xfvf.d)=0.43 v(vf)=0.56 v(vfr)=0.67

@@ -12,6 +12,8 @@ from lumen import measure
 NOISE_BAND = (1.0, 10e3)
 PSRR_FREQUENCY = 1e3
 OUTPUT_WINDOW = (0.085, 0.86)
+# Sense tap of the trim array's divider, two of its nine segments
+SENSE_RATIO = 2.0 / 9.0
 
 
 class DataError(ValueError):
@@ -84,14 +86,14 @@ def state_problem(vdd, out, sense, in_node):
     """Reason why a solution is not the circuit's own state, or None.
 
     The kit's res_xhigh_po model has false roots hundreds of volts away, and
-    ngspice lands on one now and then. The divider must hold sense at a third
+    ngspice lands on one now and then. The divider must hold sense at its tap
     of out, and every node must lie between the rails.
     """
     for name, value in (("out", out), ("sense", sense), ("in", in_node)):
         if not -0.05 <= value <= vdd + 0.05:
             return f"{name} at {value:.4g} V lies outside the rails"
-    if abs(out - 3.0 * sense) > 0.02:
-        return f"sense at {sense:.4g} V is not a third of out at {out:.4g} V"
+    if abs(sense - SENSE_RATIO * out) > 0.007:
+        return f"sense at {sense:.4g} V is not {SENSE_RATIO:.4g} of out at {out:.4g} V"
     return None
 
 
@@ -299,7 +301,12 @@ def follower(folder):
 
 
 def window(folder):
-    """Margins of the operating-point window, in V unless named otherwise."""
+    """Margins of the operating-point window, in V unless named otherwise.
+
+    Thresholds and saturation voltages come from kit devices that the deck
+    holds at the channel's node voltages, and go1 and go2 from a copy of the
+    mirror block, because a drawn block's devices lose their names.
+    """
     points = {}
     for level in ("0.1u", "1u", "1.2u"):
         path = folder / f"window_{level}"
@@ -307,6 +314,13 @@ def window(folder):
         check_state(data, path)
         points[level] = {name: float(_vector(data, name, path)[0]) for name in data}
     low, mid, high = points["0.1u"], points["1u"], points["1.2u"]
+
+    # Output conductance of each mirror half at 1 uA
+    conductance = {}
+    for half, source in (("go1", "i(vmin)"), ("go2", "i(vmout)")):
+        path = folder / f"{half}_1u"
+        data = read_wrdata(path)
+        conductance[half] = measure.gout_ls(_vector(data, "v-sweep", path), _vector(data, source, path))
 
     # Error path stays in triode at the top of the range, with 70 mV to spare
     def triode(point, vth):
@@ -320,10 +334,13 @@ def window(folder):
         "out_high_margin_v": OUTPUT_WINDOW[1] - high["v(xrx.out_i)"],
         "follower_error_mv": measure.worst(errors, "max") * 1e3,
         "triode_margin_v": measure.worst([triode(high, "vth3"), triode(high, "vth4")], "min"),
-        "go_difference_ns": abs(mid["go1"] - mid["go2"]) * 1e9,
+        "go_difference_ns": abs(conductance["go1"] - conductance["go2"]) * 1e9,
+        "go1_ns": conductance["go1"] * 1e9,
+        "go2_ns": conductance["go2"] * 1e9,
         "sink_margin_v": high["sink_vds"] - high["sink_vdsat"],
         "fold_margin_v": high["v(xrx.g)"] - high["v(xrx.xfvf.d)"] - high["fold_vdsat"],
         "in_v": mid["v(in)"],
+        "vsd1_v": mid["v(vdd)"] - mid["v(in)"],
     }
 
 

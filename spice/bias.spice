@@ -85,12 +85,13 @@ XMV1b v1b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.5
 XMVC vfr pc v1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 0.72 Mohm for the 0.1 V rail offset
 XRv1 vfr vf vss sky130_fd_pr__res_xhigh_po w=0.35 l={98*rtc}
-* 3.9 Mohm, five equal segments, sets in high enough for M3 in triode at ss_cold
-XRv2 vf va vss sky130_fd_pr__res_xhigh_po w=0.35 l={106*rtc}
-XRv3 va vb vss sky130_fd_pr__res_xhigh_po w=0.35 l={106*rtc}
-XRv4 vb vc vss sky130_fd_pr__res_xhigh_po w=0.35 l={106*rtc}
-XRv5 vc vd vss sky130_fd_pr__res_xhigh_po w=0.35 l={106*rtc}
-XRv6 vd vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={106*rtc}
+* 3.6 Mohm, five equal segments, sets in high enough for M3 in triode at cold with a
+* slow PMOS, and low enough that M1 keeps 0.65 V at 1.62 V
+XRv2 vf va vss sky130_fd_pr__res_xhigh_po w=0.35 l={99*rtc}
+XRv3 va vb vss sky130_fd_pr__res_xhigh_po w=0.35 l={99*rtc}
+XRv4 vb vc vss sky130_fd_pr__res_xhigh_po w=0.35 l={99*rtc}
+XRv5 vc vd vss sky130_fd_pr__res_xhigh_po w=0.35 l={99*rtc}
+XRv6 vd vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={99*rtc}
 * filter caps to ground, MIM because a MOS gate at 0.5 V is barely inverted
 XCvf vf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCvfr vfr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -1,7 +1,7 @@
 * Folded flipped voltage follower
 .subckt fvf vdd vss in g vr pb pc nb nc vf vfr
 
-* Follower M1b, six 16/0.5 lvt fingers, 1.8 uA near weak inversion for gm over 20 pF
+* Follower M1b, six 16/0.5 lvt fingers, 1.5 uA near weak inversion for gm over 20 pF
 * well tied to in, so supply ripple does not reach in through the body
 XM1b1 d vf in in sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1b2 d vf in in sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -36,14 +36,19 @@ XMs7a d nb s7a vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps
 XMs7b s7a nb s7b vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78
 XMs7c s7b nb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78
 
-* Fold source at g, two PMOS units
+* Fold source at g, four PMOS units, 0.6 uA
+* 0.6 uA is the only pull-up of g, so it sets the slew of g on a falling input edge
 * no cascode, because g follows the supply
 XMg1a g pb g1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg1b g1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg2a g pb g2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg2b g2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg3a g pb g3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg3b g3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg4a g pb g4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg4b g4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cancel source into in, eleven PMOS units, 1.65 uA
+* Cancel source into in, nine PMOS units, 1.35 uA, all of M1b's current but the pedestal
 XMc1a cc pb c1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc1b c1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc2a cc pb c2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,14 +67,10 @@ XMc8a cc pb c8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 
 XMc8b c8 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc9a cc pb c9 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc9b c9 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMc10a cc pb c10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMc10b c10 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMc11a cc pb c11 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMc11b c11 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode, keeps the cancel current off the supply
 XMcc in pc cc vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=2 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
-* Replica follower makes vr, one M1b finger at a sixth of its current
+* Replica follower makes vr, one M1b finger at 0.3 uA
 XMr1a rc pb r1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr1b r1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr2a rc pb r2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -78,13 +79,14 @@ XMrc vr pc rc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 XMrep vss vfr vr vr sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Compensation at g, to vdd so that g follows the supply
-* 20/20, 20/20 and 20/10 lvt gates, 8.1 pF, keep the crossover under the in pole at ss_cold,
-* where the bias current and so gm of M1b are 30% low
+* four 20/20 lvt gates, 13.5 pF, with the 5 pF of mirror gate keep the crossover
+* near 130 kHz, under the in pole at ss_cold, where the bias current is 30% low
 XCg1 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCg2 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCg3 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 80 kohm puts a zero near the in pole, about 200 kHz
-XRz g gz vss sky130_fd_pr__res_xhigh_po w=0.35 l={10.5*rtc}
+XCg3 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCg4 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 75 kohm puts a zero near 150 kHz, beside the crossover, and a larger one rings on the 20% step
+XRz g gz vss sky130_fd_pr__res_xhigh_po w=0.35 l={10*rtc}
 
 * Wire loads
 Cwin in vss 50f

@@ -9,7 +9,4 @@ XMtp out_i load_en pad vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 * Inverter, load_en = not test, minimum size because test is static
 XMip load_en test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMin load_en test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Wire loads
-Cwp pad vss 50f
 .ends

@@ -64,7 +64,7 @@ def test_read_refuses_missing(tmp_path):
 
 # Pulse gain from a record
 
-def pulse_record(tmp_path, gain_ohm, rise, fall, sense_share=1.0 / 3.0):
+def pulse_record(tmp_path, gain_ohm, rise, fall, sense_share=figures.SENSE_RATIO):
     time = np.linspace(0.0, 130e-6, 2601)
     current = np.full_like(time, 0.1e-6)
     current[(time >= rise) & (time < fall)] = 1.2e-6
@@ -83,7 +83,7 @@ def test_pulse_refuses_flat_input(tmp_path):
     time = np.linspace(0.0, 1e-4, 100)
     flat = np.ones_like(time)
     write(tmp_path / "pulse.tran", ["time", "v(out)", "i(vpd)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"],
-          np.column_stack([time, 0.3 * flat, flat, 0.1 * flat, 0.85 * flat, 1.8 * flat]))
+          np.column_stack([time, 0.36 * flat, flat, 0.08 * flat, 0.85 * flat, 1.8 * flat]))
     with pytest.raises(figures.DataError, match="never changes"):
         figures.pulse(tmp_path)
 
@@ -98,11 +98,11 @@ def test_pulse_refuses_false_operating_point(tmp_path):
 @pytest.mark.parametrize(
     "out, sense, in_node, message",
     [
-        (0.5, 0.5 / 3, 0.85, None),
+        (0.45, 0.1, 0.85, None),
         (0.5, 880.0, 0.85, "sense at 880"),
         (-0.96, -0.32, 0.85, "out at -0.96"),
-        (0.5, 0.5 / 3, 2.5, "in at 2.5"),
-        (0.5, 0.2, 0.85, "not a third"),
+        (0.45, 0.1, 2.5, "in at 2.5"),
+        (0.45, 0.15, 0.85, "is not 0.2222 of out"),
     ],
 )
 def test_state_problem(out, sense, in_node, message):
@@ -119,7 +119,7 @@ def test_noise_adds_load_term(tmp_path):
     freq = np.logspace(0, 4, 81)
     density = np.full_like(freq, 1e-12)
     write(tmp_path / "noise.spec", ["frequency", "inoise_spectrum"], np.column_stack([freq, density]))
-    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.5, 0.5 / 3, 0.85, 1.8]])
+    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.45, 0.1, 0.85, 1.8]])
     (tmp_path / "noise.groups").write_text(
         "inoise_total = 1e-10\n"
         "inoise_total.m.xrx.xmirror.xm1a.msky130_fd_pr__pfet_01v8_lvt = 3e-11\n"
@@ -138,7 +138,7 @@ def test_noise_adds_load_term(tmp_path):
 def test_noise_refuses_missing_groups(tmp_path):
     freq = np.logspace(0, 4, 81)
     write(tmp_path / "noise.spec", ["frequency", "inoise_spectrum"], np.column_stack([freq, np.ones_like(freq) * 1e-12]))
-    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.5, 0.5 / 3, 0.85, 1.8]])
+    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.45, 0.1, 0.85, 1.8]])
     with pytest.raises(figures.DataError, match="no device noise totals"):
         figures.noise(tmp_path)
 

@@ -1,0 +1,74 @@
+# Layout drawing helpers
+
+units microns
+drc off
+snap internal
+
+proc um {value} {
+    return [format %.3f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Place a kit device with the corner of its boundary at x y and return its bounding box
+proc device {name type x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    set placed [box values]
+    select clear
+    return $placed
+}
+
+# Contacts centred on a point, with the metal around them
+proc mcon {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Wires of a given width between two points on one axis
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Label a port on the metal under a point
+proc pin {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# Flatten into the named cell, write the GDS and report Magic's full DRC
+# The GDS is written first, because the DRC run leaves the GDS output style
+# without the poly resistor implants.
+proc finish {cell path} {
+    select top cell
+    flatten $cell
+    load $cell
+    select top cell
+    file mkdir [file dirname $path]
+    gds write $path
+    puts "GDS $path"
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "DRC $cell: $errors errors"
+    if {$errors > 0} {
+        drc why
+        puts [drc listall why]
+    }
+}
