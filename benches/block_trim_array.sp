@@ -3,9 +3,9 @@
 
 * operating point of the channel at 1 uA and tt, kept at every corner
 Vdd vdd 0 dc {vdd}
-Vr vr 0 dc 0.94
+Vr vr 0 dc 0.93
 Vin in 0 dc 0.84
-Vout out 0 dc 0.4
+Vout out 0 dc 0.56
 Cpd in 0 20p
 Cadc out 0 5p
 

@@ -1,13 +1,13 @@
 * Corner prologue
 * The kit's res_xhigh_po loses its temperature coefficient in ngspice, so every
-* poly resistor length is scaled by rtc, the coefficient the model drops.
+* poly resistor length is scaled by rtc, the coefficient the model drops. rtc
+* is set from the deck's temperature without an operating point, because a
+* solve from the bare nodesets can overflow the resistor model.
 .param rtc=1
-Brtc rtc_probe 0 v=1-2.5e-3*(temper-27)
 Btemp temp_probe 0 v=temper
 .control
 set num_threads=1
-op
-let rtc_value = v(rtc_probe)
+let rtc_value = 1 - 2.5e-3 * ($temp - 27)
 alterparam rtc = $&rtc_value
 reset
 .endc

@@ -1,12 +1,12 @@
 * Input-referred noise
-.param code=8 test=0
+.param code=8 test=0 iin=1u
 .include spice/rx.spice
 .include benches/corner.inc
 .include benches/harness.inc
 Vdd vdd 0 dc {vdd}
 
 * photodiode at 1 uA, noiseless source
-Ipd in 0 dc 1u ac 1
+Ipd in 0 dc {iin} ac 1
 
 .control
 set wr_singlescale

@@ -27,6 +27,6 @@ Cwouti out_i 0 40f
 Cwout out 0 60f
 
 * Operating-point hints, as in the closed harness
-.nodeset v(out)=0.56 v(out_i)=0.56 v(inn)=0.56 v(in)=0.84 v(gf)={vdd-0.7} v(gm)={vdd-0.7} v(xtrim.sense)=0.125
-.nodeset v(vr)=0.93 v(pb)={vdd-0.73} v(pc)={vdd-0.98} v(nb)=0.87 v(nc)=1.05
-.nodeset v(xfvf.d)=0.43 v(vf)=0.56 v(vfr)=0.67
+.nodeset v(out)={0.06+0.5e6*iin} v(out_i)={0.06+0.5e6*iin} v(inn)={0.06+0.5e6*iin} v(xtrim.sense)={(0.06+0.5e6*iin)*2/9}
+.nodeset v(in)=0.84 v(gf)={vdd-0.62-0.08e6*iin} v(gm)={vdd-0.62-0.08e6*iin} v(vr)=0.93 v(pb)={vdd-0.73} v(pc)={vdd-0.98}
+.nodeset v(nb)=0.87 v(nc)=1.05 v(xfvf.d)=0.43 v(vf)=0.56 v(vfr)=0.67

@@ -1,5 +1,5 @@
 * Supply current
-.param code=8 test=0
+.param code=8 test=0 iin=1u
 .include spice/rx.spice
 .include benches/corner.inc
 .include benches/harness.inc
@@ -8,7 +8,7 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 
 * photodiode at 1 uA
-Ipd in 0 dc 1u
+Ipd in 0 dc {iin}
 
 .control
 set wr_singlescale

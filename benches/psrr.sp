@@ -1,12 +1,12 @@
 * Supply rejection
-.param code=8 test=0
+.param code=8 test=0 iin=1u
 .include spice/rx.spice
 .include benches/corner.inc
 .include benches/harness.inc
 Vdd vdd 0 dc {vdd} ac 1
 
 * photodiode at 1 uA
-Ipd in 0 dc 1u
+Ipd in 0 dc {iin}
 
 .control
 set wr_singlescale

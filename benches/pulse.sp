@@ -1,5 +1,5 @@
 * Pulse transimpedance
-.param code=8 test=0
+.param code=8 test=0 iin=0.1u
 .include spice/rx.spice
 .include benches/corner.inc
 .include benches/harness.inc

@@ -1,12 +1,12 @@
 * Bias start-up from zero
-.param code=8 test=0 ramp=1u hold=0
+.param code=8 test=0 iin=1u ramp=1u hold=0
 .include spice/rx.spice
 .include benches/corner.inc
 .include benches/harness.inc
 
 * supply from 0 V, every node at 0 V
 Vdd vdd 0 pwl(0 {hold*vdd} {ramp} {vdd})
-Ipd in 0 dc 1u
+Ipd in 0 dc {iin}
 
 * pb starts at 0 V like every node, which turns the core hard on when the
 * supply is already up in the forced run

@@ -20,8 +20,8 @@ Vr3s r3s 0 {vin_set+0.005}
 Vr3d r3d 0 {vin_set}
 Vr3g r3g 0 {vsense_set}
 Vr3b r3b 0 {vr_set}
-Xm3_copy r3d r3g r3s r3b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5.95 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xm4_copy r3d r3g r3s r3b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xm3_copy r3d r3g r3s r3b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.975 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xm4_copy r3d r3g r3s r3b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * one sink unit with its drain on d
 Vsd sd 0 {vd_set}
 Vsg sg 0 {vnb_set}

@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before and during the first circuit. Every finding
-below was worked as a concrete case. The first twelve (R) come from the review
-of the plan. The last four (S) come from a second reading of the plan and the
-specification and were each checked with the shortest simulation that shows
-them. "Later" names the part that will cover a finding once it is built; those
+The plan was reviewed twice before and during the first circuit, and the
+first circuit was reviewed once more. Every finding below was worked as a
+concrete case. The first twelve (R) come from the review of the plan. The
+four S findings come from a second reading of the plan and the specification
+and were each checked with the shortest simulation that shows them. The nine
+C findings come from the review of the first circuit at its corners, at six
+crossings of the ranges and under mismatch. "Later" names the part that will cover a finding once it is built; those
 parts stand on ``signoff/pending``. The figures in the failing cases of R1 to
 R12 are the reviewers' hand estimates for the plan. Those of S1 to S3 come from
 schematic simulations of this circuit: pad sweeps of the whole channel in test
@@ -35,7 +37,8 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
      - Serious
      - Wells of M1b, the replica, M3, M4 and the array switches sit on their
        own sources (``in`` or ``vr``).
-     - ``psrr`` at three corners. LVS of the drawn FVF and trim array later.
+     - ``psrr`` at three corners, LVS of the drawn ``fvf`` and ``trim_array``,
+       and the planted fault ``follower_well_on_vdd`` (``psrr``)
    * - R3
      - The top of the output range is 0.81 to 0.86 V at ss_cold with the
        pedestal at its maximum, above a 0.8 V follower window.
@@ -60,8 +63,8 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
      - Serious
      - M1's source-drain voltage is set by conductance, so that go1 and go2
        differ by at most 4 nS.
-     - ``window`` (``go_difference_ns``) and ``psrr``. Open at ss_cold, where
-       the difference is 5.0 nS so that M3 and M4 stay in triode (R4)
+     - ``window`` (``go_difference_ns``) and ``psrr`` at three corners, and
+       at six crossings by ``make crossings`` (C2)
    * - R7
      - At ff_hot and 0.1 uA the output is 85 mV, below the input range of an
        NMOS-input or PMOS-on-NMOS-mirror follower.
@@ -136,3 +139,68 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
      - The model row will subtract signed current changes between 0.1 and
        0.7 V before taking the magnitude.
      - Later: the ``model`` bench
+   * - C1
+     - A full-scale pulse (0.1 to 1.2 uA and back) overshoots 31.5% at tt and
+       36.8% at ss_cold, and ``out`` falls to 14 mV after the falling edge,
+       below the follower's 85 mV floor. ``gain_kohm`` reads only settled
+       values.
+     - Serious
+     - The falling edge was the slew of ``g``, whose only pull-up was the
+       0.3 uA fold source. It now has 0.6 uA, with the cancel source two
+       units smaller, so power and pedestal are unchanged. The rising edge
+       was the follower, see ``doc/notes/follower-class-ab.md``.
+     - ``pulse`` rows ``pulse_rise_overshoot``, ``pulse_fall_undershoot`` and
+       ``pulse_floor`` at three corners, and at six crossings
+   * - C2
+     - At the crossings ``window_go`` reaches 9.3 nS and ``window_triode``
+       is -3 mV (sf, 1.62 V, 0 C).
+     - Serious
+     - Sense tap at 2/9 of ``out``, mirror halves 10/20, ``vf`` string 99 um,
+       M3 and M4 segments half as long.
+     - ``window`` at three corners, ``make crossings`` (``doc/crossings.md``)
+   * - C3
+     - The trimmed output conductance is no nearer zero than the reset
+       code's, the reset code fails only at ff_hot under mismatch, and the
+       guard band keeps the 1 Gohm stretch row out of reach.
+     - Serious
+     - The untrimmed yield and the drift of gout at the frozen code are
+       printed. The drift was not reduced, so the guard band stays at 0.65.
+     - ``untrimmed_yield`` at three corners over 40 samples, ``trim``
+       figures ``drift_*_ns`` at tt
+   * - C4
+     - The transimpedance margin has no mismatch run.
+     - Serious
+     - A row of the project's configuration holds every one of 40 samples.
+     - ``function_mismatch`` at ss_cold and ff_hot
+   * - C5
+     - A record with a truncated exponent is accepted and moves the code.
+     - Serious
+     - Currents outside 0.5 to 2 uA, or more than 10% from their code's
+       median, are refused.
+     - ``tests/test_trim.py`` with ``trim_bad_exponent.csv`` and
+       ``trim_bad_spread.csv``
+   * - C6
+     - A part that no code trims exits 0.
+     - Minor
+     - Exit 1 with the reason. Garbled records exit 2.
+     - ``tests/test_trim.py`` with the ``trim_reject_*`` cases
+   * - C7
+     - The tester forces the pad with an ideal source.
+     - Minor
+     - 1 kohm in series, the current read at the source.
+     - ``trim``, ``linearity``, ``tests/test_trim.py``
+   * - C8
+     - The retry that approaches a false operating point in 1 mV steps sets
+       CI's tail at 18 to 25 minutes.
+     - Serious
+     - A false point is solved alone from its neighbour's full state first,
+       then approached in 10 mV and 1 mV steps.
+     - CI's printed time per configuration
+   * - C9
+     - The ``window`` bench reads devices by instance name, which extraction
+       renumbers.
+     - Serious
+     - go1 and go2 from a copy of the mirror block, thresholds and
+       saturation voltages from kit devices, all held at the channel's node
+       voltages. ``d`` and ``sense`` are labelled in the layouts.
+     - ``window`` on the extracted core at three corners

@@ -72,3 +72,40 @@ proc finish {cell path} {
         puts [drc listall why]
     }
 }
+
+# Tap strips, horizontal or vertical, with contacts and metal along them
+# The ends reach half a contact past the given points, so strips that meet
+# at a corner overlap in one square contact.
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set contact nsc
+        set diffusion nsd
+    } else {
+        set contact psc
+        set diffusion psd
+    }
+    set x1 [expr {$x1 - 0.085}]
+    set y1 [expr {$y1 - 0.085}]
+    set x2 [expr {$x2 + 0.085}]
+    set y2 [expr {$y2 + 0.085}]
+    if {$y2 - $y1 < $x2 - $x1} {
+        set along {1 0}
+    } else {
+        set along {0 1}
+    }
+    lassign $along ax ay
+    rect $contact $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 - 0.08 * $ax}] [expr {$y1 - 0.08 * $ay}] [expr {$x2 + 0.08 * $ax}] [expr {$y2 + 0.08 * $ay}]
+    rect $diffusion [expr {$x1 - 0.12 * $ax}] [expr {$y1 - 0.12 * $ay}] [expr {$x2 + 0.12 * $ax}] [expr {$y2 + 0.12 * $ay}]
+    rect metal1 [expr {$x1 - 0.06 * $ax - 0.03 * $ay}] [expr {$y1 - 0.06 * $ay - 0.03 * $ax}] \
+        [expr {$x2 + 0.06 * $ax + 0.03 * $ay}] [expr {$y2 + 0.06 * $ay + 0.03 * $ax}]
+}
+
+# Closed tap ring through the four corner points
+proc tap_ring {kind x1 y1 x2 y2} {
+    tap $kind $x1 $y1 $x2 $y1
+    tap $kind $x1 $y2 $x2 $y2
+    tap $kind $x1 $y1 $x1 $y2
+    tap $kind $x2 $y1 $x2 $y2
+}

@@ -5,6 +5,10 @@ load trim_array_parts -force
 
 set pitch 1.06
 set base 1.2
+set m3_length 2.975
+set m4_length 10
+set m3_height [expr {$m3_length + 0.94}]
+set m4_height [expr {$m4_length + 0.94}]
 
 # Stack of lvt segments from left to right, turned so the gates share one poly sheet
 # Each segment is 1.42 um wide, so at a pitch of 1.06 um the gate contact
@@ -46,46 +50,18 @@ proc node {x k} {
     return [expr {$x + $k * $pitch + 0.18}]
 }
 
-# Tap strips, horizontal or vertical, with contacts and metal along them
-# The ends reach half a contact past the given points, so strips that meet
-# at a corner overlap in one square contact.
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set contact nsc
-        set diffusion nsd
-    } else {
-        set contact psc
-        set diffusion psd
-    }
-    set x1 [expr {$x1 - 0.085}]
-    set y1 [expr {$y1 - 0.085}]
-    set x2 [expr {$x2 + 0.085}]
-    set y2 [expr {$y2 + 0.085}]
-    if {$y2 - $y1 < $x2 - $x1} {
-        set along {1 0}
-    } else {
-        set along {0 1}
-    }
-    lassign $along ax ay
-    rect $contact $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 - 0.08 * $ax}] [expr {$y1 - 0.08 * $ay}] [expr {$x2 + 0.08 * $ax}] [expr {$y2 + 0.08 * $ay}]
-    rect $diffusion [expr {$x1 - 0.12 * $ax}] [expr {$y1 - 0.12 * $ay}] [expr {$x2 + 0.12 * $ax}] [expr {$y2 + 0.12 * $ay}]
-    rect metal1 [expr {$x1 - 0.06 * $ax - 0.03 * $ay}] [expr {$y1 - 0.06 * $ay - 0.03 * $ax}] \
-        [expr {$x2 + 0.06 * $ax + 0.03 * $ay}] [expr {$y2 + 0.06 * $ay + 0.03 * $ax}]
-}
-
 # M3, 28 segments in code order from vr, and M4, 21 segments
 set m3_x 0
 set m4_x 34.0
-set m3_gate [stack m3_ 28 5.95 $m3_x $base]
-set m4_gate [stack m4_ 21 20 $m4_x $base]
-set m4_top [expr {$base + 20.94}]
+set m3_gate [stack m3_ 28 $m3_length $m3_x $base]
+set m4_gate [stack m4_ 21 $m4_length $m4_x $base]
+set m4_top [expr {$base + $m4_height}]
 set m4_right [expr {$m4_x + 20 * $pitch + 1.42}]
 
 # One n-well on vr around M3, the switches and M4
+set switch_y [expr {$base + $m3_height + 0.7}]
 set well_left -1.2
-set well_low_top 11.5
+set well_low_top [expr {$switch_y + 2.71}]
 set well_right [expr {$m4_right + 1.2}]
 set well_top [expr {$m4_top + 0.86}]
 rect nwell $well_left 0 $well_right $well_low_top
@@ -111,7 +87,6 @@ rect metal1 [expr {$m3_x + 27 * $pitch + 0.5}] [expr {$base + 0.21}] [expr {$m4_
 
 # Shorting switches above their bit groups
 # Each switch sits between the two stack nodes that it shorts.
-set switch_y [expr {$base + 6.89 + 0.7}]
 set strip_y [expr {$switch_y + 0.81}]
 set gate_y [expr {$switch_y + 1.63}]
 set a3 [node $m3_x 13]
@@ -126,7 +101,7 @@ foreach {bit from to} $switches {
     wire metal1 0.23 $from $strip_y [expr {$centre($bit) - 0.32}] $strip_y
     wire metal1 0.23 [expr {$centre($bit) + 0.32}] $strip_y $to $strip_y
 }
-set m3_top [expr {$base + 6.89 - 0.44}]
+set m3_top [expr {$base + $m3_height - 0.44}]
 foreach x [list $a3 $a2 $a1 $a0] {
     wire metal1 0.23 $x $m3_top $x $strip_y
 }
@@ -134,11 +109,11 @@ wire metal1 0.23 $in_x [expr {$base + 0.325}] $in_x $strip_y
 
 # Switch drivers in their own well on vdd
 # Each inverter stands above its switch: nfet, shared gate pads, pfet.
-set vss_y 12.3
-set nfet_y 12.8
-set pfet_y 14.1
-set vdd_y 15.6
-set link_y 13.95
+set vss_y [expr {$well_low_top + 0.8}]
+set nfet_y [expr {$vss_y + 0.5}]
+set pfet_y [expr {$vss_y + 1.8}]
+set vdd_y [expr {$vss_y + 3.3}]
+set link_y [expr {$vss_y + 1.65}]
 set driver_left [expr {$centre(3) - 1.4}]
 set driver_right [expr {$centre(0) + 1.4}]
 rect nwell $driver_left $pfet_y $driver_right [expr {$vdd_y + 0.3}]
@@ -191,14 +166,16 @@ proc row {r} {
 }
 
 # Join the segments end to end, out on row 1 and vss on row 9
-foreach {side first} {-1 1 -1 3 -1 5 -1 7 1 2 1 4 1 6 1 8} {
+# out enters on the left, so the sense tap two segments above vss falls on
+# the right, next to the gate buses.
+foreach {side first} {1 1 1 3 1 5 1 7 -1 2 -1 4 -1 6 -1 8} {
     set x1 [expr {$divider_x + $side * 22.6}]
     set x2 [expr {$divider_x + $side * 24.4}]
     rect metal1 [expr {min($x1, $x2)}] [expr {[row $first] - 0.125}] \
         [expr {max($x1, $x2)}] [expr {[row [expr {$first + 1}]] + 0.125}]
 }
-rect metal1 [expr {$divider_x + 22.6}] [expr {[row 1] - 0.125}] [expr {$divider_x + 24.4}] [expr {[row 1] + 0.125}]
-rect metal1 [expr {$divider_x - 24.4}] [expr {[row 9] - 0.125}] [expr {$divider_x - 22.6}] [expr {$divider_y + $ring}]
+rect metal1 [expr {$divider_x - 24.4}] [expr {[row 1] - 0.125}] [expr {$divider_x - 22.6}] [expr {[row 1] + 0.125}]
+rect metal1 [expr {$divider_x + 22.6}] [expr {[row 9] - 0.125}] [expr {$divider_x + 24.4}] [expr {$divider_y + $ring}]
 
 # Tie both ends of the dummies to the ring
 foreach side {-1 1} {
@@ -212,7 +189,7 @@ foreach side {-1 1} {
 set sense_x 32.0
 set sense_y -0.9
 set tap_x [expr {$divider_x + 23.5}]
-set tap_y [expr {([row 6] + [row 7]) / 2.0}]
+set tap_y [expr {([row 7] + [row 8]) / 2.0}]
 via1 $tap_x $tap_y
 wire metal2 0.3 $tap_x $tap_y $tap_x $sense_y
 wire metal2 0.3 $tap_x $sense_y $sense_x $sense_y
@@ -236,7 +213,7 @@ pin vdd metal1 [expr {$centre(3) - 0.395}] [expr {$vdd_y - 0.3}]
 pin vss metal1 [expr {$vss_x + 1.0}] $vss_y
 pin vr metal1 [expr {$m3_x + 0.71}] 1.0
 pin in metal1 [expr {$in_x + 1.0}] [expr {$base + 0.325}]
-pin out metal1 [expr {$divider_x + 23.5}] [row 1]
+pin out metal1 [expr {$divider_x - 23.5}] [row 1]
 foreach bit {3 2 1 0} {
     pin t$bit metal2 $centre($bit) [expr {$well_top - 0.2}]
 }

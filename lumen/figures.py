@@ -126,7 +126,19 @@ def pulse(folder):
     high = _settled(time, out, t_fall)
     i_low = _settled(time, current, t_rise)
     i_high = _settled(time, current, t_fall)
-    return {"gain_kohm": measure.gain(i_low, low, i_high, high) / 1e3}
+
+    # Judge each full-scale edge on its own part of the record
+    first = time < t_fall
+    rise = measure.step_figures(time[first], out[first], t_rise, "rise")
+    fall = measure.step_figures(time[~first], out[~first], t_fall, "fall")
+    lowest = float(np.min(out))
+    return {
+        "gain_kohm": measure.gain(i_low, low, i_high, high) / 1e3,
+        "rise_overshoot_pct": rise.overshoot_pct,
+        "fall_undershoot_pct": fall.overshoot_pct,
+        "out_min_v": lowest,
+        "floor_margin_v": lowest - OUTPUT_WINDOW[0],
+    }
 
 
 def ac(folder):

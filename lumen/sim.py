@@ -179,7 +179,7 @@ def _nodesets(state):
 def _sweep_body(title, code, test, source, vectors):
     """Deck body of one channel sweep, with the placeholders that checked_sweep fills."""
     return f"""* {title}
-.param code={code} test={test}
+.param code={code} test={test} iin=1u
 .include {ROOT / 'benches' / 'harness.inc'}
 SUPPLY
 GUESS

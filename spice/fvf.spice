@@ -1,4 +1,8 @@
 * Folded flipped voltage follower
+
+* Length scale of the poly resistors at 27 C, which every bench sets again
+* for its own temperature
+.param rtc=1
 .subckt fvf vdd vss in g vr pb pc nb nc vf vfr
 
 * Follower M1b, six 16/0.5 lvt fingers, 1.5 uA near weak inversion for gm over 20 pF
@@ -87,9 +91,4 @@ XCg3 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XCg4 vdd gz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 75 kohm puts a zero near 150 kHz, beside the crossover, and a larger one rings on the 20% step
 XRz g gz vss sky130_fd_pr__res_xhigh_po w=0.35 l={10*rtc}
-
-* Wire loads
-Cwin in vss 50f
-Cwg g vdd 40f
-Cwd d vss 20f
 .ends

@@ -14,7 +14,4 @@ XM2b out_i g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.5
 XMD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Wire loads
-Cwg g vdd 80f
-Cwo out_i vdd 30f
 .ends

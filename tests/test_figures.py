@@ -79,6 +79,24 @@ def test_pulse_gain_known(tmp_path):
     assert figures.pulse(tmp_path)["gain_kohm"] == pytest.approx(512.0, rel=1e-9)
 
 
+def test_pulse_edges_known(tmp_path):
+    # A 10% bump after the rise and a 4% dip after the fall, unequal so a swapped edge shows
+    time = np.linspace(0.0, 130e-6, 2601)
+    current = np.where((time >= 30e-6) & (time < 80e-6), 1.2e-6, 0.1e-6)
+    out = 0.05 + 500e3 * current
+    step = 500e3 * 1.1e-6
+    out[(time >= 31e-6) & (time < 32e-6)] += 0.10 * step
+    out[(time >= 85e-6) & (time < 86e-6)] -= 0.04 * step
+    write(tmp_path / "pulse.tran", ["time", "v(out)", "i(vpd)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"],
+          np.column_stack([time, out, current, out * figures.SENSE_RATIO, np.full_like(time, 0.85),
+                           np.full_like(time, 1.8)]))
+    result = figures.pulse(tmp_path)
+    assert result["rise_overshoot_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert result["fall_undershoot_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert result["out_min_v"] == pytest.approx(0.1 - 0.04 * step, rel=1e-9)
+    assert result["floor_margin_v"] == pytest.approx(0.1 - 0.04 * step - 0.085, rel=1e-9)
+
+
 def test_pulse_refuses_flat_input(tmp_path):
     time = np.linspace(0.0, 1e-4, 100)
     flat = np.ones_like(time)
