@@ -1,13 +1,12 @@
 * Corner prologue
-* The kit's res_xhigh_po loses its temperature coefficient in ngspice, so every
-* poly resistor length is scaled by rtc, the coefficient the model drops. rtc
-* is set from the deck's temperature without an operating point, because a
-* solve from the bare nodesets can overflow the resistor model.
-.param rtc=1
+* tempc is set from ngspice's own temperature without an operating point,
+* because a solve from the bare nodesets can overflow the resistor model
+.param tempc=27
+.include benches/resistor_tc.inc
 Btemp temp_probe 0 v=temper
+Brtc rtc_probe 0 v={rtc}
 .control
 set num_threads=1
-let rtc_value = 1 - 2.5e-3 * ($temp - 27)
-alterparam rtc = $&rtc_value
+alterparam tempc = $temp
 reset
 .endc

@@ -1,15 +1,28 @@
-"""Command benches: trim and linearity."""
+"""Command benches: pulse, trim and linearity."""
 
 import os
 import sys
 
-from lumen import measure, trim
+from pathlib import Path
+
+from lumen import figures, measure, trim
 from lumen.sim import PadBackend, SimulationError, Simulator, transfer
 
 # Production trim conditions, at which every part is trimmed once
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 LINEARITY_SWEEP = (0.1e-6, 1.2e-6, 0.05e-6)
+ROOT = Path(__file__).resolve().parent.parent
+
+# Ways into the pulse's operating point, tried in turn until the record's
+# state is the circuit's own: gmin stepping, plain Newton, a smaller gmin
+# and source stepping
+PULSE_STRATEGIES = (
+    ("stepping", True, ""),
+    ("continuation", False, ""),
+    ("small-gmin", True, ".options gmin=1e-13"),
+    ("source", True, ".options gminsteps=0"),
+)
 
 # Supply and temperature ends for the drift of the trimmed gout, at tt only
 DRIFT_CORNER = "tt"
@@ -41,6 +54,28 @@ def mismatch_sample():
 
 def _meets_flat(verification):
     return verification.flat_pct <= trim.FLAT_LIMIT_PCT and verification.gout > 0.0
+
+
+def pulse_bench():
+    """Full-scale pulse, run again from another start when it lands on a false root."""
+    simulator = Simulator.from_environment()
+    failures = []
+    for strategy, stepping, options in PULSE_STRATEGIES:
+        name = f"pulse_{strategy}"
+        body = "\n".join([
+            "* Full-scale pulse",
+            ".param code=8 test=0 iin=0.1u",
+            f".include {ROOT / 'benches' / 'harness.inc'}",
+            options,
+            f".include {ROOT / 'benches' / 'pulse.inc'}",
+        ])
+        try:
+            simulator.run(name, body, ["pulse.tran"], stepping=stepping, sweep_tolerance=False)
+            return figures.pulse(simulator.folder / name)
+        except (SimulationError, figures.DataError) as error:
+            failures.append(f"{strategy}: {error}")
+            print(f"pulse: {strategy} gave no valid record, trying the next start", file=sys.stderr)
+    raise SimulationError(f"no valid pulse record ({'; '.join(failures)})")
 
 
 def trim_part():
@@ -114,7 +149,7 @@ def linearity_bench():
     }
 
 
-BENCHES = {"trim": trim_bench, "linearity": linearity_bench}
+BENCHES = {"pulse": pulse_bench, "trim": trim_bench, "linearity": linearity_bench}
 
 
 def main(argv=None):

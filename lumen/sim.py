@@ -16,6 +16,8 @@ STRATEGIES = ("continuation", "stepping", "small-gmin", "power-up")
 APPROACH_STEPS = (0.01, 0.001)
 RECOVERED = re.compile(r"^Error: \S+, \S+ out of range for \^$")
 TIMEOUT_S = 600
+SWEEP_TOLERANCE = """* a sweep step moves the pad current by 0.1 nA, far under the default tolerance
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 itl2=20"""
 
 
 class SimulationError(RuntimeError):
@@ -67,18 +69,19 @@ class Simulator:
             raise SimulationError(f"{missing.args[0]} is not set; run this bench through signoff") from None
         return cls(header, netlist, folder, **conditions)
 
-    def run(self, name, body, outputs, stepping=False):
+    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True):
         """Run one deck and return the wrdata tables it wrote, by file name.
 
         stepping True skips the first plain Newton solve of every point
         (noopiter), which a sweep otherwise continues from its last point.
+        sweep_tolerance False keeps ngspice's default tolerances, which a
+        transient record needs no tighter.
         """
         self.runs += 1
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
 
         # Write the deck
-        rtc = 1.0 - 2.5e-3 * (self.temp - 27.0)
         header = re.sub(r"^(\.option.*?)\s+noopiter\b", r"\1", self.header, flags=re.M)
         if stepping:
             header += "\n.options noopiter"
@@ -86,10 +89,9 @@ class Simulator:
             header,
             f".include {self.netlist}",
             f".include {ROOT / 'spice' / 'rx.spice'}",
-            "* res_xhigh_po length scale for the temperature coefficient the model drops",
-            f".param rtc={rtc:.6f}",
-            "* a sweep step moves the pad current by 0.1 nA, far under the default tolerance",
-            ".options reltol=1e-5 abstol=1e-14 vntol=1e-8 itl2=20",
+            f".param tempc={self.temp:g}",
+            f".include {ROOT / 'benches' / 'resistor_tc.inc'}",
+            SWEEP_TOLERANCE if sweep_tolerance else "",
             body,
             ".end",
             "",

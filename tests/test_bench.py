@@ -1,0 +1,58 @@
+"""Pulse bench start strategies."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from lumen import bench, figures, sim  # noqa: E402
+
+COLUMNS = ["time", "v(out)", "i(vpd)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"]
+
+
+def pulse_record(path, sense_share):
+    time = np.linspace(0.0, 130e-6, 2601)
+    current = np.where((time >= 30e-6) & (time < 80e-6), 1.2e-6, 0.1e-6)
+    out = 0.05 + 500e3 * current
+    rows = np.column_stack([time, out, current, out * sense_share, np.full_like(time, 0.85), np.full_like(time, 1.8)])
+    lines = [" ".join(COLUMNS)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+class FakeSimulator:
+    """Writes a pulse record per strategy: the false root until the named one."""
+
+    def __init__(self, folder, good_from):
+        self.folder = folder
+        self.good_from = good_from
+        self.names = []
+
+    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True):
+        self.names.append(name)
+        folder = self.folder / name
+        folder.mkdir()
+        good = name.endswith(self.good_from)
+        pulse_record(folder / "pulse.tran", figures.SENSE_RATIO if good else 1000.0)
+        assert "pulse.inc" in body and not sweep_tolerance
+        return {}
+
+
+def test_pulse_tries_the_next_start(tmp_path, monkeypatch):
+    fake = FakeSimulator(tmp_path, "continuation")
+    monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
+    result = bench.pulse_bench()
+    assert fake.names == ["pulse_stepping", "pulse_continuation"]
+    assert result["gain_kohm"] == pytest.approx(500.0, rel=1e-9)
+
+
+def test_pulse_fails_when_every_start_is_false(tmp_path, monkeypatch):
+    fake = FakeSimulator(tmp_path, "never")
+    monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
+    with pytest.raises(sim.SimulationError, match="no valid pulse record .*source: .*false operating point"):
+        bench.pulse_bench()
+    assert len(fake.names) == len(bench.PULSE_STRATEGIES)
