@@ -7,7 +7,7 @@ PYTHON ?= python3
 VENV := build/venv
 CHANNEL := build/channel
 
-.PHONY: channel test bench signoff clean
+.PHONY: channel test bench signoff clean crossings
 
 # Pulse transimpedance and trim of one part at typical, without the
 # mismatch samples of the yield row. signoff keeps a command bench's
@@ -43,6 +43,10 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Shortest benches at the crossings of the ranges, recorded in doc/crossings.md
+crossings: layout $(VENV)/installed
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m lumen.crossings
 
 clean:
 	rm -rf build spec

@@ -2,7 +2,7 @@
 * tempc is set from ngspice's own temperature without an operating point,
 * because a solve from the bare nodesets can overflow the resistor model
 .param tempc=27
-.include benches/resistor_tc.inc
+.include resistor_tc.inc
 Btemp temp_probe 0 v=temper
 Brtc rtc_probe 0 v={rtc}
 .control

@@ -1,8 +1,8 @@
-"""Command benches: pulse, trim and linearity."""
+"""Command benches."""
 
 import os
+import re
 import sys
-
 from pathlib import Path
 
 from lumen import figures, measure, trim
@@ -14,15 +14,16 @@ TRIM_TEMP = 27.0
 LINEARITY_SWEEP = (0.1e-6, 1.2e-6, 0.05e-6)
 ROOT = Path(__file__).resolve().parent.parent
 
-# Ways into the pulse's operating point, tried in turn until the record's
-# state is the circuit's own: gmin stepping, plain Newton, a smaller gmin
-# and source stepping
-PULSE_STRATEGIES = (
+# Ways into a deck's operating point, tried in turn until its records hold
+# the circuit's own state: gmin stepping, plain Newton, a smaller gmin and
+# source stepping
+STARTS = (
     ("stepping", True, ""),
     ("continuation", False, ""),
     ("small-gmin", True, ".options gmin=1e-13"),
     ("source", True, ".options gminsteps=0"),
 )
+DECKS = ("pulse", "ac", "noise", "step", "follower", "fvf_loop", "startup", "psrr", "power", "window")
 
 # Supply and temperature ends for the drift of the trimmed gout, at tt only
 DRIFT_CORNER = "tt"
@@ -56,26 +57,32 @@ def _meets_flat(verification):
     return verification.flat_pct <= trim.FLAT_LIMIT_PCT and verification.gout > 0.0
 
 
-def pulse_bench():
-    """Full-scale pulse, run again from another start when it lands on a false root."""
+def deck_body(name):
+    """A bench deck of benches/ as the body of a channel run."""
+    path = ROOT / "benches" / f"{name}.sp"
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        if line.strip() in (".include spice/rx.spice", ".end"):
+            continue
+        lines.append(re.sub(r"^\.include benches/", f".include {ROOT / 'benches'}/", line))
+    return "\n".join(lines)
+
+
+def deck_bench(name):
+    """Run a bench deck, from another start whenever its records hold a false root."""
     simulator = Simulator.from_environment()
+    body = deck_body(name)
     failures = []
-    for strategy, stepping, options in PULSE_STRATEGIES:
-        name = f"pulse_{strategy}"
-        body = "\n".join([
-            "* Full-scale pulse",
-            ".param code=8 test=0 iin=0.1u",
-            f".include {ROOT / 'benches' / 'harness.inc'}",
-            options,
-            f".include {ROOT / 'benches' / 'pulse.inc'}",
-        ])
+    for start, stepping, options in STARTS:
+        folder = f"{name}_{start}"
         try:
-            simulator.run(name, body, ["pulse.tran"], stepping=stepping, sweep_tolerance=False)
-            return figures.pulse(simulator.folder / name)
+            simulator.run(folder, f"{options}\n{body}", [], stepping=stepping, sweep_tolerance=False,
+                          temperature_scale=False)
+            return figures.BENCHES[name](simulator.folder / folder)
         except (SimulationError, figures.DataError) as error:
-            failures.append(f"{strategy}: {error}")
-            print(f"pulse: {strategy} gave no valid record, trying the next start", file=sys.stderr)
-    raise SimulationError(f"no valid pulse record ({'; '.join(failures)})")
+            failures.append(f"{start}: {error}")
+            print(f"{name}: the {start} start gave no valid record, trying the next", file=sys.stderr)
+    raise SimulationError(f"no valid {name} record ({'; '.join(failures)})")
 
 
 def trim_part():
@@ -149,7 +156,8 @@ def linearity_bench():
     }
 
 
-BENCHES = {"pulse": pulse_bench, "trim": trim_bench, "linearity": linearity_bench}
+BENCHES = {"trim": trim_bench, "linearity": linearity_bench}
+BENCHES.update({name: (lambda name=name: deck_bench(name)) for name in DECKS})
 
 
 def main(argv=None):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
+RECEIVER = "signoff/receiver.toml"
+LIMITS = "signoff/receiver.limits.toml"
 BENCHES = ("window", "psrr", "pulse", "trim", "step", "fvf_loop", "follower", "startup")
 ROW = re.compile(r"^row (?P<name>[^,]+), (?P<verdict>[^:]+): (?P<value>\S+)(?: (?P<unit>[^\s(]+))? "
                  r"\((?P<limit>[^)]*)\) at (?P<where>[^,\s]+)")
@@ -21,46 +23,63 @@ class CrossingError(RuntimeError):
     """A crossing run that could not be read."""
 
 
-def crossing_corners(config=ROOT / CONFIG):
+def load(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def crossing_corners():
     """Corners that the crossings configuration adds to the locked ones."""
-    with open(config, "rb") as handle:
-        table = tomllib.load(handle)
-    corners = [corner for corner in table.get("corner", [])]
+    corners = load(CONFIG).get("corner", [])
     if not corners:
-        raise CrossingError(f"{config}: no [[corner]] tables")
+        raise CrossingError(f"{CONFIG}: no [[corner]] tables")
     return corners
 
 
-def run_crossing(corner, benches, out_root, cores):
-    """Run the benches at one crossing and return signoff's row lines."""
-    name = corner["name"]
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", name, "--samples", "0",
-               "-j", str(cores), "--out", str(out_root / name)]
-    print(f"crossings: {name}: {' '.join(command)}", flush=True)
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out_root / f"{name}.log").write_text(completed.stdout + completed.stderr)
+def rows_by_name():
+    """Every row of the channel, by name."""
+    rows = {}
+    for path in (LIMITS, RECEIVER):
+        for spec in load(path).get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def parse(stdout):
     rows = []
-    for line in completed.stdout.splitlines():
+    for line in stdout.splitlines():
         match = ROW.match(line)
         if match:
-            rows.append({**match.groupdict(), "unit": match["unit"] or ""})
+            rows.append({**match.groupdict(), "unit": match["unit"] or "", "reason": ""})
             continue
         match = UNMEASURED.match(line)
         if match:
             rows.append({"name": match["name"], "verdict": "not measured", "value": "", "unit": "",
-                         "limit": match["reason"][:80], "where": match["where"]})
-    print(f"crossings: {name}: {len(rows)} rows, exit {completed.returncode}", flush=True)
-    return corner, rows, completed.returncode
+                         "limit": "", "where": match["where"], "reason": match["reason"]})
+    return rows
 
 
-def bench_of(row_name, config=ROOT / CONFIG):
-    """Bench whose figure a row reads, from the configurations that the crossings include."""
-    figures = {}
-    for path in (ROOT / "signoff/receiver.limits.toml", ROOT / "signoff/receiver.toml"):
-        with open(path, "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                figures[spec["name"]] = spec["figure"]
-    return figures.get(row_name, "?").split(".")[0]
+def simulate(config, corner, benches, out, cores):
+    command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--samples", "0",
+               "-j", str(cores), "--out", str(out)]
+    print(f"crossings: {corner}: {' '.join(command)}", flush=True)
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "signoff.log").write_text(completed.stdout + completed.stderr)
+    rows = parse(completed.stdout)
+    print(f"crossings: {corner}: {len(rows)} rows, exit {completed.returncode}", flush=True)
+    return rows, completed.returncode
+
+
+def run_crossing(corner, out_root, cores):
+    """Run the benches at one crossing."""
+    name = corner["name"]
+    rows, status = simulate(CONFIG, name, BENCHES, out_root / name, cores)
+    return corner, [row for row in rows if row["where"] == name], status
+
+
+def describe(corner):
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {corner.get('res', 'typical')}"
 
 
 def commit():
@@ -69,44 +88,43 @@ def commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True)
     if head.returncode != 0:
-        return "unknown commit"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+        return "an unknown commit"
+    return "commit " + head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def describe(corner):
-    passives = corner.get("res", "typical")
-    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {passives}"
-
-
-def write_report(results, path, command_line, netlist):
+def write_report(results, specs, path):
     lines = [
         "# Crossings",
         "",
         f"Each block's shortest bench was run once at every crossing of the supply, temperature, process and "
-        f"passive ranges, {netlist}, by `{command_line}` on commit {commit()}, "
-        f"{datetime.date.today().isoformat()}. The verdicts are the sign-off command's own. A row that misses "
-        f"here is listed as missed, and its crossing is kept in CI as a corner or a row, or stands in "
-        f"`signoff/pending`.",
+        f"passive ranges by `make crossings`, on {commit()}, {datetime.date.today().isoformat()}. The mirror, "
+        f"FVF, trim array and trim pad are extracted from their layouts, and the other blocks are schematic. "
+        f"The verdicts are the sign-off command's own. Rows that name their own corners (typical only, or the "
+        f"mismatch rows) do not apply at a crossing and are left out.",
         "",
         "| Crossing | Bench | Row | Value | Limit | Verdict |",
         "|---|---|---|---|---|---|",
     ]
-    failed = 0
+    missed = 0
     for corner, rows, status in results:
-        if status != 0 and not rows:
+        if not rows:
             lines.append(f"| {corner['name']} ({describe(corner)}) | all | no rows | | | run failed, exit {status} |")
-            failed += 1
+            missed += 1
             continue
         for row in rows:
-            if row["where"] != corner["name"]:
+            spec = specs.get(row["name"], {})
+            if "corners" in spec:
                 continue
             value = f"{row['value']} {row['unit']}".strip()
-            lines.append(f"| {corner['name']} ({describe(corner)}) | {bench_of(row['name'])} | {row['name']} | "
-                         f"{value} | {row['limit']} | {row['verdict']} |")
-            if not row["verdict"].startswith(("met", "measured")):
-                failed += 1
+            verdict = row["verdict"] + (" (stretch row)" if spec.get("stretch") else "")
+            if row["verdict"] == "not measured":
+                verdict += f": {row['reason'][:90]}"
+            lines.append(f"| {corner['name']} ({describe(corner)}) | {spec.get('figure', '?').split('.')[0]} | "
+                         f"{row['name']} | {value} | {row['limit']} | {verdict} |")
+            if not spec.get("stretch") and not row["verdict"].startswith("met"):
+                missed += 1
     path.write_text("\n".join(lines) + "\n")
-    return failed
+    return missed
 
 
 def main(argv=None):
@@ -119,15 +137,14 @@ def main(argv=None):
 
     # Run every crossing
     out_root = ROOT / args.out
-    out_root.mkdir(parents=True, exist_ok=True)
+    specs = rows_by_name()
     corners = crossing_corners()
     with ThreadPoolExecutor(args.parallel) as pool:
-        results = list(pool.map(lambda corner: run_crossing(corner, BENCHES, out_root, args.cores), corners))
+        results = list(pool.map(lambda corner: run_crossing(corner, out_root, args.cores), corners))
 
     # Record the table, failures included
-    netlist = "with the drawn blocks extracted where signoff/receiver.toml names their layouts"
-    failed = write_report(results, ROOT / args.report, "make crossings", netlist)
-    print(f"crossings: wrote {args.report}, {failed} rows missed or not measured", flush=True)
+    missed = write_report(results, specs, ROOT / args.report)
+    print(f"crossings: wrote {args.report}, {missed} binding rows missed or not measured", flush=True)
     return 0
 
 

@@ -69,13 +69,14 @@ class Simulator:
             raise SimulationError(f"{missing.args[0]} is not set; run this bench through signoff") from None
         return cls(header, netlist, folder, **conditions)
 
-    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True):
+    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):
         """Run one deck and return the wrdata tables it wrote, by file name.
 
         stepping True skips the first plain Newton solve of every point
         (noopiter), which a sweep otherwise continues from its last point.
         sweep_tolerance False keeps ngspice's default tolerances, which a
-        transient record needs no tighter.
+        transient record needs no tighter. temperature_scale False leaves the
+        poly resistor scale to a body that includes benches/corner.inc.
         """
         self.runs += 1
         folder = self.folder / name
@@ -89,8 +90,8 @@ class Simulator:
             header,
             f".include {self.netlist}",
             f".include {ROOT / 'spice' / 'rx.spice'}",
-            f".param tempc={self.temp:g}",
-            f".include {ROOT / 'benches' / 'resistor_tc.inc'}",
+            f".param tempc={self.temp:g}" if temperature_scale else "",
+            f".include {ROOT / 'benches' / 'resistor_tc.inc'}" if temperature_scale else "",
             SWEEP_TOLERANCE if sweep_tolerance else "",
             body,
             ".end",

@@ -1,4 +1,4 @@
-"""Pulse bench start strategies."""
+"""Bench starts."""
 
 import sys
 from pathlib import Path
@@ -32,20 +32,20 @@ class FakeSimulator:
         self.good_from = good_from
         self.names = []
 
-    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True):
+    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):
         self.names.append(name)
         folder = self.folder / name
         folder.mkdir()
         good = name.endswith(self.good_from)
         pulse_record(folder / "pulse.tran", figures.SENSE_RATIO if good else 1000.0)
-        assert "pulse.inc" in body and not sweep_tolerance
+        assert "harness.inc" in body and not sweep_tolerance and not temperature_scale
         return {}
 
 
 def test_pulse_tries_the_next_start(tmp_path, monkeypatch):
     fake = FakeSimulator(tmp_path, "continuation")
     monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
-    result = bench.pulse_bench()
+    result = bench.deck_bench("pulse")
     assert fake.names == ["pulse_stepping", "pulse_continuation"]
     assert result["gain_kohm"] == pytest.approx(500.0, rel=1e-9)
 
@@ -54,5 +54,12 @@ def test_pulse_fails_when_every_start_is_false(tmp_path, monkeypatch):
     fake = FakeSimulator(tmp_path, "never")
     monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
     with pytest.raises(sim.SimulationError, match="no valid pulse record .*source: .*false operating point"):
-        bench.pulse_bench()
-    assert len(fake.names) == len(bench.PULSE_STRATEGIES)
+        bench.deck_bench("pulse")
+    assert len(fake.names) == len(bench.STARTS)
+
+
+def test_deck_body_reads_the_bench_deck():
+    body = bench.deck_body("ac")
+    assert ".include spice/rx.spice" not in body and ".end" not in body.split()
+    assert f".include {ROOT / 'benches'}/harness.inc" in body
+    assert body.splitlines()[0].startswith(".param")

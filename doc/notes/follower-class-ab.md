@@ -32,6 +32,6 @@ Released with `out` and `out_i` near vdd, above the input range, the follower re
 
 The supply current at tt is 10.15 uA, as before. At the six crossings of the ranges the rising overshoot is at most 0.002% and the margin at least 66 degrees. The worst overshoot of the `step` bench at ss_cold fell from 3.6% to 0.004%.
 
-The falling edge still takes `out` below the 85 mV floor (44 mV at tt, 18 mV at ss_cold). `out_i` itself undershoots there. With an ideal follower in its place `out_i` falls to 36 mV at tt and 3.6 mV at ss_cold, so that part belongs to the input stage.
+On the falling edge `out_i` itself undershot, to 36 mV at tt and 3.6 mV at ss_cold with an ideal follower in a scratch copy of the bench, because `g` slewed on the 0.3 uA fold source. That part was fixed in the input stage (`doc/notes/pulse-edges.md`).
 
 Figures are from the schematic: `pulse` (a copy that also writes the follower's nodes, and one with an ideal follower), `follower`, `window`, `noise`, `power` and `step` benches at tt, ss_cold and ff_hot, and `pulse` and `follower` at the crossings.
