@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -23,7 +24,7 @@ STARTS = (
     ("small-gmin", True, ".options gmin=1e-13"),
     ("source", True, ".options gminsteps=0"),
 )
-DECKS = ("pulse", "ac", "noise", "step", "follower", "fvf_loop", "startup", "psrr", "power", "window")
+DECKS = ("pulse", "ac", "noise", "follower", "fvf_loop", "startup", "psrr", "power", "window")
 
 # Supply and temperature ends for the drift of the trimmed gout, at tt only
 DRIFT_CORNER = "tt"
@@ -68,21 +69,42 @@ def deck_body(name):
     return "\n".join(lines)
 
 
-def deck_bench(name):
-    """Run a bench deck, from another start whenever its records hold a false root."""
-    simulator = Simulator.from_environment()
-    body = deck_body(name)
+def solve(simulator, name, body, judge):
+    """Run a body from one start after another until judge accepts its folder, and return judge's result."""
     failures = []
     for start, stepping, options in STARTS:
         folder = f"{name}_{start}"
         try:
             simulator.run(folder, f"{options}\n{body}", [], stepping=stepping, sweep_tolerance=False,
                           temperature_scale=False)
-            return figures.BENCHES[name](simulator.folder / folder)
+            return judge(simulator.folder / folder)
         except (SimulationError, figures.DataError) as error:
             failures.append(f"{start}: {error}")
             print(f"{name}: the {start} start gave no valid record, trying the next", file=sys.stderr)
     raise SimulationError(f"no valid {name} record ({'; '.join(failures)})")
+
+
+def deck_bench(name):
+    """Run a bench deck, from another start whenever its records hold a false root."""
+    return solve(Simulator.from_environment(), name, deck_body(name), figures.BENCHES[name])
+
+
+def step_bench():
+    """The step deck at every code, each code from its own start, gathered for the figures."""
+    simulator = Simulator.from_environment()
+    body = deck_body("step")
+    gathered = simulator.folder / "step"
+    gathered.mkdir(parents=True, exist_ok=True)
+
+    def checked(folder):
+        path = folder / "step.tran"
+        figures.check_state(figures.read_wrdata(path), path)
+        return path
+
+    for code in trim.CODES:
+        coded = re.sub(r"^\.param code=\d+", f".param code={code}", body, count=1, flags=re.M)
+        shutil.copy(solve(simulator, f"step_code{code}", coded, checked), gathered / f"step_{code}")
+    return figures.step(gathered)
 
 
 def trim_part():
@@ -156,7 +178,7 @@ def linearity_bench():
     }
 
 
-BENCHES = {"trim": trim_bench, "linearity": linearity_bench}
+BENCHES = {"trim": trim_bench, "linearity": linearity_bench, "step": step_bench}
 BENCHES.update({name: (lambda name=name: deck_bench(name)) for name in DECKS})
 
 

@@ -63,3 +63,37 @@ def test_deck_body_reads_the_bench_deck():
     assert ".include spice/rx.spice" not in body and ".end" not in body.split()
     assert f".include {ROOT / 'benches'}/harness.inc" in body
     assert body.splitlines()[0].startswith(".param")
+
+
+class FakeStepSimulator:
+    """Writes one step record per code, false from the first start at code 3."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.names = []
+
+    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):
+        self.names.append(name)
+        folder = self.folder / name
+        folder.mkdir()
+        code = int(body.split(".param code=")[1].split()[0])
+        time = np.linspace(0.0, 120e-6, 2401)
+        current = np.where((time >= 20e-6) & (time < 70e-6), 1.2e-6, 1.0e-6)
+        out = 0.05 + 500e3 * current
+        out[(time >= 21e-6) & (time < 22e-6)] += 0.001 * (code + 1)
+        share = 1000.0 if name == "step_code3_stepping" else figures.SENSE_RATIO
+        rows = np.column_stack([time, out, current, out * share, np.full_like(time, 0.85), np.full_like(time, 1.8)])
+        lines = [" ".join(COLUMNS)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
+        (folder / "step.tran").write_text("\n".join(lines) + "\n")
+        return {}
+
+
+def test_step_solves_each_code_alone(tmp_path, monkeypatch):
+    fake = FakeStepSimulator(tmp_path)
+    monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
+    result = bench.step_bench()
+    assert "step_code3_continuation" in fake.names and "step_code4_continuation" not in fake.names
+    assert len(fake.names) == 17
+    # The bump grows with the code, so code 15 is the worst
+    assert result["worst_code"] == 15
+    assert result["overshoot_pct"] == pytest.approx(0.016 / 0.1 * 100.0, rel=1e-6)

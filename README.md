@@ -1,12 +1,12 @@
 # Athwart-Lumen
 
-Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel of a wearable health chip on SKY130. It turns 0.1 to 1.2 uA of photodiode current into a voltage for an ADC with a 500 kohm transimpedance, from a 1.62 to 1.98 V supply and 0 to 70 C. Its transimpedance element is a PMOS current mirror whose output conductance is nulled by error-current transistors M3 and M4. They sense a third of the output and inject a current into the mirror input, and M3 is a 4-bit array that a production trim sets once per part.
+Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel of a wearable health chip on SKY130. It turns 0.1 to 1.2 uA of photodiode current into a voltage for an ADC with a 500 kohm transimpedance, from a 1.62 to 1.98 V supply and 0 to 70 C. Its transimpedance element is a PMOS current mirror whose output conductance is nulled by error-current transistors M3 and M4. They sense 2/9 of the output and inject a current into the mirror input, and M3 is a 4-bit array that a production trim sets once per part.
 
 ```
  photodiode -> in --- fvf --g--> mirror M1:M2 --> out_i --+--> follower --> out (ADC, 5 pF)
  (20 pF)       ^                                          +--> load 500 kohm (off in test mode)
                |                                          +<-> trim_pad <-> pad
-               +--- trim_array M3, M4 <-- out / 3 <-------------------------- out
+               +--- trim_array M3, M4 <-- out * 2/9 <------------------------ out
  bias --> pb, pc, nb, nc, vf, vfr to the blocks           t[3:0], test from the trim register
 ```
 
@@ -15,15 +15,28 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `spi
 | Block | Ports | Contents |
 |---|---|---|
 | `bias` | vdd vss pb pc nb nc vf vfr | Weak-inversion beta multiplier (0.15 uA, PTAT) with start-up, PMOS cascode gate `pc`, NMOS reference `nb`, fold gate `nc`, follower gates `vf` and `vfr` from one resistor string |
-| `fvf` | vdd vss in g vr pb pc nb nc vf vfr | Follower M1b (well on `in`), fold device, sink, fold source, cascoded cancel source, replica follower making `vr`, 8.1 pF with an 80 kohm zero at `g` |
-| `mirror` | vdd in g out_i | M1 and M2 as lvt 5/20 halves placed ABBA, with dummies |
-| `trim_array` | vdd vss in vr out t0 t1 t2 t3 | Divider `out`/3 (3 Mohm), M3 as 28 segments of 0.42/5.95 um with shorting switches and drivers, fixed M4 |
-| `load` | top vss en | 500 kohm res_xhigh_po with a switch to ground |
-| `follower` | vdd vss inp inn out pb | Two-stage Miller OTA with a PMOS-input folded-cascode first stage |
+| `fvf` | vdd vss in g vr pb pc nb nc vf vfr | Follower M1b (1.5 uA, well on `in`), fold device, sink, 0.6 uA fold source, cascoded cancel source, replica follower making `vr` (well on `vr`), 13.5 pF with a 75 kohm zero at `g` |
+| `mirror` | vdd in g out_i | M1 and M2 as lvt 10/20 halves placed ABBA, with dummies |
+| `trim_array` | vdd vss in vr out t0 t1 t2 t3 | Divider with `sense` at 2/9 of `out` (3 Mohm), M3 as 28 segments of 0.42/2.975 um with shorting switches and drivers, fixed M4 of 21 segments of 0.42/10 um |
+| `load` | top vss en | 500 kohm res_xhigh_po in six 2/80.2 um segments, with a switch to ground |
+| `follower` | vdd vss inp inn out pb | Two-stage Miller OTA with a PMOS-input folded-cascode first stage and a class-AB output stage |
 | `trim_pad` | vdd vss out_i pad test load_en | Transmission gate from `out_i` to `pad`, `load_en` = not `test` |
 | `rx` | vdd vss in out pad t0 t1 t2 t3 test | The channel |
 
 The bias block has two lines more than the first plan: `pc` for the PMOS cascodes and `vfr` for the replica follower's gate, 0.1 V above `vf`.
+
+## Layout
+
+The mirror, FVF, trim array and trim pad are drawn by Magic scripts (`layout/BLOCK.tcl`) from the kit's device generators, and `make layout` writes their GDS into `build/layout/`. Each has its own configuration of kind analog (`signoff/BLOCK.toml`), which requires zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against its SPICE subcircuit, and one row measured by a testbench that holds the block alone. `signoff/receiver.toml` names the four layouts, so every channel bench simulates them from their extracted netlists (capacitance only) and the bias, load and follower as schematics. The extracted netlists drop the wire capacitors that the schematics of these blocks no longer carry.
+
+| Block | Area (um2) | Row of its own configuration | Layout |
+|---|---|---|---|
+| `mirror` | 1711 | Ratio error of M2 against M1 with equal drain voltages, at most 1% | D A B B A D in one row and one n-well, one gate line, equal drain wiring |
+| `fvf` | 8957 | Pedestal with its bias and a stand-in for M1, 0.05 to 0.25 uA | M1b and the replica in their own wells on `in` and `vr`, current units as arrays, four 20/20 gate capacitors |
+| `trim_array` | 1489 | Error-path current rises at every code step by at least 1% of code 0 | M3 in one row in code order from `vr`, switches beside their bit groups, one n-well on `vr`, divider as a matched row |
+| `trim_pad` | 121 | On-resistance to the pad at 1.2 uA, at most 5 kohm | Transmission gate and inverter in one row |
+
+The areas are the `CELL.area_um2` figures of the block configurations. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
 
 ## Results
 
@@ -70,35 +83,45 @@ The transimpedance moves with the poly load from 380 kohm (ff_hot, low sheet res
 
 ## Trim
 
-In test mode (`test` high) the load is off and a tester forces `pad` and reads its current at 1 uA of input. The procedure in `lumen/trim.py` measures codes 0 and 15 at 0.1 and 0.7 V, fits the array, and picks the highest code whose predicted output conductance stays at least 0.65 of the array's span inside the positive window. It then verifies the code with a 13-point sweep, judging the smallest local slope, and steps at most two codes. The guard band covers the drift of the null from 1.8 V and 27 C to the supply and temperature corners and the bend of the local slope along the sweep. Each part is trimmed once, at 1.8 V and 27 C, and the `trim` bench judges that frozen code at its corner.
+In test mode (`test` high) the load is off and a tester forces `pad` through its probe and reads the current at 1 uA of input. The procedure in `lumen/trim.py` measures codes 0 and 15 at 0.1 and 0.7 V, fits the array, and picks the highest code whose predicted output conductance stays at least 0.65 of the array's span inside the positive window. It then verifies the code with a 13-point sweep, judging the smallest local slope, and steps at most two codes. The guard band covers the drift of the null from 1.8 V and 27 C to the supply and temperature corners and the bend of the local slope along the sweep. Each part is trimmed once, at 1.8 V and 27 C, and the `trim` bench judges that frozen code at its corner.
 
 ```
 python3 -m lumen.trim --records tests/cases/trim_code7.csv
 ```
 
-reads a table of `code,vpad,ipad` records and prints the code and figures. It refuses missing, repeated, non-numeric or inconsistent records.
+reads a table of `code,vpad,ipad` records (lines that begin with `#` are comments) and prints the code and figures. The exit code tells the tester what to do with the part:
+
+| Exit | Meaning |
+|---|---|
+| 0 | Trimmed. The figures are printed |
+| 1 | Rejected: the array does not act, or no code leaves a positive output conductance and the flat row met. The reason goes to stderr |
+| 2 | Records refused: missing, repeated, non-numeric, outside 0.5 to 2 uA, or more than 10% from their code's median |
+
+At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (`make channel`, extracted core). These are the `drift_*_ns` figures of the `trim` bench.
 
 ## Using it
 
-You need ngspice, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3.11 with the packages in `requirements.txt` runs the trim procedure and the figure computations.
+You need ngspice, Magic, netgen, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3.11 runs the trim procedure, the figure computations and the benches' restarts, and `make test` makes its environment in `build/venv` from `requirements.txt`.
 
 ```
-make channel     # pulse transimpedance and trim of the whole channel at tt
-make test        # unit tests of the measurements and the trim procedure
+make test        # unit tests of the measurements, the benches' restarts and the trim procedure
+make layout      # draw the four blocks into build/layout
+make channel     # pulse transimpedance and the trim of one part at tt, with its progress
 make bench BENCH=step CORNER=ss_cold
+make crossings   # shortest benches at the six crossings of the ranges, into doc/crossings.md
 ```
 
-`.ci/run` installs the Python packages, runs the tests and then `signoff run` on every configuration in `signoff/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+`.ci/run` makes the environment, runs the tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`, printing the time of each. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Benches
 
-Every bench is an ngspice deck in `benches/` or a command in `lumen/bench.py`, and the figures come from `lumen/figures.py` and `lumen/measure.py`. The photodiode is a current source with 20 pF, trim and test inputs come through 1 kohm, and the output carries 5 pF. Every bench scales the res_xhigh_po lengths by 1 - 2.5e-3 (T - 27 C), the temperature coefficient that the kit's model loses in ngspice.
+Every bench is an ngspice deck in `benches/`, run by `python3 -m lumen.bench NAME`, and the figures come from `lumen/figures.py` and `lumen/measure.py`. The kit's poly resistor has false roots hundreds of volts out, so the command checks that every record holds the circuit's own state (`out`, `sense` and `in` inside the rails, `sense` at 2/9 of `out`) and solves the deck again from another start (gmin stepping, plain Newton, a smaller gmin, source stepping) until it does. The photodiode is a current source with 20 pF, trim and test inputs come through 1 kohm, the pad through the tester's 1 kohm probe, and the output carries 5 pF. Every bench scales the res_xhigh_po lengths by the kit model's own body coefficients (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 about 25 C, with rs the corner's sheet resistance), which ngspice drops because the body's value is an expression (`benches/resistor_tc.inc`).
 
 | Bench | Figures |
 |---|---|
-| `pulse` | `gain_kohm`, settled output change over a 0.1 to 1.2 uA pulse of 50 us |
+| `pulse` | `gain_kohm`, settled output change over a 0.1 to 1.2 uA pulse of 50 us; `rise_overshoot_pct` and `fall_undershoot_pct` of the two full-scale edges as a share of the step; `out_min_v` and `floor_margin_v`, the lowest output and its margin above 85 mV |
 | `linearity` | `dev_pct_fs`, largest deviation from the least-squares line over 0.1 to 1.2 uA after trim, as a share of the fitted span |
-| `trim` | `code`, `flat_pct`, `gout_ns` (smallest local slope), `flat_ok`, and the untrimmed figures at code 8, all at the corner after a trim at 1.8 V and 27 C |
+| `trim` | `code`, `flat_pct`, `gout_ns` (smallest local slope), `flat_ok`, the untrimmed figures and `untrimmed_ok` at code 8, all at the corner after a trim at 1.8 V and 27 C, and at tt the `drift_*_ns` figures |
 | `noise` | `in_rms_pa` from 1 Hz to 10 kHz at 1 uA with the load's 4kT/RL added, and the device groups |
 | `ac` | `f3db_khz` at 1 uA |
 | `step` | `overshoot_pct` and `ringing_pct`, worst of both edges of a 1.0 to 1.2 uA step at every code |
@@ -107,8 +130,17 @@ Every bench is an ngspice deck in `benches/` or a command in `lumen/bench.py`, a
 | `startup` | `started_pct`, bias current after a 1 us and a 1 ms supply ramp from zero against a forced start |
 | `psrr` | `psrr_db` at 1 kHz and 1 uA |
 | `power` | `idd_ua`, averaged from a transient after a supply ramp |
-| `window` | margins of the operating-point window at 0.1, 1 and 1.2 uA |
+| `window` | margins of the operating-point window at 0.1, 1 and 1.2 uA, go1 and go2 from a copy of the mirror block, thresholds and saturation voltages from kit devices, all held at the channel's node voltages |
+
+The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismatch samples at each corner, and `function_mismatch` runs the pulse on 40 samples at ss_cold and ff_hot.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The follower M1b's well on vdd instead of `in`, in the netlist and the layout alike | `tests/faults/follower_well_on_vdd.patch` | The `psrr` row of the channel, 34 to 35 dB at the three corners |
+| One M2 half's drain drawn on `in` instead of `out_i` | `tests/faults/mirror_drain_on_in.patch` | The mirror's LVS |
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the run that covers each. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
+`doc/design_review.rst` holds the review findings and the run that covers each. `doc/crossings.md` holds the results of `make crossings`. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
