@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once at every crossing of the supply, temperature, process and passive ranges by `make crossings`, on commit bd628b8 with uncommitted changes, 2026-12-25. The mirror, FVF, trim array and trim pad are extracted from their layouts, and the other blocks are schematic. The verdicts are the sign-off command's own. Rows that name their own corners (typical only, or the mismatch rows) do not apply at a crossing and are left out.
+Each block's shortest bench was run once at every crossing of the supply, temperature, process and passive ranges by `make crossings`, on commit a323669, 2026-12-25. The mirror, FVF, trim array and trim pad are extracted from their layouts, and the other blocks are schematic. The verdicts are the sign-off command's own. Rows that name their own corners (typical only, or the mismatch rows) do not apply at a crossing and are left out.
 
 | Crossing | Bench | Row | Value | Limit | Verdict |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Each block's shortest bench was run once at every crossing of the supply, temper
 | ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | trim | rout_positive | 1.8434 nS | at least 0 | met on the schematic |
 | ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | trim | flat_untrimmed | 0.0826095 % | no limit | measured on the schematic (stretch row) |
 | ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | trim | gout_untrimmed | 0.66536 nS | no limit | measured on the schematic (stretch row) |
-| ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | step | overshoot | 0.00011031 % | at most 5 | met on the schematic |
+| ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | step | overshoot | 0.000110301 % | at most 5 | met on the schematic |
 | ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | step | ringing | 0 % | at most 1 | met on the schematic |
 | ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | follower | follower_pm | 77.3957 deg | at least 55 | met on the schematic |
 | ff_hot_rhigh (ff, 1.98 V, 70 C, passives high) | fvf_loop | fvf_pm | 81.5921 deg | at least 55 | met on the schematic |
@@ -93,8 +93,8 @@ Each block's shortest bench was run once at every crossing of the supply, temper
 | sf_cold (sf, 1.62 V, 0 C, passives high) | trim | rout_positive | 5.56487 nS | at least 0 | met on the schematic |
 | sf_cold (sf, 1.62 V, 0 C, passives high) | trim | flat_untrimmed | 0.209565 % | no limit | measured on the schematic (stretch row) |
 | sf_cold (sf, 1.62 V, 0 C, passives high) | trim | gout_untrimmed | 2.60039 nS | no limit | measured on the schematic (stretch row) |
-| sf_cold (sf, 1.62 V, 0 C, passives high) | step | overshoot |  |  | not measured: the command of bench step exited with 1: bench: error: no valid step record (stepping: /wo |
-| sf_cold (sf, 1.62 V, 0 C, passives high) | step | ringing |  |  | not measured: the command of bench step exited with 1: bench: error: no valid step record (stepping: /wo |
+| sf_cold (sf, 1.62 V, 0 C, passives high) | step | overshoot | 0.000185437 % | at most 5 | met on the schematic |
+| sf_cold (sf, 1.62 V, 0 C, passives high) | step | ringing | 0.00010304 % | at most 1 | met on the schematic |
 | sf_cold (sf, 1.62 V, 0 C, passives high) | follower | follower_pm | 77.1692 deg | at least 55 | met on the schematic |
 | sf_cold (sf, 1.62 V, 0 C, passives high) | fvf_loop | fvf_pm | 71.3347 deg | at least 55 | met on the schematic |
 | sf_cold (sf, 1.62 V, 0 C, passives high) | startup | startup | 98.6539 % | at least 95 | met on the schematic |
