@@ -195,7 +195,8 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
      - Serious
      - A false point is solved alone from its neighbour's full state first,
        then approached in 10 mV and 1 mV steps.
-     - CI's printed time per configuration
+     - CI's printed time per configuration (the whole CI run took 18
+       minutes on 8 cores on commit 5f1098e)
    * - C9
      - The ``window`` bench reads devices by instance name, which extraction
        renumbers.

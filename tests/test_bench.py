@@ -15,13 +15,16 @@ from lumen import bench, figures, sim  # noqa: E402
 COLUMNS = ["time", "v(out)", "i(vpd)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"]
 
 
-def pulse_record(path, sense_share):
-    time = np.linspace(0.0, 130e-6, 2601)
-    current = np.where((time >= 30e-6) & (time < 80e-6), 1.2e-6, 0.1e-6)
-    out = 0.05 + 500e3 * current
+def write_record(path, time, current, out, sense_share):
     rows = np.column_stack([time, out, current, out * sense_share, np.full_like(time, 0.85), np.full_like(time, 1.8)])
     lines = [" ".join(COLUMNS)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def pulse_record(path, sense_share):
+    time = np.linspace(0.0, 130e-6, 2601)
+    current = np.where((time >= 30e-6) & (time < 80e-6), 1.2e-6, 0.1e-6)
+    write_record(path, time, current, 0.05 + 500e3 * current, sense_share)
 
 
 class FakeSimulator:
@@ -82,9 +85,7 @@ class FakeStepSimulator:
         out = 0.05 + 500e3 * current
         out[(time >= 21e-6) & (time < 22e-6)] += 0.001 * (code + 1)
         share = 1000.0 if name == "step_code3_stepping" else figures.SENSE_RATIO
-        rows = np.column_stack([time, out, current, out * share, np.full_like(time, 0.85), np.full_like(time, 1.8)])
-        lines = [" ".join(COLUMNS)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
-        (folder / "step.tran").write_text("\n".join(lines) + "\n")
+        write_record(folder / "step.tran", time, current, out, share)
         return {}
 
 

@@ -40,29 +40,29 @@ The areas are the `CELL.area_um2` figures of the block configurations. Pictures 
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads, no layout yet), simulated by `.ci/run` on a clean clone of commit 40c62a0 on 2026-12-25 at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C). The trim yield used 40 fixed-seed mismatch samples at each corner, all of which passed. The table is that run's `spec/table.md`. Rows that no bench measures yet are on `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit 5f1098e with an empty HOME, on 2026-12-25, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). The mirror, FVF, trim array and trim pad were simulated from their extracted layouts, and the bias, load and follower from their schematics. The sign-off command calls such a mixed run "on the schematic" in its status column. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `spec/table.md`. Rows that no bench measures yet are on `signoff/pending`. The whole CI run took 18 minutes on 8 cores, 17.5 of them in the channel's configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 501.18 | kohm | tt | 501.18 | 501.18 | met on the schematic |
-| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 379.74 | kohm | ff_hot | 379.74 | 615.34 | met on the schematic |
-| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.12469 | % | ss_cold | 0.024659 | 0.12469 | met on the schematic |
-| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.24354 | % | ss_cold | 0.10782 | 0.24354 | met on the schematic |
-| Output conductance at the trimmed code (positive output resistance) | at least 0 | 1.1825 | nS | ff_hot | 1.1825 | 2.997 | met on the schematic |
-| Output current change at the reset code, printed only | no limit | 0.1261 | % | tt | 0.069668 | 0.21505 | measured on the schematic (stretch) |
-| Output conductance at the reset code, printed only | no limit | 1.1263 | nS | tt | 0.31923 | 2.4043 | measured on the schematic (stretch) |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.08 | kohm | tt | 498.08 | 498.08 | met on the schematic |
+| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.21 | kohm | ff_hot | 381.21 | 614.57 | met on the schematic |
+| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17833 | % | ss_cold | 0.10941 | 0.17833 | met on the schematic |
+| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33317 | % | ss_cold | 0.15103 | 0.33317 | met on the schematic |
+| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.181 | nS | ff_hot | 2.181 | 4.9423 | met on the schematic |
+| Output current change at the reset code, printed only | no limit | 0.17295 | % | tt | 0.095365 | 0.29037 | measured on the schematic (stretch) |
+| Output conductance at the reset code, printed only | no limit | 2.2164 | nS | tt | 0.98138 | 4.1014 | measured on the schematic (stretch) |
 | Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | 1 | 1 | met on the schematic |
-| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 1.9981 | nS | tt | 1.9981 | 1.9981 | missed on the schematic (stretch) |
-| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 189.76 | pA | ff_hot | 148.95 | 189.76 | met on the schematic |
-| Input-referred noise goal | at most 150 | 189.76 | pA | ff_hot | 148.95 | 189.76 | missed on the schematic (stretch) |
-| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 135.78 | kHz | ff_hot | 135.78 | 158.17 | met on the schematic |
-| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 3.587 | % | ss_cold | 0.0019593 | 3.587 | met on the schematic |
-| Swing back past the final value after the first peak, worst code | at most 1 | 0.73499 | % | ss_cold | 0 | 0.73499 | met on the schematic |
-| Follower phase margin with its 5 pF load | at least 55 | 64.975 | deg | ff_hot | 64.975 | 73.556 | met on the schematic |
-| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 70.506 | deg | ss_cold | 70.506 | 77.804 | met on the schematic |
-| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.486 | % | ss_cold | 98.486 | 99.394 | met on the schematic |
-| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.244 | dB | ff_hot | 49.244 | 52.399 | met on the schematic |
-| Supply current at 1 uA of input | at most 12 | 10.155 | uA | tt | 10.155 | 10.155 | met on the schematic |
+| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.437 | nS | tt | 3.437 | 3.437 | missed on the schematic (stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 189.1 | pA | ff_hot | 149.17 | 189.1 | met on the schematic |
+| Input-referred noise goal | at most 150 | 189.1 | pA | ff_hot | 149.17 | 189.1 | missed on the schematic (stretch) |
+| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.07 | kHz | ff_hot | 112.07 | 131.77 | met on the schematic |
+| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00021669 | % | ss_cold | 9.8405e-06 | 0.00021669 | met on the schematic |
+| Swing back past the final value after the first peak, worst code | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Follower phase margin with its 5 pF load | at least 55 | 66.402 | deg | ff_hot | 66.402 | 80.295 | met on the schematic |
+| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.02 | deg | ss_cold | 72.02 | 82.841 | met on the schematic |
+| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.43 | % | ss_cold | 98.43 | 99.337 | met on the schematic |
+| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.439 | dB | ff_hot | 49.439 | 49.544 | met on the schematic |
+| Supply current at 1 uA of input | at most 12 | 10.128 | uA | tt | 10.128 | 10.128 | met on the schematic |
 | Model against transistors on the post-trim current change (percentage points) | at most 0.1 |  | pp |  |  |  | not measured |
 | Self-checking bench mismatches | at most 0 |  |  |  |  |  | not measured |
 | Unknown output bits after reset | at most 0 |  |  |  |  |  | not measured |
@@ -71,15 +71,20 @@ Every figure below comes from the schematic (kit devices with junction areas and
 | Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.033086 | V | tt | 0.033086 | 0.035735 | met on the schematic |
-| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.062251 | V | ss_cold | 0.062251 | 0.32199 | met on the schematic |
-| Follower error at both ends of the output range | at most 0.5 | 0.13009 | mV | ff_hot | 0.04035 | 0.13009 | met on the schematic |
-| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.0078485 | V | ss_cold | 0.0078485 | 0.32895 | met on the schematic |
-| Output conductance of M1 against M2 at 1 uA | at most 4 | 5.0442 | nS | ss_cold | 0.78554 | 5.0442 | missed on the schematic |
-| Sink above saturation at 1.2 uA | at least 0 | 0.15344 | V | ss_cold | 0.15344 | 0.17694 | met on the schematic |
-| Fold device above saturation at 1.2 uA | at least 0 | 0.27522 | V | ss_cold | 0.27522 | 0.64419 | met on the schematic |
+| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00023624 | % | ss_cold | 5.745e-05 | 0.00023624 | met on the schematic |
+| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 1.428 | % | ss_cold | 5.1164e-05 | 1.428 | met on the schematic |
+| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.020058 | V | ss_cold | 0.020058 | 0.031846 | met on the schematic |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 623.33 | kohm | ss_cold sample 3 | 377.04 | 623.33 | met on the schematic |
+| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | 0.95 | 1 | measured on the schematic (stretch) |
+| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027099 | V | tt | 0.027099 | 0.032294 | met on the schematic |
+| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.069225 | V | ss_cold | 0.069225 | 0.32339 | met on the schematic |
+| Follower error at both ends of the output range | at most 0.5 | 0.13385 | mV | ff_hot | 0.042452 | 0.13385 | met on the schematic |
+| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.050443 | V | ss_cold | 0.050443 | 0.33584 | met on the schematic |
+| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4552 | nS | ss_cold | 0.26434 | 1.4552 | met on the schematic |
+| Sink above saturation at 1.2 uA | at least 0 | 0.1322 | V | ss_cold | 0.1322 | 0.14973 | met on the schematic |
+| Fold device above saturation at 1.2 uA | at least 0 | 0.38199 | V | ss_cold | 0.38199 | 0.78283 | met on the schematic |
 
-The transimpedance moves with the poly load from 380 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). The benches include the load's temperature coefficient of about -2.5e-3 per C, which the kit's model loses in ngspice.
+The transimpedance moves with the poly load from 381 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). Over 40 mismatch samples it stays between 377.0 and 385.0 kohm at ff_hot and between 605.4 and 623.3 kohm at ss_cold, inside the 375 to 625 kohm of the specification by 0.5% and 0.3%. The reset code alone meets the flat row in 40 of 40 samples at tt and ss_cold and in 38 of 40 at ff_hot, and the trimmed code in all 120. At the six crossings of the ranges every binding row is met (`doc/crossings.md`).
 
 ## Trim
 

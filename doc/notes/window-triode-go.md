@@ -14,19 +14,19 @@ Replacing each 5/20 half by stacks of two lvt 9/20 in series (L = 40 um, W = 36 
 
 The triode condition is set by `sense`, not by M3's drain current, so the divider tap was moved down one segment, from 1/3 to 2/9 of `out`. At the top of the range (`out` 0.8 V) M3 and M4 then need 90 mV less at `in`. That room was split: the string came down to 99 um (`in` about 35 mV lower), and the mirror halves went from 5/20 to 10/20, which lowers their saturation voltage and with it the rise of go1 at 0.62 V. The halves stay single devices, so the loop keeps its margin. go2 rose from about 11 to 15 nS, so the M3 and M4 segments were halved in length (5.95 to 2.975 um and 20 to 10 um) to keep the error path's conductance, referred to `out`, straddling the null with the same codes.
 
-Triode margin and |go1 - go2| on the schematic, `window` bench:
+Triode margin and |go1 - go2| with the mirror, FVF, trim array and trim pad extracted, `window` bench (the three corners from `.ci/run` on commit 5f1098e, the crossings from `make crossings` on commit a323669):
 
 | Corner | Triode margin (mV) | abs(go1 - go2) (nS) |
 |---|---|---|
-| tt | 168 | 0.5 |
-| ss_cold | 52 | 1.6 |
-| ff_hot | 333 | 0.3 |
-| ss, 1.62 V, 0 C, passives low | 110 | 2.3 |
-| ff, 1.62 V, 70 C, passives low | 320 | 1.2 |
-| ff, 1.98 V, 70 C, passives high | 286 | 0.2 |
-| ss, 1.62 V, 70 C, passives high | 209 | 2.5 |
-| sf, 1.62 V, 0 C, passives high | 42 | 2.2 |
-| fs, 1.62 V, 0 C, passives low | 170 | 0.6 |
+| tt | 176 | 0.5 |
+| ss_cold | 50 | 1.5 |
+| ff_hot | 336 | 0.3 |
+| ss, 1.62 V, 0 C, passives low | 114 | 2.1 |
+| ff, 1.62 V, 70 C, passives low | 325 | 1.1 |
+| ff, 1.98 V, 70 C, passives high | 278 | 0.2 |
+| ss, 1.62 V, 70 C, passives high | 210 | 2.3 |
+| sf, 1.62 V, 0 C, passives high | 43 | 2.1 |
+| fs, 1.62 V, 0 C, passives low | 180 | 0.5 |
 
 The trim bench at tt, ss_cold and ff_hot and its 40 mismatch samples at ss_cold and ff_hot still trim every part (codes 0 to 11, flat at most 0.35%).
 
