@@ -41,6 +41,24 @@ let pedestal_high_ua = (i(vm1) - 1.2e-6) * 1e6
 let vr_in_high_mv = (v(vr) - v(in)) * 1e3
 let in_shift_mv = (v(in) - $level_value) * 1e3
 let pedestal_ua = (pedestal_low_ua + pedestal_high_ua + abs(pedestal_low_ua - pedestal_high_ua)) / 2
+
+* print nothing from a false root of the poly resistors, so that the row fails
+* stop without figures on a false root of the poly resistors, so that the row fails
+let in_v = v(in)
+let g_over_supply = v(g) - v(vdd)
+let rail_offset = v(vr) - v(in)
+if in_v < 0
+  quit 1
+end
+if in_v > v(vdd)
+  quit 1
+end
+if g_over_supply > 0.05
+  quit 1
+end
+if rail_offset < 0
+  quit 1
+end
 echo "pedestal_low_ua = $&pedestal_low_ua"
 echo "pedestal_high_ua = $&pedestal_high_ua"
 echo "pedestal_ua = $&pedestal_ua"

@@ -8,7 +8,8 @@ Rtest testd test 1k
 * mirror output current, follower input and the tester on the pad
 Iout 0 out_i dc 1.2u
 Cout out_i 0 0.1p
-Vpad pad 0 dc 0.1
+Vpad padd 0 dc 0.1
+Rpad padd pad 1k
 Cpad pad 0 1p
 
 Xdut vdd 0 out_i pad test load_en trim_pad

@@ -28,25 +28,31 @@ def pulse_record(path, sense_share):
 
 
 class FakeSimulator:
-    """Writes a pulse record per strategy: the false root until the named one."""
+    """Records the runs it is asked for and writes each one's record through write."""
 
-    def __init__(self, folder, good_from):
+    def __init__(self, folder, write):
         self.folder = folder
-        self.good_from = good_from
+        self.write = write
         self.names = []
 
     def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):
+        assert "harness.inc" in body and not sweep_tolerance and not temperature_scale
         self.names.append(name)
         folder = self.folder / name
         folder.mkdir()
-        good = name.endswith(self.good_from)
-        pulse_record(folder / "pulse.tran", figures.SENSE_RATIO if good else 1000.0)
-        assert "harness.inc" in body and not sweep_tolerance and not temperature_scale
+        self.write(name, body, folder)
         return {}
 
 
+def pulse_writer(good_from):
+    """Pulse records on the false root until the start named good_from."""
+    def write(name, body, folder):
+        pulse_record(folder / "pulse.tran", figures.SENSE_RATIO if name.endswith(good_from) else 1000.0)
+    return write
+
+
 def test_pulse_tries_the_next_start(tmp_path, monkeypatch):
-    fake = FakeSimulator(tmp_path, "continuation")
+    fake = FakeSimulator(tmp_path, pulse_writer("continuation"))
     monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
     result = bench.deck_bench("pulse")
     assert fake.names == ["pulse_stepping", "pulse_continuation"]
@@ -54,7 +60,7 @@ def test_pulse_tries_the_next_start(tmp_path, monkeypatch):
 
 
 def test_pulse_fails_when_every_start_is_false(tmp_path, monkeypatch):
-    fake = FakeSimulator(tmp_path, "never")
+    fake = FakeSimulator(tmp_path, pulse_writer("never"))
     monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
     with pytest.raises(sim.SimulationError, match="no valid pulse record .*source: .*false operating point"):
         bench.deck_bench("pulse")
@@ -68,29 +74,19 @@ def test_deck_body_reads_the_bench_deck():
     assert body.splitlines()[0].startswith(".param")
 
 
-class FakeStepSimulator:
-    """Writes one step record per code, false from the first start at code 3."""
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.names = []
-
-    def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):
-        self.names.append(name)
-        folder = self.folder / name
-        folder.mkdir()
-        code = int(body.split(".param code=")[1].split()[0])
-        time = np.linspace(0.0, 120e-6, 2401)
-        current = np.where((time >= 20e-6) & (time < 70e-6), 1.2e-6, 1.0e-6)
-        out = 0.05 + 500e3 * current
-        out[(time >= 21e-6) & (time < 22e-6)] += 0.001 * (code + 1)
-        share = 1000.0 if name == "step_code3_stepping" else figures.SENSE_RATIO
-        write_record(folder / "step.tran", time, current, out, share)
-        return {}
+def step_writer(name, body, folder):
+    """Step records whose bump grows with the code, false from the first start at code 3."""
+    code = int(body.split(".param code=")[1].split()[0])
+    time = np.linspace(0.0, 120e-6, 2401)
+    current = np.where((time >= 20e-6) & (time < 70e-6), 1.2e-6, 1.0e-6)
+    out = 0.05 + 500e3 * current
+    out[(time >= 21e-6) & (time < 22e-6)] += 0.001 * (code + 1)
+    share = 1000.0 if name == "step_code3_stepping" else figures.SENSE_RATIO
+    write_record(folder / "step.tran", time, current, out, share)
 
 
 def test_step_solves_each_code_alone(tmp_path, monkeypatch):
-    fake = FakeStepSimulator(tmp_path)
+    fake = FakeSimulator(tmp_path, step_writer)
     monkeypatch.setattr(bench.Simulator, "from_environment", classmethod(lambda cls, **kw: fake))
     result = bench.step_bench()
     assert "step_code3_continuation" in fake.names and "step_code4_continuation" not in fake.names

@@ -36,7 +36,7 @@ The mirror, FVF, trim array and trim pad are drawn by Magic scripts (`layout/BLO
 | `trim_array` | 1489 | Error-path current rises at every code step by at least 1% of code 0 | M3 in one row in code order from `vr`, switches beside their bit groups, one n-well on `vr`, divider as a matched row |
 | `trim_pad` | 121 | On-resistance to the pad at 1.2 uA, at most 5 kohm | Transmission gate and inverter in one row |
 
-The areas are the `CELL.area_um2` figures of the block configurations. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
+The areas are the `CELL.area_um2` figures of the block configurations from `.ci/run` on commit 5f1098e. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
 
 ## Results
 
@@ -102,7 +102,7 @@ reads a table of `code,vpad,ipad` records (lines that begin with `#` are comment
 | 1 | Rejected: the array does not act, or no code leaves a positive output conductance and the flat row met. The reason goes to stderr |
 | 2 | Records refused: missing, repeated, non-numeric, outside 0.5 to 2 uA, or more than 10% from their code's median |
 
-At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (`make channel`, extracted core). These are the `drift_*_ns` figures of the `trim` bench.
+At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (`make channel` with the core extracted, on the circuit of commit 5f1098e). These are the `drift_*_ns` figures of the `trim` bench.
 
 ## Using it
 
@@ -143,7 +143,7 @@ The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismat
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| The follower M1b's well on vdd instead of `in`, in the netlist and the layout alike | `tests/faults/follower_well_on_vdd.patch` | The `psrr` row of the channel, 34 to 35 dB at the three corners |
+| The follower M1b's well on vdd instead of `in`, in the netlist and the layout alike | `tests/faults/follower_well_on_vdd.patch` | The `psrr` row of the channel: 34.1, 33.9 and 35.1 dB at tt, ss_cold and ff_hot with the core extracted, from a `psrr` run of the patched circuit |
 | One M2 half's drain drawn on `in` instead of `out_i` | `tests/faults/mirror_drain_on_in.patch` | The mirror's LVS |
 
 ## Documents
