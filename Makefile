@@ -7,7 +7,7 @@ PYTHON ?= python3
 VENV := build/venv
 CHANNEL := build/channel
 
-.PHONY: channel test bench signoff clean crossings
+.PHONY: channel test bench signoff clean crossings record
 
 # Pulse transimpedance and trim of one part at typical, without the
 # mismatch samples of the yield row. signoff keeps a command bench's
@@ -47,6 +47,19 @@ signoff:
 # Shortest benches at the crossings of the ranges, recorded in doc/crossings.md
 crossings: layout $(VENV)/installed
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m lumen.crossings
+
+# Long pulse record on the model, from one model bench run at each corner,
+# recorded in doc/pulse_record.md with its plot
+RECORD := build/record
+record: layout $(VENV)/installed
+	@rm -rf $(RECORD)
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "make: model bench at $$corner"; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	    --out $(RECORD)/$$corner || exit 1; \
+	done
+	$(VENV)/bin/python -m lumen.record --runs $(RECORD) \
+	  --command "signoff sim $(CONFIG) model --corner CORNER --samples 0"
 
 clean:
 	rm -rf build spec

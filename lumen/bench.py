@@ -6,7 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from lumen import figures, measure, trim
+from lumen import blocks, figures, measure, model, trim
 from lumen.sim import PadBackend, SimulationError, Simulator, transfer
 
 # Production trim conditions, at which every part is trimmed once
@@ -178,7 +178,59 @@ def linearity_bench():
     }
 
 
-BENCHES = {"trim": trim_bench, "linearity": linearity_bench, "step": step_bench}
+def model_bench():
+    """Model against transistors at the code that the transistor trim chose.
+
+    Each side's pad sweep at that code gives the signed current change from
+    0.1 to 0.7 V, and only their difference is taken as a magnitude. The
+    model's own trim at the tester's conditions is printed apart.
+    """
+    result = trim_part()
+    corner = Simulator.from_environment()
+
+    # Transistors at the corner
+    print(f"transistor pad sweep of code {result.code} at the corner", file=sys.stderr)
+    currents = PadBackend(corner).measure(result.code, trim.SWEEP)
+    transistor_change = measure.current_change_pct(trim.SWEEP, currents, trim.V_LOW, trim.V_HIGH, trim.V_REF)
+
+    # Model at the corner from its own block benches
+    print("model parameters at the corner", file=sys.stderr)
+    parameters = blocks.characterise(corner, result.code)
+    model.save(parameters, corner.folder / "model_parameters.json")
+    backend = model.ModelBackend(parameters)
+    model_change = measure.current_change_pct(
+        trim.SWEEP, backend.measure(result.code, trim.SWEEP), trim.V_LOW, trim.V_HIGH, trim.V_REF
+    )
+
+    # Model's own trim at the tester's conditions, from the reset code's state
+    print("model parameters at the trim conditions", file=sys.stderr)
+    tester = Simulator.from_environment(vdd=TRIM_VDD, temp=TRIM_TEMP)
+    own = trim.trim(model.ModelBackend(blocks.characterise(tester, trim.RESET_CODE)), reset_sweep=False)
+
+    return {
+        "flat_error_pp": abs(model_change - transistor_change),
+        "change_model_pct": model_change,
+        "change_transistors_pct": transistor_change,
+        "code": result.code,
+        "model_code": own.code,
+        "gout_model_ns": model.gout(parameters, result.code) * 1e9,
+        "gout_transistors_ns": measure.gout_ls(trim.SWEEP, currents) * 1e9,
+        "gout_local_transistors_ns": measure.gout_local_min(trim.SWEEP, currents) * 1e9,
+        "go2_ns": parameters.go2 * 1e9,
+        "gm_code_ns": parameters.gm[result.code] * 1e9,
+        "mirror_gain": parameters.gain,
+        "transimpedance_kohm": model.transimpedance(parameters, result.code) / 1e3,
+        "gain_error_pct": model.gain_error(parameters, result.code) * 100.0,
+        "bandwidth_khz": model.bandwidth(parameters, result.code) / 1e3,
+        "loop_f0_khz": parameters.loop_f0 / 1e3,
+        "loop_q": parameters.loop_q,
+        "follower_khz": parameters.follower_f / 1e3,
+        "noise_pa": model.noise_rms(parameters, *figures.NOISE_BAND) * 1e12,
+        "load_kohm": parameters.rl / 1e3,
+    }
+
+
+BENCHES = {"trim": trim_bench, "linearity": linearity_bench, "step": step_bench, "model": model_bench}
 BENCHES.update({name: (lambda name=name: deck_bench(name)) for name in DECKS})
 
 

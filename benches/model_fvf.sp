@@ -1,0 +1,41 @@
+* Input stage, mirror and load, response and noise
+* The error path is left out, because it only adds its conductance against
+* out, which the model carries as gout, and its capacitance at in.
+Vdd vdd 0 dc {vdd}
+Cpd in 0 20p
+Ipd in 0 dc 1u ac 1
+Xbias vdd 0 pb pc nb nc vf vfr bias
+Xfvf vdd 0 in g vr pb pc nb nc vf vfr fvf
+Xmirror vdd in g out_i mirror
+
+* load switched on
+Ven en 0 dc {vdd}
+Xload out_i 0 en load
+
+* current from the replica rail into in, as the error path passes it
+Irail vr in dc @rail@
+.nodeset v(in)=0.84 v(g)={vdd-0.7} v(vr)=0.93 v(pb)={vdd-0.73} v(pc)={vdd-0.98}
+.nodeset v(nb)=0.87 v(nc)=1.05 v(xfvf.d)=0.43 v(vf)=0.56 v(vfr)=0.67 v(out_i)=0.56
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point with the load
+op
+wrdata fvf.op v(in) v(g) v(out_i) v(vdd)
+
+* replica rail against the current drawn from it
+dc irail @rail_low@ @rail_high@ 5n
+wrdata fvf_rail.dc v(vr) v(in) v(out_i)
+
+* response of out_i to the photodiode current
+ac dec 20 100 10Meg
+wrdata fvf_response.ac v(out_i)
+
+* input-referred noise with the load, whose poly resistor is silent here
+noise v(out_i) Ipd dec 10 1 10k
+setplot noise1
+wrdata fvf_noise.spec inoise_spectrum
+.endc

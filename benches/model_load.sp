@@ -1,0 +1,13 @@
+* Load at the channel's output voltage
+Vdd vdd 0 dc {vdd}
+Vtop top 0 dc @vout@
+Ven en 0 dc {vdd}
+Xdut top 0 en load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata load.op v(top) i(vtop)
+.endc

@@ -1,0 +1,20 @@
+* Mirror at the channel's node voltages
+Vdd vdd 0 dc {vdd}
+Vg g 0 dc @vg@
+Vin in 0 dc @vin@
+Vout out_i 0 dc @vout@
+Xdut vdd in g out_i mirror
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep the output over the pad range
+dc vout @from@ @to@ @step@
+wrdata mirror_output.dc i(vout) i(vin)
+
+* step the gate 1 mV either side for the current gain
+dc vg @vg_low@ @vg_high@ 1m
+wrdata mirror_gain.dc i(vout) i(vin)
+.endc

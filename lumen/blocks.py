@@ -1,0 +1,148 @@
+"""Block benches that set the model's parameters."""
+
+import re
+import sys
+
+import numpy as np
+
+from lumen import figures, model, trim
+from lumen.sim import ROOT, SimulationError, _sweep_body, checked_sweep
+
+LOOP_RANGE = (100.0, 2e6)
+FOLLOWER_BAND = (1e3, 100e6)
+
+
+def deck(name, values):
+    """A block deck of benches/ with its @name@ fields filled in."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    lines = [line for line in text.splitlines()[1:] if line.strip() != ".end"]
+    body = "\n".join(lines)
+    for key, value in values.items():
+        body = body.replace(f"@{key}@", f"{value:.9g}" if isinstance(value, float) else str(value))
+    left = re.findall(r"@\w+@", body)
+    if left:
+        raise SimulationError(f"{name}: fields {sorted(set(left))} were not filled in")
+    return body
+
+
+def _sweep_points(offset):
+    """Block sweep over the pad range, shifted by the channel's offset from the pad."""
+    return {
+        "from": trim.V_LOW + offset,
+        "to": trim.V_HIGH + offset + 0.001,
+        "step": float(np.round(trim.SWEEP[1] - trim.SWEEP[0], 6)),
+    }
+
+
+def characterise(simulator, code):
+    """Run every block bench at the simulator's corner and return the model's parameters.
+
+    The mirror and the array are held at the channel's own node voltages in
+    test mode at v_ref and the given code. The other blocks run in normal
+    mode at 1 uA.
+    """
+    vdd = simulator.vdd
+    state = _state(simulator, code)
+    x = np.array(trim.SWEEP) - trim.V_REF
+
+    # Mirror with g and in held, output over the pad range
+    print("mirror block", file=sys.stderr)
+    values = {"vg": state["xrx.g"], "vin": state["in"], "vout": state["xrx.out_i"],
+              "vg_low": state["xrx.g"] - 0.001, "vg_high": state["xrx.g"] + 0.0015}
+    values.update(_sweep_points(state["xrx.out_i"] - trim.V_REF))
+    outputs = simulator.run("model_mirror", deck("model_mirror", values), ["mirror_output.dc", "mirror_gain.dc"],
+                            sweep_tolerance=True)
+    i2 = outputs["mirror_output.dc"]["i(vout)"]
+    _check_points(i2, x, "mirror")
+    _, go2, go2_bend = model.fit_quadratic(x, i2)
+    gain = model.current_gain(outputs["mirror_gain.dc"]["i(vout)"], outputs["mirror_gain.dc"]["i(vin)"])
+
+    # Array with in and vr held, out over the pad range at every code
+    print("trim array block, 16 codes", file=sys.stderr)
+    values = {"vr": state["xrx.vr"], "vin": state["in"], "vout": state["out"],
+              "vr_low": state["xrx.vr"] - 0.001, "vr_high": state["xrx.vr"] + 0.0015}
+    values.update(_sweep_points(state["out"] - trim.V_REF))
+    outputs = simulator.run("model_array", deck("model_array", values),
+                            [f"array_{kind}{code_}" for kind in ("code", "rail") for code_ in trim.CODES],
+                            sweep_tolerance=True)
+    inject_ref, gm, gm_bend, rail_conductance = [], [], [], []
+    for code_ in trim.CODES:
+        data = outputs[f"array_code{code_}"]
+        _check_points(data["i(vin)"], x, f"array code {code_}")
+        ratio = np.polyfit(_scale(data), data["v(xdut.sense)"], 1)[0]
+        if abs(ratio / figures.SENSE_RATIO - 1.0) > 0.02:
+            raise SimulationError(f"array code {code_}: sense follows out by {ratio:.4f}, "
+                                  f"not the divider's {figures.SENSE_RATIO:.4f}")
+        value, slope, bend = model.fit_quadratic(x, data["i(vin)"])
+        inject_ref.append(value)
+        gm.append(slope / figures.SENSE_RATIO)
+        gm_bend.append(bend / figures.SENSE_RATIO)
+        rail = outputs[f"array_rail{code_}"]
+        rail_conductance.append(float((rail["i(vin)"][-1] - rail["i(vin)"][0]) / (_scale(rail)[-1] - _scale(rail)[0])))
+
+    # Load at the normal-mode output for 1 uA
+    print("load block", file=sys.stderr)
+    vout_normal = 0.06 + 0.5e6 * trim.I_INPUT
+    outputs = simulator.run("model_load", deck("model_load", {"vout": vout_normal}), ["load.op"])
+    rl = -float(outputs["load.op"]["v(top)"][0] / outputs["load.op"]["i(vtop)"][0])
+
+    # Input stage with the mirror and load, response and noise
+    print("input stage response and noise", file=sys.stderr)
+    rail = inject_ref[code]
+    values = {"rail": rail, "rail_low": rail - 5e-9, "rail_high": rail + 5.001e-9}
+    outputs = simulator.run("model_fvf", deck("model_fvf", values),
+                            ["fvf.op", "fvf_rail.dc", "fvf_response.ac", "fvf_noise.spec"], sweep_tolerance=False)
+    op = outputs["fvf.op"]
+    if not 0.0 < float(op["v(out_i)"][0]) < vdd:
+        raise SimulationError(f"input stage: out_i at {float(op['v(out_i)'][0]):.4g} V is no operating point")
+    data = outputs["fvf_rail.dc"]
+    rail_resistance = -float((data["v(vr)"][-1] - data["v(vr)"][0]) / (_scale(data)[-1] - _scale(data)[0]))
+    response = outputs["fvf_response.ac"]
+    band = (response["frequency"] >= LOOP_RANGE[0]) & (response["frequency"] <= LOOP_RANGE[1])
+    loop_f0, loop_q, _ = model.fit_pole_pair(response["frequency"][band], response["v(out_i)"][band])
+    spectrum = outputs["fvf_noise.spec"]
+    noise_white, noise_flicker = model.fit_noise(spectrum["frequency"], np.abs(spectrum["inoise_spectrum"]))
+
+    # Follower with the ADC load and the divider
+    print("follower block", file=sys.stderr)
+    outputs = simulator.run("model_follower", deck("model_follower", {"vout": vout_normal}),
+                            ["follower.op", "follower_response.ac"], sweep_tolerance=False)
+    response = outputs["follower_response.ac"]
+    follower_f = model.fit_single_pole(response["frequency"], response["v(out)"])
+
+    return model.Parameters(
+        vdd=vdd, temp_c=simulator.temp, v_ref=trim.V_REF, sense_ratio=figures.SENSE_RATIO,
+        gain=gain, go2=go2, go2_bend=go2_bend,
+        code_ref=code, ipad_ref=state["ipad"],
+        inject_ref=tuple(inject_ref), gm=tuple(gm), gm_bend=tuple(gm_bend),
+        rail_conductance=tuple(rail_conductance), rail_resistance=rail_resistance,
+        rl=rl, loop_f0=loop_f0, loop_q=loop_q, follower_f=follower_f,
+        noise_white=noise_white, noise_flicker=noise_flicker,
+    )
+
+
+def _state(simulator, code):
+    source = "Vpad padd 0 dc 0.4\nRpad padd pad 1k"
+    body = _sweep_body(f"Channel state, code {code}", code, 1, source, "i(vpad) v(xrx.out_i) v(xrx.g) v(xrx.vr)")
+    print(f"channel state at code {code}, {simulator.vdd:g} V and {simulator.temp:g} C", file=sys.stderr)
+    data = checked_sweep(simulator, f"model_state_{simulator.vdd:g}V_{simulator.temp:g}C_code{code}", body,
+                         ("Vpad", trim.V_REF, trim.V_REF, 0.05))
+    state = {
+        "ipad": float(data["i(vpad)"][0]),
+        "xrx.out_i": float(data["v(xrx.out_i)"][0]),
+        "xrx.g": float(data["v(xrx.g)"][0]),
+        "xrx.vr": float(data["v(xrx.vr)"][0]),
+        "in": float(data["v(in)"][0]),
+        "out": float(data["v(out)"][0]),
+    }
+    print("channel state: " + ", ".join(f"{name} {value:.6g}" for name, value in state.items()), file=sys.stderr)
+    return state
+
+
+def _scale(data):
+    return next(iter(data.values()))
+
+
+def _check_points(values, x, what):
+    if len(values) != len(x):
+        raise SimulationError(f"{what}: {len(values)} sweep points, expected {len(x)}")
