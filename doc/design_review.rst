@@ -101,8 +101,10 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
      - Model and transistors trimming apart can pick neighbouring codes and
        disagree by more than the model row allows.
      - Serious
-     - The model is judged at the code the transistor trim chose.
-     - Later: the ``model`` bench
+     - The model is judged at the code the transistor trim chose, and its
+       own choice from a trim of the modelled part is printed apart.
+     - ``model`` at three corners (``flat_error_pp`` at the transistors'
+       code, ``model_code`` printed)
    * - S1
      - A part trimmed once at 1.8 V and 27 C keeps its code over supply and
        temperature. Trimming afresh at every corner hides that drift. In this
@@ -136,9 +138,10 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
      - A model that compares unsigned flatness passes with the wrong sign of
        gout.
      - Serious
-     - The model row will subtract signed current changes between 0.1 and
+     - The model row subtracts the signed current changes between 0.1 and
        0.7 V before taking the magnitude.
-     - Later: the ``model`` bench
+     - ``model`` at three corners, and ``tests/test_model.py`` (sign of the
+       change against the sign of gout)
    * - C1
      - A full-scale pulse (0.1 to 1.2 uA and back) overshoots 31.5% at tt and
        36.8% at ss_cold, and ``out`` falls to 14 mV after the falling edge,
