@@ -1,0 +1,56 @@
+"""README results table from a sign-off run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+START = "<!-- results table: written by python3 -m lumen.results -->"
+END = "<!-- end of results table -->"
+
+
+class ResultsError(ValueError):
+    """A table or a README that cannot be read or written."""
+
+
+def read_table(path):
+    """The Markdown table of a sign-off run's spec/table.md, refusing any other content."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    rows = [line for line in lines if line.startswith("|")]
+    if len(rows) < 3 or not set(rows[1].replace("|", "").strip()) <= set("-: "):
+        raise ResultsError(f"{path}: no Markdown table with a header and rows")
+    widths = {row.count("|") for row in rows}
+    if len(widths) != 1:
+        raise ResultsError(f"{path}: rows have different numbers of columns")
+    return rows
+
+
+def replace_table(readme, rows):
+    """README text with the rows between the two markers."""
+    if readme.count(START) != 1 or readme.count(END) != 1 or readme.index(START) > readme.index(END):
+        raise ResultsError("README must hold the start marker once, then the end marker once")
+    head, rest = readme.split(START)
+    _, tail = rest.split(END)
+    return head + START + "\n" + "\n".join(rows) + "\n" + END + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="results", description="Write a sign-off run's table into README.md.")
+    parser.add_argument("table", help="spec/table.md of a whole sign-off run")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+    try:
+        rows = read_table(args.table)
+        readme = Path(args.readme)
+        readme.write_text(replace_table(readme.read_text(), rows))
+    except (ResultsError, OSError) as error:
+        print(f"results: error: {error}", file=sys.stderr)
+        return 1
+    print(f"results: {len(rows) - 2} rows written into {args.readme}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -42,6 +42,7 @@ The areas are the `CELL.area_um2` figures of the block configurations from `.ci/
 
 The figures below come from `.ci/run` on a clean clone of commit 5f1098e with an empty HOME, on 2026-12-25, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). The mirror, FVF, trim array and trim pad were simulated from their extracted layouts, and the bias, load and follower from their schematics. The sign-off command calls such a mixed run "on the schematic" in its status column. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `spec/table.md`. Rows that no bench measures yet are on `signoff/pending`. The whole CI run took 18 minutes on 8 cores, 17.5 of them in the channel's configuration.
 
+<!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.08 | kohm | tt | 498.08 | 498.08 | met on the schematic |
@@ -83,6 +84,7 @@ The figures below come from `.ci/run` on a clean clone of commit 5f1098e with an
 | Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4552 | nS | ss_cold | 0.26434 | 1.4552 | met on the schematic |
 | Sink above saturation at 1.2 uA | at least 0 | 0.1322 | V | ss_cold | 0.1322 | 0.14973 | met on the schematic |
 | Fold device above saturation at 1.2 uA | at least 0 | 0.38199 | V | ss_cold | 0.38199 | 0.78283 | met on the schematic |
+<!-- end of results table -->
 
 The transimpedance moves with the poly load from 381 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). Over 40 mismatch samples it stays between 377.0 and 385.0 kohm at ff_hot and between 605.4 and 623.3 kohm at ss_cold, inside the 375 to 625 kohm of the specification by 0.5% and 0.3%. The reset code alone meets the flat row in 40 of 40 samples at tt and ss_cold and in 38 of 40 at ff_hot, and the trimmed code in all 120. At the six crossings of the ranges every binding row is met (`doc/crossings.md`).
 
