@@ -96,7 +96,8 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
      - Serious
      - A channel bench writes its codes only through the register, with a
        planted reversed-bit fault.
-     - Later: the register-driven channel bench and its fault
+     - ``register`` (``register_code``, ``register_mode``) at three corners,
+       and the planted fault ``tests/faults/trim_reg_bit_order.patch``
    * - R12
      - Model and transistors trimming apart can pick neighbouring codes and
        disagree by more than the model row allows.

@@ -6,7 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from lumen import blocks, figures, measure, model, trim
+from lumen import blocks, figures, measure, model, register, trim
 from lumen.sim import PadBackend, SimulationError, Simulator, transfer
 
 # Production trim conditions, at which every part is trimmed once
@@ -230,7 +230,16 @@ def model_bench():
     }
 
 
-BENCHES = {"trim": trim_bench, "linearity": linearity_bench, "step": step_bench, "model": model_bench}
+def register_bench():
+    """Trim code and test mode written through the trim register, from another start on a false root."""
+    simulator = Simulator.from_environment()
+    vvp = register.compile_rtl(simulator.folder)
+    body = register.deck(deck_body("register"), vvp)
+    return solve(simulator, "register", body, register.judge)
+
+
+BENCHES = {"trim": trim_bench, "linearity": linearity_bench, "step": step_bench, "register": register_bench,
+           "model": model_bench}
 BENCHES.update({name: (lambda name=name: deck_bench(name)) for name in DECKS})
 
 

@@ -106,9 +106,39 @@ reads a table of `code,vpad,ipad` records (lines that begin with `#` are comment
 
 At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (`make channel` with the core extracted, on the circuit of commit 5f1098e). These are the `drift_*_ns` figures of the `trim` bench.
 
+### Trim through the register
+
+The `register` bench writes the code the way a tester does, through the trim register, so that no source drives the array's pins. The bench compiles `rtl/trim_reg.sv` with Icarus into the run's folder and ngspice runs it through d_cosim (`simulation="ivlng"`). A kit buffer (`sky130_fd_sc_hd__buf_2` from the kit's transistor netlist) drives each of t0 to t3 and `test`. The tester's clk, sdi, latch and rst_n come through 1 kohm with 3 ns edges, the clock runs at 10 MHz in bursts of six cycles, and sdi moves at the falling edges. After a reset pulse the bench writes code 11 with `test` high, forces the pad through the probe's 1 kohm at 0.1 V and then 0.7 V with 1 uA of input, writes code 11 with `test` low and opens the tester's relay, so the pad floats. The transient lasts 200 us. Code 11 is written because a reversed bit order turns it into 13.
+
+| Figure | Meaning |
+|---|---|
+| `code_arrived`, `code_arrived_normal` | Code at the pins t0 to t3, each against half the supply, after the latch into and out of test mode |
+| `code_error` | Larger difference of the two codes from `code_written` (11) |
+| `test_entered` | 1 when `test` is high at its pin and both pad currents lie in the tester's 0.5 to 2 uA band |
+| `test_left` | 1 when `test` is low at its pin and `out` is back within 5 mV of its value before the test mode |
+| `mode_error` | How many of `test_entered` and `test_left` are 0 |
+| `ipad_low_ua`, `ipad_high_ua` | Pad current at 0.1 and 0.7 V, averaged over the last 5 us of each level |
+| `pad_change_pct` | Change of the pad current from 0.1 to 0.7 V as a share of the current at 0.1 V, negative for a positive output resistance. It is left out when the test mode was not entered |
+| `out_before_v`, `out_after_v` | `out` in normal mode before and after the test mode |
+
+The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`, and the figures below came from that command at each corner on the circuit of commit b1ef382, with the drawn blocks extracted. Each corner took 26 s on one core.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `code_arrived`, `code_arrived_normal` | 11, 11 | 11, 11 | 11, 11 |
+| `code_error` | 0 | 0 | 0 |
+| `mode_error` | 0 | 0 | 0 |
+| `ipad_low_ua` | 1.1290 | 1.0937 | 1.2019 |
+| `ipad_high_ua` | 1.1279 | 1.0914 | 1.2016 |
+| `pad_change_pct` | -0.096 | -0.210 | -0.025 |
+| `out_before_v` | 0.5608 | 0.6688 | 0.4602 |
+| `out_after_v` | 0.5600 | 0.6681 | 0.4593 |
+
+At tt the two pad currents lie within 12 pA of a DC pad sweep of code 11 in test mode, so the transient has settled.
+
 ## Using it
 
-You need ngspice, Magic, netgen, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3.11 runs the trim procedure, the figure computations and the benches' restarts, and `make test` makes its environment in `build/venv` from `requirements.txt`.
+You need ngspice with its Icarus shim (`ivlng`), Icarus Verilog, Magic, netgen, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3.11 runs the trim procedure, the figure computations and the benches' restarts, and `make test` makes its environment in `build/venv` from `requirements.txt`.
 
 ```
 make test        # unit tests of the measurements, the benches' restarts and the trim procedure
@@ -137,6 +167,7 @@ Every bench is an ngspice deck in `benches/`, run by `python3 -m lumen.bench NAM
 | `startup` | `started_pct`, bias current after a 1 us and a 1 ms supply ramp from zero against a forced start |
 | `psrr` | `psrr_db` at 1 kHz and 1 uA |
 | `power` | `idd_ua`, averaged from a transient after a supply ramp |
+| `register` | `code_arrived` and `code_error` of code 11 written through the trim register, `test_entered`, `test_left` and `mode_error`, the pad currents and `pad_change_pct` in test mode (see Trim through the register) |
 | `window` | margins of the operating-point window at 0.1, 1 and 1.2 uA, go1 and go2 from a copy of the mirror block, thresholds and saturation voltages from kit devices, all held at the channel's node voltages |
 
 The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismatch samples at each corner, and `function_mismatch` runs the pulse on 40 samples at ss_cold and ff_hot.
@@ -147,6 +178,7 @@ The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismat
 |---|---|---|
 | The follower M1b's well on vdd instead of `in`, in the netlist and the layout alike | `tests/faults/follower_well_on_vdd.patch` | The `psrr` row of the channel: 34.1, 33.9 and 35.1 dB at tt, ss_cold and ff_hot with the core extracted, from a `psrr` run of the patched circuit |
 | One M2 half's drain drawn on `in` instead of `out_i` | `tests/faults/mirror_drain_on_in.patch` | The mirror's LVS |
+| The trim register's outputs in reversed bit order, t0 with t3 and t1 with t2 | `tests/faults/trim_reg_bit_order.patch` | The `register_code` row: code 11 arrives as 13 (`code_error` 2) at tt, ss_cold and ff_hot, from a `register` run of the patched copy. `pad_change_pct` is then -0.027, -0.140 and +0.038 %, the last a negative output resistance |
 
 ## Documents
 
