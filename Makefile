@@ -7,7 +7,7 @@ PYTHON ?= python3
 VENV := build/venv
 CHANNEL := build/channel
 
-.PHONY: channel test bench signoff clean crossings record
+.PHONY: channel logic flow test bench signoff clean crossings record
 
 # Pulse transimpedance and trim of one part at typical, without the
 # mismatch samples of the yield row. signoff keeps a command bench's
@@ -23,6 +23,21 @@ channel:
 	  status=$$?; \
 	  sleep 1; kill $$follower; \
 	  cat $(CHANNEL)/trim.txt; \
+	  exit $$status
+
+# Trim register: the testbench and reset test (logic), and the stock flow
+# with its DRC and timing at both corners (flow). Each is a command bench,
+# so its log is followed as in the channel target.
+logic flow:
+	@echo "make: $@ bench, following build/$@/spec/$@/tt/command.log"
+	@rm -rf build/$@ && mkdir -p build; \
+	  tail -s 0.2 -n +1 -F --pid=$$$$ build/$@/spec/$@/tt/command.log 2>/dev/null & follower=$$!; \
+	  start=$$(date +%s); \
+	  signoff sim $(CONFIG) $@ --corner tt --out build/$@ > build/$@.txt 2>&1; \
+	  status=$$?; \
+	  sleep 1; kill $$follower; \
+	  cat build/$@.txt; \
+	  echo "make: $@ bench took $$(( $$(date +%s) - start )) s"; \
 	  exit $$status
 
 # Build the test environment, again only after requirements.txt changes

@@ -136,16 +136,78 @@ The rows `register_code` and `register_mode` require `code_error` and `mode_erro
 
 At tt the two pad currents lie within 12 pA of a DC pad sweep of code 11 in test mode, so the transient has settled.
 
+## Model
+
+`lumen/model.py` holds the channel as its equations. The mirror gives its current gain A and the output conductance go2 of M2, and the trim array gives gm3 + gm4 at every code, referred to `sense`. The replica rail `vr` rises as the array draws less from it, by its source resistance R_vr, and the array's conductance g_vr from that rail gives back part of the error current, so
+
+gout(code) = go2 - A r (gm3(code) + gm4) / (1 + g_vr R_vr)
+
+with r = 2/9 the divider's tap. The pad current at 1 uA is a quadratic in the pad voltage about 0.4 V, with this slope and the bend of the same terms. The transimpedance is A RL / (1 + gout RL). The FVF loop is a pole pair and the follower one pole. The input-referred noise density is a white and a flicker term fitted to a `.noise` run of the input stage, plus the load's 4kT/RL referred through A.
+
+Each parameter comes from a block testbench (`benches/model_*.sp`) that the `model` bench runs at the corner in hand, from the netlist that signoff gives it, so the four drawn blocks are characterised from their extracted layouts. The mirror and the array are held at the channel's own node voltages in test mode at 0.4 V, the FVF block draws a current from `vr` into `in` as the array does, and the load, the follower and the input stage run at 1 uA. The model is also a back end of `lumen/trim.py` (`model.ModelBackend`), so the same procedure trims a modelled part.
+
+The `model` bench trims the part with transistors at 1.8 V and 27 C, sweeps the pad at the chosen code at the corner, and compares the signed change of the pad current from 0.1 to 0.7 V, model minus transistors, taking the magnitude only after the subtraction (`flat_error_pp`, at most 0.1 percentage point). The model's own trim, from block benches at 1.8 V and 27 C, is printed apart as `model_code`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `flat_error_pp` | 0.0022 | 0.0042 | 0.0018 |
+| Signed change, transistors (%) | -0.233 | -0.333 | -0.151 |
+| Signed change, model (%) | -0.231 | -0.329 | -0.149 |
+| Code of the transistor trim, `model_code` | 5, 4 | 6, 6 | 5, 4 |
+| gout at that code, model and transistors (least squares, nS) | 4.36, 4.39 | 6.00, 6.04 | 3.00, 3.03 |
+| Model transimpedance (kohm) | 497.1 | 613.0 | 382.8 |
+| Model bandwidth (kHz) | 128.8 | 121.6 | 131.1 |
+| Model noise, 1 Hz to 10 kHz (pA) | 169.5 | 153.2 | 194.3 |
+
+These come from the `model` bench at each corner run by `make record` on commit bf6dd9b, with the four drawn blocks extracted. The model's bandwidth lies within 2% of the `ac` bench's at tt (126.8 kHz), but 8% under it at ss_cold (131.8 kHz) and 17% over it at ff_hot (112.1 kHz). No row holds the model's bandwidth, and the cause of the difference was not looked into.
+
+`make record` runs the `model` bench at the three corners and then a 4 s record on the model: 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. `doc/pulse_record.md` holds its table and `doc/plot_pulse_record.png` its plot.
+
+## Trim register
+
+The code and the test bit reach the channel from `trim_reg` (`rtl/trim_reg.sv`), a 5-bit serial register that the tester clocks at 10 MHz.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | Shift clock, 10 MHz, rising edge |
+| `rst_n` | input | Asynchronous reset, active low |
+| `sdi` | input | Serial data, test bit first |
+| `latch` | input | Applies the shifted word at a rising edge while high |
+| `sdo` | output | Oldest bit of the shift register, for reading a word back |
+| `trim[3:0]` | output | Code `t3` to `t0` for the trim array |
+| `test` | output | Test mode, load off and pad connected |
+
+A word is five bits, `{test, t3, t2, t1, t0}`. You change `sdi` on the falling edge of `clk` and the register takes it on the rising edge, so you send `test` first and `t0` last. While you shift, `trim` and `test` keep the word applied last. To apply the new word, hold `latch` high over one rising edge. On that edge the shift register is copied to the outputs and does not shift, so `sdi` is ignored. The word stays in the shift register, and the five bits that you see on `sdo` before each rising edge of the next word are that word, `test` first. Reset sets the shift register and the outputs to code 8 with `test` low, the code at which an untrimmed part runs. `rst_n` acts at once, and you should release it on a falling edge of `clk`.
+
+The testbench `benches/logic/trim_reg_tb.sv` writes every code with `test` low and high and reads each word back through `sdo`. It checks on every falling edge that the outputs hold the latched word while the next one shifts in, and it compares them with a reference model that keeps the last five bits written. It then asserts reset between clock edges three bits into a word and checks the reset word on the outputs, on `sdo` and when read back. It prints `failures = N` and also counts a run that stops early or checks nothing as a failure. The reset test `benches/logic/trim_reg_reset_tb.sv` powers up with every input unknown, asserts reset, runs the clock with `sdi` and `latch` unknown, releases reset with the clock idle and prints `x_outputs = N`, the unknown output bits it saw. `python3 -m lumen.logic` compiles and runs both with Icarus Verilog.
+
+`flow/run.sh FOLDER` takes the register through the stock OpenROAD flow on sky130hd in FOLDER, with `flow/config.mk` and `flow/trim_reg.sdc`. The flow repairs at two corners, the kit's `ss_n40C_1v60` and `ff_n40C_1v95` libraries, with a hold margin of 0.2 ns, and the platform's KLayout DRC deck then checks the final GDS. After the flow, `flow/slack.tcl` times each corner alone on the final database with the extracted parasitics. The constraints let inputs change up to 5 ns after the falling edge, give the outputs 20 ns before the next rising edge and 20 fF, and derate every delay by 5% (early 0.95, late 1.05). `python3 -m lumen.flow` runs the script in its run folder and reads the reports. It counts as violations the router's remaining DRC violations, the nets that break the antenna rule and the KLayout DRC items.
+
+| Row | Figure | Result | Limit |
+|---|---|---|---|
+| `logic_bench` | `logic.failures` (696 checks) | 0 | at most 0 |
+| `logic_reset` | `logic.x_outputs` | 0 | at most 0 |
+| `flow_violations` | `flow.violations` | 0 | at most 0 |
+| `setup_slow` | `flow.setup_slack_slow_ns` | 41.953 ns | at least 0 |
+| `hold_slow` | `flow.hold_slack_slow_ns` | 1.657 ns | at least 0 |
+| `setup_fast` | `flow.setup_slack_fast_ns` | 43.963 ns | at least 0 |
+| `hold_fast` | `flow.hold_slack_fast_ns` | 0.393 ns | at least 0 |
+
+These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
+
 ## Using it
 
-You need ngspice with its Icarus shim (`ivlng`), Icarus Verilog, Magic, netgen, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3.11 runs the trim procedure, the figure computations and the benches' restarts, and `make test` makes its environment in `build/venv` from `requirements.txt`.
+You need ngspice with its Icarus shim (`ivlng`), Icarus Verilog, Magic, netgen, the sky130A kit under `$PDK_ROOT`, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout and `signoff`, the sign-off command that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3.11 runs the trim procedure, the model, the figure computations and the benches' restarts, and `make test` makes its environment in `build/venv` from `requirements.txt`.
 
 ```
 make test        # unit tests of the measurements, the benches' restarts and the trim procedure
 make layout      # draw the four blocks into build/layout
 make channel     # pulse transimpedance and the trim of one part at tt, with its progress
+make logic       # trim register testbench and reset test in Icarus Verilog
+make flow        # trim register through the OpenROAD flow, with DRC and slack at both corners
 make bench BENCH=step CORNER=ss_cold
 make crossings   # shortest benches at the six crossings of the ranges, into doc/crossings.md
+make record      # model bench at three corners and the long pulse record, into doc/pulse_record.md
 ```
 
 `.ci/run` makes the environment, runs the tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`, printing the time of each. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
