@@ -8,6 +8,19 @@ START = "<!-- results table: written by python3 -m lumen.results -->"
 END = "<!-- end of results table -->"
 
 
+# Source of a row's figure, by the start of its text; every other row is a
+# transistor figure of the channel
+SOURCES = (
+    ("Model against transistors", "model and transistors"),
+    ("Self-checking bench", "RTL in Icarus"),
+    ("Unknown output bits", "RTL in Icarus"),
+    ("Routing and DRC", "routed register"),
+    ("Setup slack", "routed register"),
+    ("Hold slack", "routed register"),
+)
+CHANNEL = "transistors, core extracted"
+
+
 class ResultsError(ValueError):
     """A table or a README that cannot be read or written."""
 
@@ -27,6 +40,23 @@ def read_table(path):
     return rows
 
 
+def with_source(rows):
+    """Rows with a Source column after the first five, for the datasheet."""
+    def cells(row):
+        return [cell.strip() for cell in row.strip().strip("|").split("|")]
+
+    header = cells(rows[0])
+    if header[:5] != ["Row", "Limit", "Worst", "Unit", "Where"]:
+        raise ResultsError(f"table header {header[:5]} is not Row, Limit, Worst, Unit, Where")
+    out = ["| " + " | ".join(header[:5] + ["Source"] + header[5:]) + " |",
+           "|" + "---|" * (len(header) + 1)]
+    for row in rows[2:]:
+        values = cells(row)
+        source = next((label for start, label in SOURCES if values[0].startswith(start)), CHANNEL)
+        out.append("| " + " | ".join(values[:5] + [source] + values[5:]) + " |")
+    return out
+
+
 def replace_table(readme, rows):
     """README text with the rows between the two markers."""
     if readme.count(START) != 1 or readme.count(END) != 1 or readme.index(START) > readme.index(END):
@@ -40,11 +70,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="results", description="Write a sign-off run's table into README.md.")
     parser.add_argument("table", help="spec/table.md of a whole sign-off run")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", help="also write the table, with a Source column, into this file")
     args = parser.parse_args(argv)
     try:
         rows = read_table(args.table)
         readme = Path(args.readme)
         readme.write_text(replace_table(readme.read_text(), rows))
+        if args.datasheet:
+            datasheet = Path(args.datasheet)
+            datasheet.write_text(replace_table(datasheet.read_text(), with_source(rows)))
     except (ResultsError, OSError) as error:
         print(f"results: error: {error}", file=sys.stderr)
         return 1

@@ -38,3 +38,20 @@ def test_garbled_table_fails(tmp_path, text):
 def test_readme_without_markers_fails():
     with pytest.raises(results.ResultsError):
         results.replace_table("# Title\n", ["| a |", "|---|", "| b |"])
+
+
+def test_source_column_names_each_kind_of_row():
+    rows = ["| Row | Limit | Worst | Unit | Where | Least |", "|---|---|---|---|---|---|",
+            "| Model against transistors on the change | at most 0.1 | 0.004 | pp | ss_cold | 0.002 |",
+            "| Hold slack, fast corner | at least 0 | 0.39 | ns | tt | 0.39 |",
+            "| Supply current | at most 12 | 10.1 | uA | tt | 10.1 |"]
+    out = results.with_source(rows)
+    assert out[0] == "| Row | Limit | Worst | Unit | Where | Source | Least |"
+    assert out[2].split("|")[6].strip() == "model and transistors"
+    assert out[3].split("|")[6].strip() == "routed register"
+    assert out[4].split("|")[6].strip() == results.CHANNEL
+
+
+def test_source_column_refuses_another_header():
+    with pytest.raises(results.ResultsError):
+        results.with_source(["| Name | Value |", "|---|---|", "| a | b |"])
