@@ -7,7 +7,7 @@ PYTHON ?= python3
 VENV := build/venv
 CHANNEL := build/channel
 
-.PHONY: channel logic flow test bench signoff clean crossings record
+.PHONY: channel logic flow test bench signoff clean crossings record plots
 
 # Pulse transimpedance and trim of one part at typical, without the
 # mismatch samples of the yield row. signoff keeps a command bench's
@@ -75,6 +75,10 @@ record: layout $(VENV)/installed
 	done
 	$(VENV)/bin/python -m lumen.record --runs $(RECORD) \
 	  --command "signoff sim $(CONFIG) model --corner CORNER --samples 0"
+
+# Datasheet plots at tt from runs in build/plots, recorded in doc/plots.md
+plots: layout $(VENV)/installed
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m lumen.plots
 
 clean:
 	rm -rf build spec

@@ -208,6 +208,7 @@ make flow        # trim register through the OpenROAD flow, with DRC and slack a
 make bench BENCH=step CORNER=ss_cold
 make crossings   # shortest benches at the six crossings of the ranges, into doc/crossings.md
 make record      # model bench at three corners and the long pulse record, into doc/pulse_record.md
+make plots       # datasheet plots at tt into doc/plot_*.png, with their runs in doc/plots.md
 ```
 
 `.ci/run` makes the environment, runs the tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`, printing the time of each. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -244,4 +245,4 @@ The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismat
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the run that covers each. `doc/crossings.md` holds the results of `make crossings`. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
+`doc/design_review.rst` holds the review findings and the run that covers each. `doc/crossings.md` holds the results of `make crossings`. `make plots` runs the linearity, trim, noise and step benches at tt through `signoff sim` into `build/plots/`, two at a time, draws `doc/plot_transfer.png`, `doc/plot_pad_current.png`, `doc/plot_noise.png` and `doc/plot_step.png` from their tables, and records the command, commit and netlists of each in `doc/plots.md`. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
