@@ -4,7 +4,7 @@
 
 The model ran a 4 s record of 50 us pulses of 0.5 uA at 100 Hz. The ambient photocurrent steps from 0.1 to 0.6 uA at 2 s. The noise is drawn from the model's density with seed 1, and the output is clipped to the follower window of 0.085 to 0.86 V. Each pulse's gain is its settled top against the base before the next pulse, over the pulse current.
 
-The parameters come from `signoff sim signoff/receiver.toml model --corner CORNER --samples 0` on commit bf6dd9b plus uncommitted changes, 2026-12-25, with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. The code is the one that the transistor trim chose in the same run.
+The parameters come from `signoff sim signoff/receiver.toml model --corner CORNER --samples 0` on commit 572060c, 2026-12-25, with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. The code is the one that the transistor trim chose in the same run.
 
 | Corner | Code | Model transimpedance (kohm) | Gain before the step (kohm) | Gain after (kohm) | Change (ppm) | Pulse-to-pulse spread (%) | Clipped samples |
 |---|---|---|---|---|---|---|---|
