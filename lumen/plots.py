@@ -461,7 +461,7 @@ def draw_step(data, path, window=20e-6):
 def commit():
     """Short commit of the tree, marked when the tree holds changes."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0 or status.returncode != 0:
         raise RunError(f"git cannot name the commit: {(head.stderr or status.stderr).strip()}")
     return head.stdout.strip() + (" plus uncommitted changes" if status.stdout.strip() else "")
