@@ -159,7 +159,7 @@ The `model` bench trims the part with transistors at 1.8 V and 27 C, sweeps the 
 | Model bandwidth (kHz) | 128.8 | 121.6 | 131.1 |
 | Model noise, 1 Hz to 10 kHz (pA) | 169.5 | 153.2 | 194.3 |
 
-These come from the `model` bench at each corner run by `make record` on commit bf6dd9b, with the four drawn blocks extracted. The model's bandwidth lies within 2% of the `ac` bench's at tt (126.8 kHz), but 8% under it at ss_cold (131.8 kHz) and 17% over it at ff_hot (112.1 kHz). No row holds the model's bandwidth, and the cause of the difference was not looked into.
+These come from the `model` bench at each corner run by `make record` on commit 572060c, with the four drawn blocks extracted. The model's bandwidth lies within 2% of the `ac` bench's at tt (126.8 kHz), but 8% under it at ss_cold (131.8 kHz) and 17% over it at ff_hot (112.1 kHz). No row holds the model's bandwidth, and the cause of the difference was not looked into.
 
 `make record` runs the `model` bench at the three corners and then a 4 s record on the model: 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. `doc/pulse_record.md` holds its table and `doc/plot_pulse_record.png` its plot.
 
