@@ -389,13 +389,15 @@ def run_record(parameters, code, record=Record(), window=(0.085, 0.86), noise=Tr
         filtered = signal.lfilter(b, a, filtered, zi=signal.lfilter_zi(b, a) * filtered[0])[0]
     output = np.clip(static_output(p, code, filtered), *window)
 
-    # Amplitude of each pulse, top late in the pulse against the base before it
+    # Amplitude of each pulse, top late in the pulse against the base just
+    # before it, so that the flicker noise's slow wander cancels. The pulses
+    # next to the ambient step are left out of the figures.
     period = 1.0 / record.rate_hz
-    starts = np.arange(0.0, record.duration_s - period / 2.0, period)
+    starts = np.arange(period, record.duration_s - period / 2.0, period)
     amplitudes = []
     for start in starts:
         top = (time >= start + 0.8 * record.width_s) & (time < start + record.width_s)
-        base = (time >= start + period - 4.0 * record.width_s) & (time < start + period - record.width_s)
+        base = (time >= start - 4.0 * record.width_s) & (time < start - record.width_s)
         if not top.any() or not base.any():
             raise ValueError("pulse window holds no samples")
         amplitudes.append(output[top].mean() - output[base].mean())
@@ -411,7 +413,8 @@ def run_record(parameters, code, record=Record(), window=(0.085, 0.86), noise=Tr
         "gain_before_kohm": float(gain_kohm[before].mean()),
         "gain_after_kohm": float(gain_kohm[after].mean()),
         "gain_step_ppm": float(1e6 * (gain_kohm[after].mean() / gain_kohm[before].mean() - 1.0)),
-        "gain_spread_pct": float(100.0 * gain_kohm.std() / gain_kohm.mean()),
+        "gain_spread_pct": float(100.0 * np.concatenate([gain_kohm[before] / gain_kohm[before].mean(),
+                                                         gain_kohm[after] / gain_kohm[after].mean()]).std()),
         "clipped_samples": int(np.count_nonzero((output <= window[0]) | (output >= window[1]))),
     }
 

@@ -86,7 +86,7 @@ def main(argv=None):
         f"{RECORD.ambient_before_a * 1e6:g} to {RECORD.ambient_after_a * 1e6:g} uA at "
         f"{RECORD.duration_s / 2:g} s. The noise is drawn from the model's density with seed {RECORD.seed}, "
         f"and the output is clipped to the follower window of 0.085 to 0.86 V. Each pulse's gain is its "
-        f"settled top against the base before the next pulse, over the pulse current.",
+        f"settled top against the base just before it, over the pulse current.",
         "",
         f"The parameters come from `{args.command}` on commit {commit()}, {datetime.date.today().isoformat()}, "
         "with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. "
