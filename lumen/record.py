@@ -71,6 +71,8 @@ def main(argv=None):
             results[corner] = model.run_record(parameters, parameters.code_ref, RECORD)
             results[corner]["code"] = parameters.code_ref
             results[corner]["transimpedance_kohm"] = model.transimpedance(parameters, parameters.code_ref) / 1e3
+            quiet = model.run_record(parameters, parameters.code_ref, RECORD, noise=False)
+            results[corner]["quiet_step_ppm"] = quiet["gain_step_ppm"]
         except (model.ParameterError, ValueError) as error:
             failures[corner] = str(error)
             print(f"record: {corner} failed: {error}", file=sys.stderr)
@@ -86,24 +88,26 @@ def main(argv=None):
         f"{RECORD.ambient_before_a * 1e6:g} to {RECORD.ambient_after_a * 1e6:g} uA at "
         f"{RECORD.duration_s / 2:g} s. The noise is drawn from the model's density with seed {RECORD.seed}, "
         f"and the output is clipped to the follower window of 0.085 to 0.86 V. Each pulse's gain is its "
-        f"settled top against the base just before it, over the pulse current.",
+        f"settled top against the base just before it, over the pulse current. The same record "
+        f"without noise gives the change that the bend of the output conductance alone makes.",
         "",
         f"The parameters come from `{args.command}` on commit {commit()}, {datetime.date.today().isoformat()}, "
         "with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. "
         "The code is the one that the transistor trim chose in the same run.",
         "",
         "| Corner | Code | Model transimpedance (kohm) | Gain before the step (kohm) | Gain after (kohm) | "
-        "Change (ppm) | Pulse-to-pulse spread (%) | Clipped samples |",
-        "|---|---|---|---|---|---|---|---|",
+        "Change (ppm) | Change without noise (ppm) | Pulse-to-pulse spread (%) | Clipped samples |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, result in results.items():
         lines.append(
             f"| {corner} | {result['code']} | {result['transimpedance_kohm']:.2f} | {result['gain_before_kohm']:.2f} | "
-            f"{result['gain_after_kohm']:.2f} | {result['gain_step_ppm']:.0f} | {result['gain_spread_pct']:.3f} | "
+            f"{result['gain_after_kohm']:.2f} | {result['gain_step_ppm']:.0f} | {result['quiet_step_ppm']:.0f} | "
+            f"{result['gain_spread_pct']:.3f} | "
             f"{result['clipped_samples']} |"
         )
     for corner, reason in failures.items():
-        lines.append(f"| {corner} | failed: {reason} | | | | | | |")
+        lines.append(f"| {corner} | failed: {reason} | | | | | | | |")
     lines.append("")
     (ROOT / "doc" / "pulse_record.md").write_text("\n".join(lines))
     if results:
