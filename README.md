@@ -241,6 +241,7 @@ The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismat
 |---|---|---|
 | The follower M1b's well on vdd instead of `in`, in the netlist and the layout alike | `tests/faults/follower_well_on_vdd.patch` | The `psrr` row of the channel: 34.1, 33.9 and 35.1 dB at tt, ss_cold and ff_hot with the core extracted, from a `psrr` run of the patched circuit |
 | One M2 half's drain drawn on `in` instead of `out_i` | `tests/faults/mirror_drain_on_in.patch` | The mirror's LVS |
+| The bit-0 segment of M3 shorted, in the netlist and the layout alike, so codes 2k and 2k + 1 inject the same current | `tests/faults/m3_bit0_shorted.patch` | The trim array's row `trim_array_steps`: the smallest step falls from 2.6% to 0 at its three corners. The model's gm3 + gm4 per code moves with it (41.83 nS at codes 0 and 1, 44.20 nS at codes 2 and 3, at tt), from a `model` run of the patched circuit |
 | The trim register's outputs in reversed bit order, t0 with t3 and t1 with t2 | `tests/faults/trim_reg_bit_order.patch` | The `register_code` row: code 11 arrives as 13 (`code_error` 2) at tt, ss_cold and ff_hot, from a `register` run of the patched copy. `pad_change_pct` is then -0.027, -0.140 and +0.038 %, the last a negative output resistance |
 
 ## Documents
