@@ -7,8 +7,7 @@ concrete case. The first twelve (R) come from the review of the plan. The
 four S findings come from a second reading of the plan and the specification
 and were each checked with the shortest simulation that shows them. The nine
 C findings come from the review of the first circuit at its corners, at six
-crossings of the ranges and under mismatch. "Later" names the part that will cover a finding once it is built; those
-parts stand on ``signoff/pending``. The figures in the failing cases of R1 to
+crossings of the ranges and under mismatch. The figures in the failing cases of R1 to
 R12 are the reviewers' hand estimates for the plan. Those of S1 to S3 come from
 schematic simulations of this circuit: pad sweeps of the whole channel in test
 mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
@@ -198,9 +197,12 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
        CI's tail at 18 to 25 minutes.
      - Serious
      - A false point is solved alone from its neighbour's full state first,
-       then approached in 10 mV and 1 mV steps.
-     - CI's printed time per configuration (the whole CI run took 18
-       minutes on 8 cores on commit 5f1098e)
+       then approached in 10 mV and 1 mV steps. The step deck stops at a
+       false operating point before its transient
+       (``doc/notes/step-false-root.md``).
+     - CI's printed time per configuration (the whole CI run took 9.5
+       minutes on 8 cores on commit 6d6cc76, with the model, register,
+       logic and flow benches added)
    * - C9
      - The ``window`` bench reads devices by instance name, which extraction
        renumbers.

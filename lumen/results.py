@@ -17,6 +17,8 @@ SOURCES = (
     ("Routing and DRC", "routed register"),
     ("Setup slack", "routed register"),
     ("Hold slack", "routed register"),
+    ("Code at the array's pins", "transistors, core extracted, with the RTL in Icarus"),
+    ("Test mode entered and left", "transistors, core extracted, with the RTL in Icarus"),
 )
 CHANNEL = "transistors, core extracted"
 

@@ -36,11 +36,11 @@ The mirror, FVF, trim array and trim pad are drawn by Magic scripts (`layout/BLO
 | `trim_array` | 1489 | Error-path current rises at every code step by at least 1% of code 0 | M3 in one row in code order from `vr`, switches beside their bit groups, one n-well on `vr`, divider as a matched row |
 | `trim_pad` | 121 | On-resistance to the pad at 1.2 uA, at most 5 kohm | Transmission gate and inverter in one row |
 
-The areas are the `CELL.area_um2` figures of the block configurations from `.ci/run` on commit 5f1098e. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
+The areas are the `CELL.area_um2` figures of the block configurations from `.ci/run` on commit 6d6cc76. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5f1098e with an empty HOME, on 2026-12-25, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). The mirror, FVF, trim array and trim pad were simulated from their extracted layouts, and the bias, load and follower from their schematics. The sign-off command calls such a mixed run "on the schematic" in its status column. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `spec/table.md`. Rows that no bench measures yet are on `signoff/pending`. The whole CI run took 18 minutes on 8 cores, 17.5 of them in the channel's configuration.
+The figures below come from `.ci/run` on a clean clone of commit 6d6cc76 with an empty HOME, on 2026-12-25, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). The mirror, FVF, trim array and trim pad were simulated from their extracted layouts, and the bias, load and follower from their schematics. The sign-off command calls such a mixed run "on the schematic" in its status column. The model row compares the model with those transistors, the logic rows come from the register's RTL in Icarus and the flow rows from the routed register. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `spec/table.md`, written here by `python3 -m lumen.results`. Every configuration ended in SIGNOFF PASS, and the whole CI run took 9.5 minutes on 8 cores, 8.6 of them in the channel's configuration.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -64,14 +64,14 @@ The figures below come from `.ci/run` on a clean clone of commit 5f1098e with an
 | Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.43 | % | ss_cold | 98.43 | 99.337 | met on the schematic |
 | Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.439 | dB | ff_hot | 49.439 | 49.544 | met on the schematic |
 | Supply current at 1 uA of input | at most 12 | 10.128 | uA | tt | 10.128 | 10.128 | met on the schematic |
-| Model against transistors on the post-trim current change (percentage points) | at most 0.1 |  | pp |  |  |  | not measured |
-| Self-checking bench mismatches | at most 0 |  |  |  |  |  | not measured |
-| Unknown output bits after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the trim register | at most 0 |  |  |  |  |  | not measured |
-| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041599 | pp | ss_cold | 0.0018251 | 0.0041599 | met on the schematic |
+| Self-checking bench mismatches | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 41.953 | ns | tt | 41.953 | 41.953 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 1.6566 | ns | tt | 1.6566 | 1.6566 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 43.963 | ns | tt | 43.963 | 43.963 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.3926 | ns | tt | 0.3926 | 0.3926 | met |
 | Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00023624 | % | ss_cold | 5.745e-05 | 0.00023624 | met on the schematic |
 | Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 1.428 | % | ss_cold | 5.1164e-05 | 1.428 | met on the schematic |
 | Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.020058 | V | ss_cold | 0.020058 | 0.031846 | met on the schematic |
@@ -84,6 +84,8 @@ The figures below come from `.ci/run` on a clean clone of commit 5f1098e with an
 | Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4552 | nS | ss_cold | 0.26434 | 1.4552 | met on the schematic |
 | Sink above saturation at 1.2 uA | at least 0 | 0.1322 | V | ss_cold | 0.1322 | 0.14973 | met on the schematic |
 | Fold device above saturation at 1.2 uA | at least 0 | 0.38199 | V | ss_cold | 0.38199 | 0.78283 | met on the schematic |
+| Code at the array's pins after writing code 11 through the trim register, difference from 11 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- end of results table -->
 
 The transimpedance moves with the poly load from 381 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). Over 40 mismatch samples it stays between 377.0 and 385.0 kohm at ff_hot and between 605.4 and 623.3 kohm at ss_cold, inside the 375 to 625 kohm of the specification by 0.5% and 0.3%. The reset code alone meets the flat row in 40 of 40 samples at tt and ss_cold and in 38 of 40 at ff_hot, and the trimmed code in all 120. At the six crossings of the ranges every binding row is met (`doc/crossings.md`).
@@ -104,7 +106,7 @@ reads a table of `code,vpad,ipad` records (lines that begin with `#` are comment
 | 1 | Rejected: the array does not act, or no code leaves a positive output conductance and the flat row met. The reason goes to stderr |
 | 2 | Records refused: missing, repeated, non-numeric, outside 0.5 to 2 uA, or more than 10% from their code's median |
 
-At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (`make channel` with the core extracted, on the circuit of commit 5f1098e). These are the `drift_*_ns` figures of the `trim` bench.
+At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (the `drift_*_ns` figures of the `trim` bench at tt in `.ci/run` on commit 6d6cc76, with the core extracted).
 
 ### Trim through the register
 
@@ -231,6 +233,7 @@ Every bench is an ngspice deck in `benches/`, run by `python3 -m lumen.bench NAM
 | `psrr` | `psrr_db` at 1 kHz and 1 uA |
 | `power` | `idd_ua`, averaged from a transient after a supply ramp |
 | `register` | `code_arrived` and `code_error` of code 11 written through the trim register, `test_entered`, `test_left` and `mode_error`, the pad currents and `pad_change_pct` in test mode (see Trim through the register) |
+| `model` | `flat_error_pp`, model against transistors on the signed pad current change from 0.1 to 0.7 V at the transistor trim's code, with `model_code`, both sides' gout and the model's other figures (see Model) |
 | `window` | margins of the operating-point window at 0.1, 1 and 1.2 uA, go1 and go2 from a copy of the mirror block, thresholds and saturation voltages from kit devices, all held at the channel's node voltages |
 
 The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismatch samples at each corner, and `function_mismatch` runs the pulse on 40 samples at ss_cold and ff_hot.
@@ -246,4 +249,4 @@ The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismat
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the run that covers each. `doc/crossings.md` holds the results of `make crossings`. `make plots` runs the linearity, trim, noise and step benches at tt through `signoff sim` into `build/plots/`, two at a time, draws `doc/plot_transfer.png`, `doc/plot_pad_current.png`, `doc/plot_noise.png` and `doc/plot_step.png` from their tables, and records the command, commit and netlists of each in `doc/plots.md`. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
+`doc/datasheet.md` is the user guide for an integrator, with the pins, the specification table of the last CI run, the trim steps, the yield, the area and the curves. `doc/design_review.rst` holds the review findings and the run that covers each. `doc/pulse_record.md` holds the results of `make record`. `doc/crossings.md` holds the results of `make crossings`. `make plots` runs the linearity, trim, noise and step benches at tt through `signoff sim` into `build/plots/`, two at a time, draws `doc/plot_transfer.png`, `doc/plot_pad_current.png`, `doc/plot_noise.png` and `doc/plot_step.png` from their tables, and records the command, commit and netlists of each in `doc/plots.md`. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.

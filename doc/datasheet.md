@@ -1,0 +1,200 @@
+# Athwart-Lumen photodiode receiver
+
+Athwart-Lumen turns the current of a photodiode into a voltage that an ADC can sample. It is meant for the optical pulse channel of a wearable health sensor on SKY130. A pulse of 0.1 to 1.2 uA gives an output of about 0.11 to 0.66 V at typical, through a 500 kohm transimpedance, and the whole channel draws about 10 uA from a 1.62 to 1.98 V supply.
+
+The transimpedance element is a PMOS current mirror. A flipped voltage follower holds the photodiode node `in` near 0.84 V and drives the mirror's gate, and the mirror's output current flows into a 500 kohm poly load. A follower buffers the load voltage for the ADC. The mirror's output conductance would make the output current depend on the output voltage, so two error-current devices, M3 and M4, sense 2/9 of the output and feed a current back into `in` that cancels it. M3 is a 4-bit array that you set once per part in production, so the trim procedure is part of the product.
+
+```
+ photodiode -> in --- fvf --g--> mirror M1:M2 --> out_i --+--> follower --> out (ADC, 5 pF)
+ (20 pF)       ^                                          +--> load 500 kohm (off in test mode)
+               |                                          +<-> trim_pad <-> pad
+               +--- trim_array M3, M4 <-- out * 2/9 <------------------------ out
+ bias --> pb, pc, nb, nc, vf, vfr to the blocks           t[3:0], test from the trim register
+```
+
+## Pins
+
+The analog macro `rx` has these pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V |
+| `vss` | supply | Ground, also the substrate |
+| `in` | input | Photodiode cathode. The node is held near 0.84 V, and the photodiode's anode goes to `vss` |
+| `out` | output | Output voltage for the ADC, 0.085 to 0.86 V, for a load of up to 5 pF |
+| `pad` | analog | Test pad. In test mode it connects to the mirror output, and the tester forces it and reads its current |
+| `t0` to `t3` | input | Trim code, CMOS levels, from the trim register |
+| `test` | input | Test mode when high. The load is switched off and `pad` is connected |
+
+The trim register `trim_reg` is delivered as synthesizable SystemVerilog (`rtl/trim_reg.sv`). You place it with your own logic and connect `trim[3:0]` and `test` to the macro's pins of the same names.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | Shift clock, up to 10 MHz, rising edge |
+| `rst_n` | input | Asynchronous reset, active low, to code 8 with `test` low |
+| `sdi` | input | Serial data, `test` first and `t0` last |
+| `latch` | input | Applies the shifted word at a rising edge of `clk` while high |
+| `sdo` | output | Oldest bit of the shift register, to read a word back |
+| `trim[3:0]` | output | Trim code to `t3` to `t0` |
+| `test` | output | Test mode to `test` |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Input current | 0.1 to 1.2 uA, photodiode of 20 pF |
+| Output load | 5 pF |
+| Trim | Once per part, at 1.8 V and 27 C |
+
+## Specification
+
+Every row below holds at the three corners of the specification unless the row names its own: tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The source column says what made each figure. "Transistors, core extracted" means the whole channel in ngspice with the mirror, FVF, trim array and trim pad extracted from their layouts and the bias, load and follower as schematics, which the sign-off command's status column calls "on the schematic". Rows marked as stretch are goals that are printed and gate nothing.
+
+The table is the `spec/table.md` of `.ci/run` on a clean clone of commit 6d6cc76 with an empty HOME, on 2026-12-25, which took 9.5 minutes on 8 cores. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
+
+<!-- results table: written by python3 -m lumen.results -->
+| Row | Limit | Worst | Unit | Where | Source | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.08 | kohm | tt | transistors, core extracted | 498.08 | 498.08 | met on the schematic |
+| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.21 | kohm | ff_hot | transistors, core extracted | 381.21 | 614.57 | met on the schematic |
+| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17833 | % | ss_cold | transistors, core extracted | 0.10941 | 0.17833 | met on the schematic |
+| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33317 | % | ss_cold | transistors, core extracted | 0.15103 | 0.33317 | met on the schematic |
+| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.181 | nS | ff_hot | transistors, core extracted | 2.181 | 4.9423 | met on the schematic |
+| Output current change at the reset code, printed only | no limit | 0.17295 | % | tt | transistors, core extracted | 0.095365 | 0.29037 | measured on the schematic (stretch) |
+| Output conductance at the reset code, printed only | no limit | 2.2164 | nS | tt | transistors, core extracted | 0.98138 | 4.1014 | measured on the schematic (stretch) |
+| Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | transistors, core extracted | 1 | 1 | met on the schematic |
+| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.437 | nS | tt | transistors, core extracted | 3.437 | 3.437 | missed on the schematic (stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 189.1 | pA | ff_hot | transistors, core extracted | 149.17 | 189.1 | met on the schematic |
+| Input-referred noise goal | at most 150 | 189.1 | pA | ff_hot | transistors, core extracted | 149.17 | 189.1 | missed on the schematic (stretch) |
+| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.07 | kHz | ff_hot | transistors, core extracted | 112.07 | 131.77 | met on the schematic |
+| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00021669 | % | ss_cold | transistors, core extracted | 9.8405e-06 | 0.00021669 | met on the schematic |
+| Swing back past the final value after the first peak, worst code | at most 1 | 0 | % | tt | transistors, core extracted | 0 | 0 | met on the schematic |
+| Follower phase margin with its 5 pF load | at least 55 | 66.402 | deg | ff_hot | transistors, core extracted | 66.402 | 80.295 | met on the schematic |
+| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.02 | deg | ss_cold | transistors, core extracted | 72.02 | 82.841 | met on the schematic |
+| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.43 | % | ss_cold | transistors, core extracted | 98.43 | 99.337 | met on the schematic |
+| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.439 | dB | ff_hot | transistors, core extracted | 49.439 | 49.544 | met on the schematic |
+| Supply current at 1 uA of input | at most 12 | 10.128 | uA | tt | transistors, core extracted | 10.128 | 10.128 | met on the schematic |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041599 | pp | ss_cold | model and transistors | 0.0018251 | 0.0041599 | met on the schematic |
+| Self-checking bench mismatches | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
+| Unknown output bits after reset | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
+| Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | routed register | 0 | 0 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 41.953 | ns | tt | routed register | 41.953 | 41.953 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 1.6566 | ns | tt | routed register | 1.6566 | 1.6566 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 43.963 | ns | tt | routed register | 43.963 | 43.963 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.3926 | ns | tt | routed register | 0.3926 | 0.3926 | met |
+| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00023624 | % | ss_cold | transistors, core extracted | 5.745e-05 | 0.00023624 | met on the schematic |
+| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 1.428 | % | ss_cold | transistors, core extracted | 5.1164e-05 | 1.428 | met on the schematic |
+| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.020058 | V | ss_cold | transistors, core extracted | 0.020058 | 0.031846 | met on the schematic |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 623.33 | kohm | ss_cold sample 3 | transistors, core extracted | 377.04 | 623.33 | met on the schematic |
+| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | transistors, core extracted | 0.95 | 1 | measured on the schematic (stretch) |
+| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027099 | V | tt | transistors, core extracted | 0.027099 | 0.032294 | met on the schematic |
+| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.069225 | V | ss_cold | transistors, core extracted | 0.069225 | 0.32339 | met on the schematic |
+| Follower error at both ends of the output range | at most 0.5 | 0.13385 | mV | ff_hot | transistors, core extracted | 0.042452 | 0.13385 | met on the schematic |
+| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.050443 | V | ss_cold | transistors, core extracted | 0.050443 | 0.33584 | met on the schematic |
+| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4552 | nS | ss_cold | transistors, core extracted | 0.26434 | 1.4552 | met on the schematic |
+| Sink above saturation at 1.2 uA | at least 0 | 0.1322 | V | ss_cold | transistors, core extracted | 0.1322 | 0.14973 | met on the schematic |
+| Fold device above saturation at 1.2 uA | at least 0 | 0.38199 | V | ss_cold | transistors, core extracted | 0.38199 | 0.78283 | met on the schematic |
+| Code at the array's pins after writing code 11 through the trim register, difference from 11 | at most 0 | 0 |  | tt | transistors, core extracted, with the RTL in Icarus | 0 | 0 | met on the schematic |
+| Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | transistors, core extracted, with the RTL in Icarus | 0 | 0 | met on the schematic |
+<!-- end of results table -->
+
+## Trim
+
+A part is trimmed once, at 1.8 V and 27 C, with 1 uA of light or of bench current at `in`.
+
+1. Write each code with `test` high through the trim register and latch it. The load is then off and `pad` is connected to the mirror output.
+2. At each of the 16 codes, force `pad` from 0.1 to 0.7 V in 13 steps of 50 mV through a probe of about 1 kohm, and read the pad current at each step.
+3. Run the procedure on these 208 records. It fits the array to the slopes of codes 0 and 15 between 0.1 and 0.7 V, predicts the highest code whose output conductance stays at least 0.65 of the array's span inside the positive side, and judges that code over all 13 steps by its smallest local slope. It moves at most two codes, down while the output conductance is negative, and up while the current change is over 0.5% and the code above keeps the output conductance positive.
+4. Write the chosen code with `test` low and latch it. Store the code in your non-volatile memory and write it again after every reset, because reset gives code 8.
+
+The procedure is `lumen/trim.py`. From a table of records it prints the code and its figures:
+
+```
+python3 -m lumen.trim --records records.csv
+```
+
+The table has the header `code,vpad,ipad`, one record a line, the pad current in A out of the pad. Lines that begin with `#` are comments, and the order of the records does not matter.
+
+| Exit | Meaning |
+|---|---|
+| 0 | Trimmed. The code, `flat_pct` and `gout_ns` are printed |
+| 1 | Rejected. The array does not act, or no code leaves a positive output conductance and a current change of at most 0.5%. The reason goes to stderr |
+| 2 | Records refused. A record is missing, repeated, not a number, outside 0.5 to 2 uA, or more than 10% from the median of its code |
+
+A rejected part must not ship, because its output resistance is negative or its current change is over the limit at some point of the output range.
+
+## Transimpedance over temperature
+
+The load is a res_xhigh_po resistor, and the transimpedance follows it. The kit's model gives its body a temperature coefficient (tc1 = -1.47e-3 - 5e-7 rs per C, tc2 = 2.7e-6 per C squared, about 25 C, with rs the sheet resistance of 2000 ohm per square at typical) that ngspice drops, so every bench of this macro scales the poly lengths itself. By that model the transimpedance moves with temperature as follows, at a fixed sheet resistance.
+
+| Temperature | Change from 27 C |
+|---|---|
+| 0 C | +6.9% |
+| 27 C | 0 |
+| 70 C | -10.1% |
+
+This is -0.25% per C near 27 C. With the sheet resistances of the corners the change is -9.5% at 70 C (1700 ohm per square, ff_hot) and +7.3% at 0 C (2300 ohm per square, ss_cold). The corner figures in the table include it. If your ADC reference does not track the poly, you must calibrate the gain at your operating temperature or measure the temperature.
+
+## Yield
+
+The rows with 40 fixed-seed mismatch samples at each corner give the yield, from the same run as the specification table.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trimmed parts that meet the flat row and keep a positive output resistance | 40 of 40 | 40 of 40 | 40 of 40 |
+| Parts whose reset code 8 already meets the flat row (untrimmed) | 40 of 40 | 40 of 40 | 38 of 40 |
+| Transimpedance over the samples (kohm) | not run | 605.4 to 623.3 | 377.0 to 385.0 |
+
+The transimpedance stays inside 375 to 625 kohm in every sample, but by only 0.3% at ss_cold and 0.5% at ff_hot. These two corners put the load's sheet resistance and temperature at opposite ends, and the spread within a corner (sigma 0.4 to 0.6%) comes mostly from the mismatch of M1 against M2. A system that needs a tighter gain must calibrate it.
+
+## Model
+
+`lumen/model.py` describes the channel with the equations of its blocks, fitted to block testbenches at the corner in hand. It gives the output conductance per code, gout(code) = go2 - A r (gm3(code) + gm4) / (1 + g_vr R_vr), the pad current, the transimpedance, the loop poles and the noise density, and it can stand in for the tester in the trim procedure. At the code that the transistor trim chose, it agrees with the transistors on the signed current change from 0.1 to 0.7 V within 0.0042 percentage point at the worst corner, ss_cold (limit 0.1).
+
+A 4 s record on the model, with pulses of 0.5 uA at 100 Hz and an ambient photocurrent that steps from 0.1 to 0.6 uA halfway, keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.09% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.08% to 0.11%. The figures come from `make record` on commit 8850f59 (`doc/pulse_record.md`).
+
+![Long pulse record on the model](plot_pulse_record.png)
+
+## Area
+
+The drawn areas are the `area_um2` figures of the block configurations in the same CI run.
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| Mirror M1:M2 | 1711 | drawn, `signoff/mirror.toml` |
+| FVF input stage | 8957 | drawn, `signoff/fvf.toml` |
+| Trim array M3, M4 and divider | 1489 | drawn, `signoff/trim_array.toml` |
+| Trim pad | 121 | drawn, `signoff/trim_pad.toml` |
+| Bias, load and follower | about 21400 | estimate from device area |
+| Macro | about 33600 | drawn blocks plus the estimate |
+
+The bias, load and follower are not drawn yet. Their devices occupy 11541 um2 (bias 3813, follower 6765, load 963) by their netlists (`python3 -m lumen.area`), and the drawn FVF needs 1.85 times its device area, so they are estimated at about 21400 um2. The macro is therefore estimated at about 33600 um2 before the routing between blocks. The trim register took 21 standard cells before buffering in the OpenROAD flow on a 60 by 60 um die.
+
+## Curves
+
+The curves below come from `make plots` on commit b0b178f at tt, with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. `doc/plots.md` names the command behind each.
+
+![Transfer curve and its deviation from the best-fit line](plot_transfer.png)
+
+The transfer curve at the trimmed code 5 deviates from its best-fit line by at most 0.109% of full scale, and the line's slope is 497.7 kohm.
+
+![Pad current against pad voltage at several codes](plot_pad_current.png)
+
+In test mode the pad current falls with the pad voltage at low codes (positive output resistance) and rises at code 15 (negative). The trim procedure chose code 5, at which the current changes by 0.233% peak to peak from 0.1 to 0.7 V.
+
+![Input-referred noise spectrum](plot_noise.png)
+
+The input-referred noise at 1 uA is 164.9 pA rms from 1 Hz to 10 kHz at code 8. The spectrum flattens near 1.5 pA/sqrt(Hz) above about 1 kHz, and that floor gives most of the figure. The load's 4kT/RL (496 kohm) is added by the bench, because the kit's poly resistor is silent in ngspice's noise analysis.
+
+![Response to a 20% input step at several codes](plot_step.png)
+
+A step from 1.0 to 1.2 uA and back settles without ringing at every code, with at most 4e-05% overshoot at tt.
+
+![Layout of the mirror](layout_mirror.png)
+![Layout of the FVF](layout_fvf.png)
+![Layout of the trim array](layout_trim_array.png)
+![Layout of the trim pad](layout_trim_pad.png)
+
+The four drawn blocks are shown at their own scales, written by `make pictures` from the GDS that `make layout` draws.
