@@ -9,7 +9,41 @@ from lumen import figures, model, trim
 from lumen.sim import ROOT, SimulationError, _sweep_body, checked_sweep
 
 LOOP_RANGE = (100.0, 2e6)
-FOLLOWER_BAND = (1e3, 100e6)
+
+# Bounds of a block's own operating point. The poly resistor's false roots
+# lie hundreds of volts or decades away, so loose bounds are enough.
+LOAD_RANGE = (300e3, 800e3)
+IN_RANGE = (0.6, 1.1)
+OUTPUT_CURRENT_RANGE = trim.IPAD_RANGE
+FOLLOWER_OFFSET = 0.005
+
+
+def block_problem(name, values):
+    """Reason why a block bench's operating point is not the block's own state, or None."""
+    if name == "load":
+        rl = values["rl"]
+        if not LOAD_RANGE[0] <= rl <= LOAD_RANGE[1]:
+            return f"load reads {rl:.4g} ohm, outside {LOAD_RANGE[0]:g} to {LOAD_RANGE[1]:g}"
+    elif name == "input stage":
+        in_node, out_i, rl = values["in"], values["out_i"], values["rl"]
+        if not IN_RANGE[0] <= in_node <= IN_RANGE[1]:
+            return f"in at {in_node:.4g} V lies outside {IN_RANGE[0]:g} to {IN_RANGE[1]:g} V"
+        current = out_i / rl
+        if not OUTPUT_CURRENT_RANGE[0] <= current <= OUTPUT_CURRENT_RANGE[1]:
+            return f"out_i at {out_i:.4g} V gives {current * 1e6:.4g} uA in the load at 1 uA of input"
+    elif name == "follower":
+        offset = values["out"] - values["inp"]
+        if abs(offset) > FOLLOWER_OFFSET:
+            return f"follower output sits {offset * 1e3:.3g} mV from its input"
+    else:
+        raise ValueError(f"no state check for block {name!r}")
+    return None
+
+
+def _check(name, **values):
+    problem = block_problem(name, values)
+    if problem is not None:
+        raise SimulationError(f"{name} block: false operating point: {problem}")
 
 
 def deck(name, values):
@@ -85,6 +119,7 @@ def characterise(simulator, code):
     vout_normal = 0.06 + 0.5e6 * trim.I_INPUT
     outputs = simulator.run("model_load", deck("model_load", {"vout": vout_normal}), ["load.op"])
     rl = -float(outputs["load.op"]["v(top)"][0] / outputs["load.op"]["i(vtop)"][0])
+    _check("load", rl=rl)
 
     # Input stage with the mirror and load, response and noise
     print("input stage response and noise", file=sys.stderr)
@@ -93,8 +128,7 @@ def characterise(simulator, code):
     outputs = simulator.run("model_fvf", deck("model_fvf", values),
                             ["fvf.op", "fvf_rail.dc", "fvf_response.ac", "fvf_noise.spec"], sweep_tolerance=False)
     op = outputs["fvf.op"]
-    if not 0.0 < float(op["v(out_i)"][0]) < vdd:
-        raise SimulationError(f"input stage: out_i at {float(op['v(out_i)'][0]):.4g} V is no operating point")
+    _check("input stage", **{"in": float(op["v(in)"][0]), "out_i": float(op["v(out_i)"][0]), "rl": rl})
     data = outputs["fvf_rail.dc"]
     rail_resistance = -float((data["v(vr)"][-1] - data["v(vr)"][0]) / (_scale(data)[-1] - _scale(data)[0]))
     response = outputs["fvf_response.ac"]
@@ -107,6 +141,8 @@ def characterise(simulator, code):
     print("follower block", file=sys.stderr)
     outputs = simulator.run("model_follower", deck("model_follower", {"vout": vout_normal}),
                             ["follower.op", "follower_response.ac"], sweep_tolerance=False)
+    op = outputs["follower.op"]
+    _check("follower", out=float(op["v(out)"][0]), inp=float(op["v(inp)"][0]))
     response = outputs["follower_response.ac"]
     follower_f = model.fit_single_pole(response["frequency"], response["v(out)"])
 

@@ -123,7 +123,7 @@ The `register` bench writes the code the way a tester does, through the trim reg
 | `pad_change_pct` | Change of the pad current from 0.1 to 0.7 V as a share of the current at 0.1 V, negative for a positive output resistance. It is left out when the test mode was not entered |
 | `out_before_v`, `out_after_v` | `out` in normal mode before and after the test mode |
 
-The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`, and the figures below came from that command at each corner on the circuit of commit b1ef382, with the drawn blocks extracted. Each corner took 26 s on one core.
+The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`. The figures below came from that command at each corner on commit b1ef382, with the drawn blocks extracted, and `.ci/run` on commit 6d6cc76 gave the same. Each corner took 26 s on one core.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -195,7 +195,7 @@ The testbench `benches/logic/trim_reg_tb.sv` writes every code with `test` low a
 | `setup_fast` | `flow.setup_slack_fast_ns` | 43.963 ns | at least 0 |
 | `hold_fast` | `flow.hold_slack_fast_ns` | 0.393 ns | at least 0 |
 
-These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
+These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`, and `.ci/run` on commit 6d6cc76 gave the same. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
 
 ## Using it
 
