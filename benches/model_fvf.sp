@@ -1,4 +1,4 @@
-* Input stage, mirror and load, response and noise
+* Input stage, mirror and the stages after them, response and noise
 * The error path is left out, because it only adds its conductance against
 * out, which the model carries as gout, and its capacitance at in.
 Vdd vdd 0 dc {vdd}
@@ -8,14 +8,22 @@ Xbias vdd 0 pb pc nb nc vf vfr bias
 Xfvf vdd 0 in g vr pb pc nb nc vf vfr fvf
 Xmirror vdd in g out_i mirror
 
-* load switched on
-Ven en 0 dc {vdd}
-Xload out_i 0 en load
+* next stages of out_i as in the channel: load switched on, follower with
+* the ADC load, trim pad off, and the wire loads between the blocks
+Vtest testd 0 dc 0
+Rtest testd test 1k
+Xload out_i 0 load_en load
+Xfollower vdd 0 out_i out out pb follower
+Xpad vdd 0 out_i pad test load_en trim_pad
+Cpad pad 0 1p
+Cadc out 0 5p
+Cwouti out_i 0 40f
+Cwout out 0 60f
 
 * current from the replica rail into in, as the error path passes it
 Irail vr in dc @rail@
 .nodeset v(in)=0.84 v(g)={vdd-0.7} v(vr)=0.93 v(pb)={vdd-0.73} v(pc)={vdd-0.98}
-.nodeset v(nb)=0.87 v(nc)=1.05 v(xfvf.d)=0.43 v(vf)=0.56 v(vfr)=0.67 v(out_i)=0.56
+.nodeset v(nb)=0.87 v(nc)=1.05 v(xfvf.d)=0.43 v(vf)=0.56 v(vfr)=0.67 v(out_i)=0.56 v(out)=0.56
 
 .control
 set num_threads=1

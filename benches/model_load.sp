@@ -1,7 +1,8 @@
 * Load at the channel's output voltage
 Vdd vdd 0 dc {vdd}
 Vtop top 0 dc @vout@
-Ven en 0 dc {vdd}
+Ven end 0 dc {vdd}
+Ren end en 1k
 Xdut top 0 en load
 
 .control

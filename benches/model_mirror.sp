@@ -1,6 +1,8 @@
 * Mirror at the channel's node voltages
 Vdd vdd 0 dc {vdd}
-Vg g 0 dc @vg@
+* gate held through 1 kohm, drains held by the sources that read the currents
+Vg gd 0 dc @vg@
+Rg gd g 1k
 Vin in 0 dc @vin@
 Vout out_i 0 dc @vout@
 Xdut vdd in g out_i mirror

@@ -33,6 +33,7 @@ aregister [dclk drst dsdi dlatch] [dsdo dt3 dt2 dt1 dt0 dtest] trim_reg
 .model trim_reg d_cosim simulation="ivlng" sim_args=["REGISTER_VVP"]
 
 * output bridges into kit buffers, which drive the channel's pins
+* buf_2, a small drive, is enough for pins that only hold a static code
 aoutputs [dt0 dt1 dt2 dt3 dtest] [qt0 qt1 qt2 qt3 qtest] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 Xbuft0 qt0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
@@ -40,6 +41,12 @@ Xbuft1 qt1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
 Xbuft2 qt2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
 Xbuft3 qt3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
 Xbuftest qtest 0 0 vdd vdd test sky130_fd_sc_hd__buf_2
+* estimated wire from the register's row to the macro, about 100 um of met2
+Cwt0 t0 0 20f
+Cwt1 t1 0 20f
+Cwt2 t2 0 20f
+Cwt3 t3 0 20f
+Cwtest test 0 20f
 
 * pad force through the probe's 1 kohm and the tester's relay
 Rprobe forced probe 1k

@@ -224,6 +224,7 @@ def model_bench():
         "bandwidth_khz": model.bandwidth(parameters, result.code) / 1e3,
         "loop_f0_khz": parameters.loop_f0 / 1e3,
         "loop_q": parameters.loop_q,
+        "loop_pole_khz": parameters.loop_pole_f / 1e3,
         "follower_khz": parameters.follower_f / 1e3,
         "noise_pa": model.noise_rms(parameters, *figures.NOISE_BAND) * 1e12,
         "load_kohm": parameters.rl / 1e3,

@@ -77,6 +77,10 @@ def characterise(simulator, code):
     """
     vdd = simulator.vdd
     state = _state(simulator, code)
+
+    # Keep each supply and temperature in its own folders, because the model
+    # bench characterises the part at the corner and at the trim conditions
+    conditions = f"{vdd:g}V_{simulator.temp:g}C"
     x = np.array(trim.SWEEP) - trim.V_REF
 
     # Mirror with g and in held, output over the pad range
@@ -84,7 +88,7 @@ def characterise(simulator, code):
     values = {"vg": state["xrx.g"], "vin": state["in"], "vout": state["xrx.out_i"],
               "vg_low": state["xrx.g"] - 0.001, "vg_high": state["xrx.g"] + 0.0015}
     values.update(_sweep_points(state["xrx.out_i"] - trim.V_REF))
-    outputs = simulator.run("model_mirror", deck("model_mirror", values), ["mirror_output.dc", "mirror_gain.dc"],
+    outputs = simulator.run(f"model_mirror_{conditions}", deck("model_mirror", values), ["mirror_output.dc", "mirror_gain.dc"],
                             sweep_tolerance=True)
     i2 = outputs["mirror_output.dc"]["i(vout)"]
     _check_points(i2, x, "mirror")
@@ -96,7 +100,7 @@ def characterise(simulator, code):
     values = {"vr": state["xrx.vr"], "vin": state["in"], "vout": state["out"],
               "vr_low": state["xrx.vr"] - 0.001, "vr_high": state["xrx.vr"] + 0.0015}
     values.update(_sweep_points(state["out"] - trim.V_REF))
-    outputs = simulator.run("model_array", deck("model_array", values),
+    outputs = simulator.run(f"model_array_{conditions}", deck("model_array", values),
                             [f"array_{kind}{code_}" for kind in ("code", "rail") for code_ in trim.CODES],
                             sweep_tolerance=True)
     inject_ref, gm, gm_bend, rail_conductance = [], [], [], []
@@ -117,7 +121,7 @@ def characterise(simulator, code):
     # Load at the normal-mode output for 1 uA
     print("load block", file=sys.stderr)
     vout_normal = 0.06 + 0.5e6 * trim.I_INPUT
-    outputs = simulator.run("model_load", deck("model_load", {"vout": vout_normal}), ["load.op"])
+    outputs = simulator.run(f"model_load_{conditions}", deck("model_load", {"vout": vout_normal}), ["load.op"])
     rl = -float(outputs["load.op"]["v(top)"][0] / outputs["load.op"]["i(vtop)"][0])
     _check("load", rl=rl)
 
@@ -125,7 +129,7 @@ def characterise(simulator, code):
     print("input stage response and noise", file=sys.stderr)
     rail = inject_ref[code]
     values = {"rail": rail, "rail_low": rail - 5e-9, "rail_high": rail + 5.001e-9}
-    outputs = simulator.run("model_fvf", deck("model_fvf", values),
+    outputs = simulator.run(f"model_fvf_{conditions}", deck("model_fvf", values),
                             ["fvf.op", "fvf_rail.dc", "fvf_response.ac", "fvf_noise.spec"], sweep_tolerance=False)
     op = outputs["fvf.op"]
     _check("input stage", **{"in": float(op["v(in)"][0]), "out_i": float(op["v(out_i)"][0]), "rl": rl})
@@ -133,13 +137,13 @@ def characterise(simulator, code):
     rail_resistance = -float((data["v(vr)"][-1] - data["v(vr)"][0]) / (_scale(data)[-1] - _scale(data)[0]))
     response = outputs["fvf_response.ac"]
     band = (response["frequency"] >= LOOP_RANGE[0]) & (response["frequency"] <= LOOP_RANGE[1])
-    loop_f0, loop_q, _ = model.fit_pole_pair(response["frequency"][band], response["v(out_i)"][band])
+    loop_f0, loop_q, loop_pole_f = model.fit_pole_pair(response["frequency"][band], response["v(out_i)"][band])
     spectrum = outputs["fvf_noise.spec"]
     noise_white, noise_flicker = model.fit_noise(spectrum["frequency"], np.abs(spectrum["inoise_spectrum"]))
 
     # Follower with the ADC load and the divider
     print("follower block", file=sys.stderr)
-    outputs = simulator.run("model_follower", deck("model_follower", {"vout": vout_normal}),
+    outputs = simulator.run(f"model_follower_{conditions}", deck("model_follower", {"vout": vout_normal}),
                             ["follower.op", "follower_response.ac"], sweep_tolerance=False)
     op = outputs["follower.op"]
     _check("follower", out=float(op["v(out)"][0]), inp=float(op["v(inp)"][0]))
@@ -152,7 +156,7 @@ def characterise(simulator, code):
         code_ref=code, ipad_ref=state["ipad"],
         inject_ref=tuple(inject_ref), gm=tuple(gm), gm_bend=tuple(gm_bend),
         rail_conductance=tuple(rail_conductance), rail_resistance=rail_resistance,
-        rl=rl, loop_f0=loop_f0, loop_q=loop_q, follower_f=follower_f,
+        rl=rl, loop_f0=loop_f0, loop_q=loop_q, loop_pole_f=loop_pole_f, follower_f=follower_f,
         noise_white=noise_white, noise_flicker=noise_flicker,
     )
 

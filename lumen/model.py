@@ -54,6 +54,7 @@ class Parameters:
     rl: float
     loop_f0: float
     loop_q: float
+    loop_pole_f: float
     follower_f: float
     noise_white: float
     noise_flicker: float
@@ -69,7 +70,7 @@ class Parameters:
                     raise ParameterError(f"{item.name} holds {number!r}, not a finite number")
         if self.code_ref not in trim.CODES:
             raise ParameterError(f"code_ref {self.code_ref} lies outside 0 to 15")
-        for name in ("gain", "sense_ratio", "rl", "loop_f0", "loop_q", "follower_f", "ipad_ref"):
+        for name in ("gain", "sense_ratio", "rl", "loop_f0", "loop_q", "loop_pole_f", "follower_f", "ipad_ref"):
             if not getattr(self, name) > 0.0:
                 raise ParameterError(f"{name} must be positive, got {getattr(self, name)!r}")
         for name in ("noise_white", "noise_flicker", "rail_resistance"):
@@ -180,14 +181,17 @@ def gain_error(parameters, code):
 def response(parameters, code):
     """Output voltage over input current, as a continuous-time system.
 
-    The FVF loop is a pole pair (f0, Q) and the follower one pole.
+    The input stage up to out_i is a pole pair (f0, Q) and one more pole, as
+    fitted together, and the follower adds one pole.
     """
     p = parameters
     w0 = 2.0 * math.pi * p.loop_f0
+    wp = 2.0 * math.pi * p.loop_pole_f
     wf = 2.0 * math.pi * p.follower_f
     loop = np.array([1.0 / w0 ** 2, 1.0 / (p.loop_q * w0), 1.0])
+    pole = np.array([1.0 / wp, 1.0])
     follower = np.array([1.0 / wf, 1.0])
-    return signal.lti([transimpedance(p, code)], np.polymul(loop, follower))
+    return signal.lti([transimpedance(p, code)], np.polymul(np.polymul(loop, pole), follower))
 
 
 def bandwidth(parameters, code):
@@ -202,10 +206,17 @@ def bandwidth(parameters, code):
     return float(frequency[below[0]])
 
 
-def fit_pole_pair(frequency, response_values):
-    """Fit H(f) = H0 / ((1 + s/(Q w0) + (s/w0)^2) (1 + s/wf)) to a measured response.
+# Starts of the pole fit: pair frequency and single pole over the -3 dB
+# frequency, and Q
+FIT_STARTS = tuple((pair, q, single) for pair in (1.0, 3.0) for q in (0.4, 0.8) for single in (1.0, 5.0))
 
-    Returns (f0, q, ff).
+
+def fit_pole_pair(frequency, response_values):
+    """Fit H(f) = H0 / ((1 + s/(Q w0) + (s/w0)^2) (1 + s/wp)) to a measured response.
+
+    Returns (f0, q, fp). Which of the poles the fit takes as the pair and
+    which as the single one can change from run to run, so the three are
+    only used together.
     """
     frequency = np.asarray(frequency, dtype=float)
     measured = np.asarray(response_values, dtype=complex)
@@ -221,12 +232,18 @@ def fit_pole_pair(frequency, response_values):
         error = (model - measured) / np.maximum(abs(measured), level * 1e-3)
         return np.concatenate([error.real, error.imag])
 
-    # Start from the -3 dB point of the measurement
+    # Start from a fixed set of guesses about the -3 dB point of the
+    # measurement and keep the closest fit, because a single start can settle
+    # in a local minimum far from the measured bandwidth
     below = np.nonzero(abs(measured) < level / math.sqrt(2.0))[0]
     f3 = frequency[below[0]] if below.size else frequency[-1]
-    fit = optimize.least_squares(residual, np.log([f3, 0.7, 10.0 * f3]), method="lm")
-    f0, q, ff = (float(value) for value in np.exp(fit.x))
-    return f0, q, ff
+    best = None
+    for pair, q, single in FIT_STARTS:
+        fit = optimize.least_squares(residual, np.log([pair * f3, q, single * f3]), method="lm")
+        if best is None or fit.cost < best.cost:
+            best = fit
+    f0, q, fp = (float(value) for value in np.exp(best.x))
+    return f0, q, fp
 
 
 def fit_single_pole(frequency, response_values):
@@ -362,8 +379,8 @@ def static_output(parameters, code, current):
 def run_record(parameters, code, record=Record(), window=(0.085, 0.86), noise=True):
     """Output of the long pulse record and the amplitude of every pulse.
 
-    The input current with the model's noise passes the loop poles and the
-    follower, each as its own discrete section, then the static output curve,
+    The input current with the model's noise passes the input stage's poles
+    and the follower's, each as its own discrete section, then the static output curve,
     and is clipped to the follower window. noise False leaves the noise out.
     Returns a dict of arrays and figures.
     """
@@ -380,6 +397,7 @@ def run_record(parameters, code, record=Record(), window=(0.085, 0.86), noise=Tr
     wf = 2.0 * math.pi * p.follower_f
     sections = (
         ([1.0], [1.0, 1.0 / p.loop_q, 1.0], w0),
+        ([1.0], [1.0, 1.0], 2.0 * math.pi * p.loop_pole_f),
         ([1.0], [1.0, 1.0], wf),
     )
     filtered = current

@@ -17,7 +17,7 @@ HAND = model.Parameters(
     code_ref=8, ipad_ref=1.2e-6,
     inject_ref=tuple([10e-9] * 16), gm=tuple((45.0 + 2.0 * code) * 1e-9 for code in range(16)),
     gm_bend=tuple([0.0] * 16), rail_conductance=tuple([100e-9] * 16), rail_resistance=100e3,
-    rl=500e3, loop_f0=400e3, loop_q=0.5, follower_f=500e3,
+    rl=500e3, loop_f0=400e3, loop_q=0.5, loop_pole_f=2e6, follower_f=500e3,
     noise_white=1e-26, noise_flicker=1e-22,
 )
 
@@ -115,13 +115,14 @@ def test_current_gain_of_a_gate_step():
 
 
 def test_fit_pole_pair_recovers_the_poles():
+    # a complex pair (Q above 0.5) and a real pole split only one way
     frequency = np.logspace(2, 6.3, 120)
     s = 2j * math.pi * frequency
     w0, wf = 2 * math.pi * 350e3, 2 * math.pi * 2e6
-    values = 5e5 / ((1 + s / (0.4 * w0) + (s / w0) ** 2) * (1 + s / wf))
+    values = 5e5 / ((1 + s / (0.9 * w0) + (s / w0) ** 2) * (1 + s / wf))
     f0, q, ff = model.fit_pole_pair(frequency, values)
     assert f0 == pytest.approx(350e3, rel=1e-3)
-    assert q == pytest.approx(0.4, rel=1e-3)
+    assert q == pytest.approx(0.9, rel=1e-3)
     assert ff == pytest.approx(2e6, rel=1e-2)
 
 
@@ -133,7 +134,7 @@ def test_fit_single_pole():
 
 def test_bandwidth_of_a_known_system():
     # a pole pair at Q = 1/sqrt(2) and a follower far above: -3 dB at f0
-    butterworth = replace(HAND, loop_f0=100e3, loop_q=1.0 / math.sqrt(2.0), follower_f=1e9)
+    butterworth = replace(HAND, loop_f0=100e3, loop_q=1.0 / math.sqrt(2.0), loop_pole_f=1e9, follower_f=1e9)
     assert model.bandwidth(butterworth, 0) == pytest.approx(100e3, rel=0.01)
 
 
@@ -230,3 +231,15 @@ def test_static_output_by_hand():
     assert model.static_output(HAND, 0, 1.2e-6) == pytest.approx(expected, rel=1e-9)
     slope = (model.static_output(HAND, 0, 1.3e-6) - model.static_output(HAND, 0, 1.1e-6)) / 0.2e-6
     assert slope == pytest.approx(z, rel=1e-9)
+
+
+def test_fitted_response_keeps_the_measured_bandwidth():
+    # three real poles, which the fit may split into a pair and a single pole either way
+    frequency = np.logspace(2, 6.3, 120)
+    s = 2j * math.pi * frequency
+    values = 5e5 / ((1 + s / (2 * math.pi * 140e3)) * (1 + s / (2 * math.pi * 900e3)) * (1 + s / (2 * math.pi * 1.5e6)))
+    f0, q, fp = model.fit_pole_pair(frequency, values)
+    fitted = replace(HAND, loop_f0=f0, loop_q=q, loop_pole_f=fp, follower_f=1e12)
+    level = abs(values) / abs(values[0])
+    measured = measure.f3db(frequency, level)
+    assert model.bandwidth(fitted, 0) == pytest.approx(measured, rel=0.01)
