@@ -152,16 +152,16 @@ The `model` bench trims the part with transistors at 1.8 V and 27 C, sweeps the 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `flat_error_pp` | 0.0022 | 0.0042 | 0.0018 |
+| `flat_error_pp` | 0.0017 | 0.0042 | 0.0018 |
 | Signed change, transistors (%) | -0.233 | -0.333 | -0.151 |
-| Signed change, model (%) | -0.231 | -0.329 | -0.149 |
+| Signed change, model (%) | -0.232 | -0.329 | -0.149 |
 | Code of the transistor trim, `model_code` | 5, 4 | 6, 6 | 5, 4 |
-| gout at that code, model and transistors (least squares, nS) | 4.36, 4.39 | 6.00, 6.04 | 3.00, 3.03 |
+| gout at that code, model and transistors (least squares, nS) | 4.37, 4.39 | 6.00, 6.04 | 3.00, 3.03 |
 | Model transimpedance (kohm) | 497.1 | 613.0 | 382.8 |
-| Model bandwidth (kHz) | 128.8 | 121.6 | 131.1 |
-| Model noise, 1 Hz to 10 kHz (pA) | 169.5 | 153.2 | 194.3 |
+| Model bandwidth (kHz) | 131.1 | 128.8 | 120.2 |
+| Model noise, 1 Hz to 10 kHz (pA) | 166.1 | 149.7 | 190.9 |
 
-These come from the `model` bench at each corner run by `make record` on commit 572060c, with the four drawn blocks extracted. The model's bandwidth lies within 2% of the `ac` bench's at tt (126.8 kHz), but 8% under it at ss_cold (131.8 kHz) and 17% over it at ff_hot (112.1 kHz). No row holds the model's bandwidth, and the cause of the difference was not looked into.
+These come from the `model` bench at each corner run by `make record` on commit ad120c8, with the four drawn blocks extracted. Against the transistor benches of the CI run above, the model's bandwidth is 3% high at tt (126.8 kHz), 2% low at ss_cold (131.8 kHz) and 7% high at ff_hot (112.1 kHz), and its noise is within 1% (164.9, 149.2 and 189.1 pA). No row holds the bandwidth or the noise of the model (`doc/notes/model-poles.md`).
 
 `make record` runs the `model` bench at the three corners and then a 4 s record on the model: 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. `doc/pulse_record.md` holds its table and `doc/plot_pulse_record.png` its plot.
 

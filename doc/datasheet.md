@@ -151,9 +151,9 @@ The transimpedance stays inside 375 to 625 kohm in every sample, but by only 0.3
 
 ## Model
 
-`lumen/model.py` describes the channel with the equations of its blocks, fitted to block testbenches at the corner in hand. It gives the output conductance per code, gout(code) = go2 - A r (gm3(code) + gm4) / (1 + g_vr R_vr), the pad current, the transimpedance, the loop poles and the noise density, and it can stand in for the tester in the trim procedure. At the code that the transistor trim chose, it agrees with the transistors on the signed current change from 0.1 to 0.7 V within 0.0042 percentage point at the worst corner, ss_cold (limit 0.1).
+`lumen/model.py` describes the channel with the equations of its blocks, fitted to block testbenches at the corner in hand. It gives the output conductance per code, gout(code) = go2 - A r (gm3(code) + gm4) / (1 + g_vr R_vr), the pad current, the transimpedance, the loop poles and the noise density, and it can stand in for the tester in the trim procedure. At the code that the transistor trim chose, it agrees with the transistors on the signed current change from 0.1 to 0.7 V within 0.0042 percentage point at the worst corner, ss_cold (limit 0.1), in the specification table's run. Its bandwidth lies within 7% of the transistors' at the three corners, and its noise within 1%.
 
-A 4 s record on the model, with pulses of 0.5 uA at 100 Hz and an ambient photocurrent that steps from 0.1 to 0.6 uA halfway, keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.09% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.08% to 0.11%. The figures come from `make record` on commit 8850f59 (`doc/pulse_record.md`).
+A 4 s record on the model, with pulses of 0.5 uA at 100 Hz and an ambient photocurrent that steps from 0.1 to 0.6 uA halfway, keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.10% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.07% to 0.09%. The figures come from `make record` on commit ad120c8 (`doc/pulse_record.md`), from the model with its parameters taken from the extracted core.
 
 ![Long pulse record on the model](plot_pulse_record.png)
 

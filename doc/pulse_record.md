@@ -4,10 +4,10 @@
 
 The model ran a 4 s record of 50 us pulses of 0.5 uA at 100 Hz. The ambient photocurrent steps from 0.1 to 0.6 uA at 2 s. The noise is drawn from the model's density with seed 1, and the output is clipped to the follower window of 0.085 to 0.86 V. Each pulse's gain is its settled top against the base just before it, over the pulse current. The same record without noise gives the change that the bend of the output conductance alone makes.
 
-The parameters come from `signoff sim signoff/receiver.toml model --corner CORNER --samples 0` on commit 8850f59, 2026-12-25, with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. The code is the one that the transistor trim chose in the same run.
+The parameters come from `signoff sim signoff/receiver.toml model --corner CORNER --samples 0` on commit ad120c8, 2026-12-25, with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. The code is the one that the transistor trim chose in the same run.
 
 | Corner | Code | Model transimpedance (kohm) | Gain before the step (kohm) | Gain after (kohm) | Change (ppm) | Change without noise (ppm) | Pulse-to-pulse spread (%) | Clipped samples |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 | 497.05 | 497.19 | 496.93 | -525 | -417 | 0.093 | 0 |
-| ss_cold | 6 | 612.95 | 613.17 | 612.59 | -947 | -854 | 0.077 | 0 |
-| ff_hot | 5 | 382.76 | 382.83 | 382.72 | -288 | -163 | 0.110 | 0 |
+| tt | 5 | 497.05 | 497.20 | 496.93 | -542 | -440 | 0.078 | 0 |
+| ss_cold | 6 | 612.95 | 613.18 | 612.59 | -956 | -870 | 0.068 | 0 |
+| ff_hot | 5 | 382.76 | 382.84 | 382.72 | -308 | -189 | 0.093 | 0 |
