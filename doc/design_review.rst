@@ -200,8 +200,8 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
        then approached in 10 mV and 1 mV steps. The step deck stops at a
        false operating point before its transient
        (``doc/notes/step-false-root.md``).
-     - CI's printed time per configuration (the whole CI run took 9.5
-       minutes on 8 cores on commit 6d6cc76, with the model, register,
+     - CI's printed time per configuration (the whole CI run took 9.2
+       minutes on 8 cores on commit a7a1565, with the model, register,
        logic and flow benches added)
    * - C9
      - The ``window`` bench reads devices by instance name, which extraction

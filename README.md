@@ -36,11 +36,11 @@ The mirror, FVF, trim array and trim pad are drawn by Magic scripts (`layout/BLO
 | `trim_array` | 1489 | Error-path current rises at every code step by at least 1% of code 0 | M3 in one row in code order from `vr`, switches beside their bit groups, one n-well on `vr`, divider as a matched row |
 | `trim_pad` | 121 | On-resistance to the pad at 1.2 uA, at most 5 kohm | Transmission gate and inverter in one row |
 
-The areas are the `CELL.area_um2` figures of the block configurations from `.ci/run` on commit 6d6cc76. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
+The areas are the `CELL.area_um2` figures of the block configurations from `.ci/run` on commit a7a1565. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6d6cc76 with an empty HOME, on 2026-12-25, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). The mirror, FVF, trim array and trim pad were simulated from their extracted layouts, and the bias, load and follower from their schematics. The sign-off command calls such a mixed run "on the schematic" in its status column. The model row compares the model with those transistors, the logic rows come from the register's RTL in Icarus and the flow rows from the routed register. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `spec/table.md`, written here by `python3 -m lumen.results`. Every configuration ended in SIGNOFF PASS, and the whole CI run took 9.5 minutes on 8 cores, 8.6 of them in the channel's configuration.
+The figures below come from `.ci/run` on a clean clone of commit a7a1565 with an empty HOME, on 2026-12-25, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). The mirror, FVF, trim array and trim pad were simulated from their extracted layouts, and the bias, load and follower from their schematics. The sign-off command calls such a mixed run "on the schematic" in its status column. The model row compares the model with those transistors, the logic rows come from the register's RTL in Icarus and the flow rows from the routed register. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `spec/table.md`, written here by `python3 -m lumen.results`. Every configuration ended in SIGNOFF PASS, and the whole CI run took 9.2 minutes on 8 cores, 8.4 of them in the channel's configuration.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -64,7 +64,7 @@ The figures below come from `.ci/run` on a clean clone of commit 6d6cc76 with an
 | Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.43 | % | ss_cold | 98.43 | 99.337 | met on the schematic |
 | Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.439 | dB | ff_hot | 49.439 | 49.544 | met on the schematic |
 | Supply current at 1 uA of input | at most 12 | 10.128 | uA | tt | 10.128 | 10.128 | met on the schematic |
-| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041599 | pp | ss_cold | 0.0018251 | 0.0041599 | met on the schematic |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041598 | pp | ss_cold | 0.0016606 | 0.0041598 | met on the schematic |
 | Self-checking bench mismatches | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -106,7 +106,7 @@ reads a table of `code,vpad,ipad` records (lines that begin with `#` are comment
 | 1 | Rejected: the array does not act, or no code leaves a positive output conductance and the flat row met. The reason goes to stderr |
 | 2 | Records refused: missing, repeated, non-numeric, outside 0.5 to 2 uA, or more than 10% from their code's median |
 
-At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (the `drift_*_ns` figures of the `trim` bench at tt in `.ci/run` on commit 6d6cc76, with the core extracted).
+At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (the `drift_*_ns` figures of the `trim` bench at tt in `.ci/run` on commit a7a1565, with the core extracted).
 
 ### Trim through the register
 
@@ -123,7 +123,7 @@ The `register` bench writes the code the way a tester does, through the trim reg
 | `pad_change_pct` | Change of the pad current from 0.1 to 0.7 V as a share of the current at 0.1 V, negative for a positive output resistance. It is left out when the test mode was not entered |
 | `out_before_v`, `out_after_v` | `out` in normal mode before and after the test mode |
 
-The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`. The figures below came from that command at each corner on commit b1ef382, with the drawn blocks extracted, and `.ci/run` on commit 6d6cc76 gave the same. Each corner took 26 s on one core.
+The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`. The figures below came from that command at each corner on commit b1ef382, with the drawn blocks extracted, and `.ci/run` on commit a7a1565 gave the same. Each corner took 26 s on one core.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -195,7 +195,7 @@ The testbench `benches/logic/trim_reg_tb.sv` writes every code with `test` low a
 | `setup_fast` | `flow.setup_slack_fast_ns` | 43.963 ns | at least 0 |
 | `hold_fast` | `flow.hold_slack_fast_ns` | 0.393 ns | at least 0 |
 
-These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`, and `.ci/run` on commit 6d6cc76 gave the same. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
+These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`, and `.ci/run` on commit a7a1565 gave the same. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
 
 ## Using it
 

@@ -52,7 +52,7 @@ The trim register `trim_reg` is delivered as synthesizable SystemVerilog (`rtl/t
 
 Every row below holds at the three corners of the specification unless the row names its own: tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The source column says what made each figure. "Transistors, core extracted" means the whole channel in ngspice with the mirror, FVF, trim array and trim pad extracted from their layouts and the bias, load and follower as schematics, which the sign-off command's status column calls "on the schematic". Rows marked as stretch are goals that are printed and gate nothing.
 
-The table is the `spec/table.md` of `.ci/run` on a clean clone of commit 6d6cc76 with an empty HOME, on 2026-12-25, which took 9.5 minutes on 8 cores. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
+The table is the `spec/table.md` of `.ci/run` on a clean clone of commit a7a1565 with an empty HOME, on 2026-12-25, which took 9.2 minutes on 8 cores. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Source | Least | Greatest | Status |
@@ -76,7 +76,7 @@ The table is the `spec/table.md` of `.ci/run` on a clean clone of commit 6d6cc76
 | Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.43 | % | ss_cold | transistors, core extracted | 98.43 | 99.337 | met on the schematic |
 | Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.439 | dB | ff_hot | transistors, core extracted | 49.439 | 49.544 | met on the schematic |
 | Supply current at 1 uA of input | at most 12 | 10.128 | uA | tt | transistors, core extracted | 10.128 | 10.128 | met on the schematic |
-| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041599 | pp | ss_cold | model and transistors | 0.0018251 | 0.0041599 | met on the schematic |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041598 | pp | ss_cold | model and transistors | 0.0016606 | 0.0041598 | met on the schematic |
 | Self-checking bench mismatches | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | routed register | 0 | 0 | met |
