@@ -9,7 +9,7 @@ foreach level 0.1u 1.2u
   alterparam ia = 0
   reset
   op
-  wrdata state_$level v(out) v(xtrim.sense) v(in) v(vdd)
+  wrdata state_$level v(out) v(xrx.xtrim.sense) v(in) v(vdd)
   ac dec 40 100 10Meg
   wrdata loop_v_$level v($driver) v($load)
   alterparam va = 0

@@ -6,8 +6,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from lumen import blocks, figures, measure, model, register, trim
-from lumen.sim import PadBackend, SimulationError, Simulator, transfer
+from lumen import blocks, figures, measure, model, poly, register, trim
+from lumen.sim import PadBackend, SimulationError, Simulator, open_top, transfer
 
 # Production trim conditions, at which every part is trimmed once
 TRIM_VDD = 1.8
@@ -24,7 +24,8 @@ STARTS = (
     ("small-gmin", True, ".options gmin=1e-13"),
     ("source", True, ".options gminsteps=0"),
 )
-DECKS = ("pulse", "ac", "noise", "follower", "fvf_loop", "startup", "psrr", "power", "window")
+DECKS = ("pulse", "ac", "startup", "psrr", "power", "window")
+LOOPS = ("follower", "fvf_loop")
 
 # Supply and temperature ends for the drift of the trimmed gout, at tt only
 DRIFT_CORNER = "tt"
@@ -87,6 +88,23 @@ def solve(simulator, name, body, judge):
 def deck_bench(name):
     """Run a bench deck, from another start whenever its records hold a false root."""
     return solve(Simulator.from_environment(), name, deck_body(name), figures.BENCHES[name])
+
+
+def loop_bench(name):
+    """A loop deck on rx_open, which is rx with its g line and follower feedback cut."""
+    simulator = Simulator.from_environment()
+    text = simulator.cells().read_text()
+    if not simulator.defines_top:
+        text = (ROOT / "spice" / "rx.spice").read_text()
+    return solve(simulator, name, open_top(text) + deck_body(name), figures.BENCHES[name])
+
+
+def noise_bench():
+    """The noise deck with the thermal noise of every poly resistor chain added."""
+    pairs = poly.channel_pairs()
+    elements, values = poly.deck_parts(pairs)
+    body = deck_body("noise").replace("POLY_ELEMENTS", elements).replace("POLY_VALUES", values)
+    return solve(Simulator.from_environment(), "noise", body, lambda folder: figures.noise(folder, pairs))
 
 
 def step_bench():
@@ -240,8 +258,9 @@ def register_bench():
 
 
 BENCHES = {"trim": trim_bench, "linearity": linearity_bench, "step": step_bench, "register": register_bench,
-           "model": model_bench}
+           "model": model_bench, "noise": noise_bench}
 BENCHES.update({name: (lambda name=name: deck_bench(name)) for name in DECKS})
+BENCHES.update({name: (lambda name=name: loop_bench(name)) for name in LOOPS})
 
 
 def main(argv=None):

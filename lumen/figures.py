@@ -2,18 +2,23 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lumen import measure
+from lumen import measure, poly
 
 NOISE_BAND = (1.0, 10e3)
 PSRR_FREQUENCY = 1e3
 OUTPUT_WINDOW = (0.085, 0.86)
+# Full-scale settling, to 0.5% of the step
+SETTLING_BAND = 0.005
 # Sense tap of the trim array's divider, two of its nine segments
 SENSE_RATIO = 2.0 / 9.0
+# A flat extraction of rx names a block's inner net INSTANCE_NET
+FLAT_NAME = re.compile(r"\bxrx\.(xbias|xfvf|xmirror|xtrim|xload|xfollower|xpad)_(?=[A-Za-z_])")
 
 
 class DataError(ValueError):
@@ -34,7 +39,8 @@ def read_wrdata(path):
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise DataError(f"{path}: no data rows")
-    names = lines[0].split()
+    # Read a flat extraction's inner nets under their schematic names
+    names = [FLAT_NAME.sub(r"xrx.\1.", name) for name in lines[0].split()]
     try:
         table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
     except ValueError as error:
@@ -131,11 +137,15 @@ def pulse(folder):
     first = time < t_fall
     rise = measure.step_figures(time[first], out[first], t_rise, "rise")
     fall = measure.step_figures(time[~first], out[~first], t_fall, "fall")
+    rise_settle = measure.settling_time(time[first], out[first], t_rise, "rise", SETTLING_BAND)
+    fall_settle = measure.settling_time(time[~first], out[~first], t_fall, "fall", SETTLING_BAND)
     lowest = float(np.min(out))
     return {
         "gain_kohm": measure.gain(i_low, low, i_high, high) / 1e3,
         "rise_overshoot_pct": rise.overshoot_pct,
         "fall_undershoot_pct": fall.overshoot_pct,
+        "rise_settle_us": rise_settle * 1e6,
+        "fall_settle_us": fall_settle * 1e6,
         "out_min_v": lowest,
         "floor_margin_v": lowest - OUTPUT_WINDOW[0],
     }
@@ -177,41 +187,48 @@ def step(folder):
     }
 
 
-def noise(folder):
+def noise(folder, pairs):
+    """Input-referred noise with the poly resistors' thermal noise, which the deck adds as pairs."""
     path = folder / "noise.spec"
     data = read_wrdata(path)
     freq = _vector(data, "frequency", path)
     density = np.abs(_vector(data, "inoise_spectrum", path))
-    transistors = measure.rms_from_density(freq, density, *NOISE_BAND)
-
-    # Add the load's 4kT/RL, which the kit's poly resistor leaves out of .noise
+    total = measure.rms_from_density(freq, density, *NOISE_BAND)
     path = folder / "noise.op"
-    op = read_wrdata(path)
-    check_state(op, path)
-    resistance = float(_vector(op, "v(xrx.out_i)", path)[0] / _vector(op, "iload", path)[0])
-    temp_c = float(_vector(op, "temp", path)[0])
-    load = measure.resistor_noise_density(resistance, temp_c) * math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])
+    check_state(read_wrdata(path), path)
+
+    # Poly chains, from the values the deck gave them and their totals
+    path = folder / "poly.op"
+    values = read_wrdata(path)
+    load = poly.load_pair(pairs)
+    path = folder / "noise.groups"
+    if not path.is_file():
+        raise DataError(f"{path}: no noise totals")
+    groups_text = path.read_text()
+    try:
+        resistors = poly.share(groups_text, pairs)
+    except poly.NetlistError as error:
+        raise DataError(f"{path}: {error}") from None
     figures = {
-        "in_rms_pa": measure.add_in_power(transistors, load) * 1e12,
-        "transistors_pa": transistors * 1e12,
-        "load_term_pa": load * 1e12,
-        "load_kohm": resistance / 1e3,
+        "in_rms_pa": total * 1e12,
+        "poly_pa": resistors * 1e12,
+        "transistors_pa": math.sqrt(max(total * total - resistors * resistors, 0.0)) * 1e12,
+        "load_kohm": float(_vector(values, load.name, folder / "poly.op")[0]) / 1e3,
     }
 
     # Report device groups from ngspice's input-referred totals per device
-    path = folder / "noise.groups"
     groups = {}
-    for line in path.read_text().splitlines() if path.is_file() else []:
+    for line in groups_text.splitlines():
         name, _, value = line.partition("=")
         name = name.strip()
         if not name.startswith("inoise_total.") or not name.split(".")[-1].startswith("msky130"):
             continue
         try:
-            total = float(value.split()[0])
+            device_total = float(value.split()[0])
         except (ValueError, IndexError):
             raise DataError(f"{path}: unreadable line {line!r}") from None
         group = _group(name)
-        groups[group] = groups.get(group, 0.0) + total * total
+        groups[group] = groups.get(group, 0.0) + device_total * device_total
     if not groups:
         raise DataError(f"{path}: no device noise totals")
     for group, power in sorted(groups.items()):
@@ -360,7 +377,6 @@ BENCHES = {
     "pulse": pulse,
     "ac": ac,
     "step": step,
-    "noise": noise,
     "psrr": psrr,
     "power": power,
     "startup": startup,

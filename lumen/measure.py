@@ -258,14 +258,8 @@ def loop_gain(voltage_ratio, current_ratio):
 
 # Step response
 
-def step_figures(t, y, t_step, direction, tail=0.1):
-    """Overshoot and ringing of a step, in % of the step size.
-
-    direction is "rise" or "fall". The initial value is y at t_step and the
-    final value is the mean over the last `tail` share of the time after
-    t_step. Ringing is the largest swing back past the final value after the
-    first peak.
-    """
+def _normalised_step(t, y, t_step, direction, tail):
+    """Time after the step and the record scaled so that the edge runs from 0 to 1, with its ends."""
     t = _vector("t", t, 3)
     y = _vector("y", y, 3)
     _same_length("t", t, "y", y)
@@ -291,10 +285,19 @@ def step_figures(t, y, t_step, direction, tail=0.1):
     if (size > 0.0) != (direction == "rise"):
         sense = "up" if size > 0.0 else "down"
         raise ValueError(f"record steps {sense} but direction is {direction!r}")
-
-    # Normalise so that every edge runs from 0 to 1
     after = t >= t_step
-    unit = (y[after] - initial) / size
+    return t[after] - t_step, (y[after] - initial) / size, initial, final
+
+
+def step_figures(t, y, t_step, direction, tail=0.1):
+    """Overshoot and ringing of a step, in % of the step size.
+
+    direction is "rise" or "fall". The initial value is y at t_step and the
+    final value is the mean over the last `tail` share of the time after
+    t_step. Ringing is the largest swing back past the final value after the
+    first peak.
+    """
+    _, unit, initial, final = _normalised_step(t, y, t_step, direction, tail)
     overshoot = max(0.0, float(np.max(unit)) - 1.0)
 
     # Find the first peak at or past the final value
@@ -306,6 +309,29 @@ def step_figures(t, y, t_step, direction, tail=0.1):
         peak += 1
     ringing = max(0.0, 1.0 - float(np.min(unit[peak:])))
     return StepFigures(overshoot * 100.0, ringing * 100.0, initial, final)
+
+
+def settling_time(t, y, t_step, direction, band=0.005, tail=0.1):
+    """Time from t_step until y stays within band of its step around the final value, in s.
+
+    The initial and final values are taken as in step_figures. The time is
+    interpolated where the record last crosses into the band. A record that
+    is still outside the band at its last sample has not settled and is
+    refused.
+    """
+    band = _scalar("band", band)
+    if not 0.0 < band < 1.0:
+        raise ValueError(f"band must lie between 0 and 1 of the step, got {band:g}")
+    elapsed, unit, _, _ = _normalised_step(t, y, t_step, direction, tail)
+    outside = np.nonzero(np.abs(unit - 1.0) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == unit.size - 1:
+        raise ValueError("the record does not settle within its band before it ends")
+    edge = 1.0 + band if unit[last] > 1.0 else 1.0 - band
+    share = (edge - unit[last]) / (unit[last + 1] - unit[last])
+    return float(elapsed[last] + share * (elapsed[last + 1] - elapsed[last]))
 
 
 # Supply rejection

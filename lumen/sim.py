@@ -15,7 +15,12 @@ PAD_SWEEP = (0.1, 0.7, 0.05)
 STRATEGIES = ("continuation", "stepping", "small-gmin", "power-up")
 APPROACH_STEPS = (0.01, 0.001)
 RECOVERED = re.compile(r"^Error: \S+, \S+ out of range for \^$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TIMEOUT_S = 600
+# Block instances of rx, whose inner nets a flat extraction of rx names
+# INSTANCE_NET rather than INSTANCE.NET
+BLOCK_INSTANCES = ("xbias", "xfvf", "xmirror", "xtrim", "xload", "xfollower", "xpad")
+BLOCKS = ("bias", "fvf", "mirror", "trim_array", "load", "follower", "trim_pad")
 SWEEP_TOLERANCE = """* a sweep step moves the pad current by 0.1 nA, far under the default tolerance
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 itl2=20"""
 
@@ -31,6 +36,97 @@ def _replace_line(text, pattern, line, what):
     return text
 
 
+def _subckt_body(text, cell):
+    """Lines of one subcircuit's definition, or None when the text does not define it."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", text, flags=re.M | re.S | re.I)
+    return found.group(0).splitlines() if found else None
+
+
+def flat_top(text):
+    """True when the netlist defines rx as one flat extraction, with no block instances."""
+    body = _subckt_body(text, "rx")
+    if body is None:
+        return False
+    for line in body[1:]:
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and any(field.lower() in BLOCKS for field in fields[1:]):
+            return False
+    return True
+
+
+def scale_poly_resistors(text):
+    """The netlist with every plain res_xhigh_po length multiplied by rtc.
+
+    Magic writes a drawn poly resistor with its drawn length, so it would miss
+    the temperature scaling that the schematics get through l={L*rtc}. A length
+    that is already an expression is left as it is.
+    """
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and any(f.lower().startswith("sky130_fd_pr__res_xhigh_po") for f in fields):
+            line, count = re.subn(r"(?<=\s)([lL]\s*=\s*)([-+0-9.eE]+)(?=\s|$)", r"\1{\2*rtc}", line)
+            if count != 1 and "rtc" not in line:
+                raise SimulationError(f"poly resistor without a plain length: {line.strip()}")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def _fet(fields):
+    """True for a kit MOSFET instance line split into fields."""
+    positional = [field for field in fields if "=" not in field]
+    return len(positional) == 5 and re.match(r"sky130_fd_pr__[np]fet", positional[4], flags=re.I) is not None
+
+
+def open_top(text, spice=ROOT / "spice"):
+    """rx as rx_open, with two loops cut for double injection.
+
+    The g line is cut at the mirror's gates, which land on the new port gm
+    while the FVF keeps driving g, and the follower's feedback is cut at its
+    input, which lands on the new port inn. A flat extraction is cut at the
+    gates of the MOSFETs on those nets; a netlist of blocks at the mirror's g
+    and the follower's inn ports. The new ports follow rx's own, as g gm inn.
+    """
+    body = _subckt_body(text, "rx")
+    if body is None:
+        raise SimulationError("the netlist defines no rx")
+    header = body[0].split()
+    header[1] = "rx_open"
+    lines = [" ".join(header + ["g", "gm", "inn"])]
+    cuts = {"gm": 0, "inn": 0}
+    flat = flat_top(text)
+    for line in body[1:]:
+        fields = line.split()
+        if flat and fields and fields[0][0] in "xX" and _fet(fields[1:]):
+            if fields[2] == "g":
+                fields[2], line = "gm", None
+                cuts["gm"] += 1
+            elif fields[2] == "out":
+                fields[2], line = "inn", None
+                cuts["inn"] += 1
+        elif not flat and fields and fields[0].lower() in ("xmirror", "xfollower"):
+            block = fields[-1].lower()
+            port = "g" if block == "mirror" else "inn"
+            schematic = spice / f"{block}.spice"
+            ports = _subckt_body(schematic.read_text(), block)[0].split()[2:] if schematic.is_file() else []
+            if port not in ports or len(ports) != len(fields) - 2:
+                raise SimulationError(f"cannot cut {fields[0]} at its {port} port")
+            fields[1 + ports.index(port)] = "gm" if port == "g" else "inn"
+            line = None
+            cuts["gm" if port == "g" else "inn"] += 1
+        lines.append(line if line is not None else " ".join(fields))
+    missing = [name for name, count in cuts.items() if count == 0]
+    if missing:
+        raise SimulationError(f"rx has nothing to cut onto {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def extracted_names(text):
+    """Deck text with each probe of a block's inner net renamed for a flat rx."""
+    blocks = "|".join(BLOCK_INSTANCES)
+    return re.sub(rf"\bxrx\.({blocks})\.(?=[A-Za-z_])", r"xrx.\1_", text)
+
+
 class Simulator:
     """Runs decks on the channel at the corner of a signoff header.
 
@@ -39,7 +135,7 @@ class Simulator:
     at the tester's conditions and judged at the corner's.
     """
 
-    def __init__(self, header, netlist, folder, vdd=None, temp=None):
+    def __init__(self, header, netlist, folder, vdd=None, temp=None, top=True):
         self.folder = Path(folder)
         self.netlist = Path(netlist)
         text = Path(header).read_text()
@@ -58,6 +154,10 @@ class Simulator:
         self.header = text
         self.runs = 0
         self.guess = {}
+        self._cells = None
+        self.flat = False
+        self.defines_top = False
+        self.top = top
 
     @classmethod
     def from_environment(cls, folder=None, **conditions):
@@ -68,6 +168,19 @@ class Simulator:
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set; run this bench through signoff") from None
         return cls(header, netlist, folder, **conditions)
+
+    def cells(self):
+        """Path of the run's copy of the netlist with its poly resistors scaled, written once."""
+        if self._cells is None:
+            if not self.netlist.is_file():
+                raise SimulationError(f"{self.netlist}: no netlist")
+            text = self.netlist.read_text()
+            self.flat = flat_top(text)
+            self.defines_top = _subckt_body(text, "rx") is not None
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self._cells = self.folder / "cells_scaled.spice"
+            self._cells.write_text(scale_poly_resistors(text))
+        return self._cells
 
     def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):
         """Run one deck and return the wrdata tables it wrote, by file name.
@@ -82,14 +195,17 @@ class Simulator:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
 
-        # Write the deck
+        # Write the deck, with rx from spice/ only where the netlist lacks it
+        cells = self.cells()
+        if self.flat:
+            body = extracted_names(body)
         header = re.sub(r"^(\.option.*?)\s+noopiter\b", r"\1", self.header, flags=re.M)
         if stepping:
             header += "\n.options noopiter"
         deck = "\n".join([
             header,
-            f".include {self.netlist}",
-            f".include {ROOT / 'spice' / 'rx.spice'}",
+            f".include {cells}",
+            f".include {ROOT / 'spice' / 'rx.spice'}" if self.top and not self.defines_top else "",
             f".param tempc={self.temp:g}" if temperature_scale else "",
             f".include {ROOT / 'benches' / 'resistor_tc.inc'}" if temperature_scale else "",
             SWEEP_TOLERANCE if sweep_tolerance else "",
@@ -115,7 +231,7 @@ class Simulator:
         # own state, so only that message is let through here.
         errors = [
             line for line in log.splitlines()
-            if "error" in line.lower() and not RECOVERED.search(line)
+            if "error" in line.lower() and not RECOVERED.search(line) and not FIGURE.match(line)
         ]
         if completed.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit {completed.returncode}"

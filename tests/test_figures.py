@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from lumen import figures, sim  # noqa: E402
+from lumen import figures, poly, sim  # noqa: E402
 
-OP_NAMES = ["v(xrx.out_i)", "iload", "temp", "v(out)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"]
+OP_NAMES = ["v(xrx.out_i)", "temp", "v(out)", "v(xrx.xtrim.sense)", "v(in)", "v(vdd)"]
 
 HEADER = """* tt
 .param MC_MM_SWITCH=0
@@ -133,32 +133,51 @@ def test_state_problem(out, sense, in_node, message):
 
 # Noise with the load term
 
-def test_noise_adds_load_term(tmp_path):
+PAIRS = [
+    poly.Pair("rpoly_xload_top_bot", "xrx.out_i", "xrx.xload.bot", (poly.Segment("XRl1", "top", "bot", "2.85", "{100*rtc}"),)),
+    poly.Pair("rpoly_xbias_rs_vss", "xrx.xbias.rs", "0", (poly.Segment("XRb", "rs", "vss", "0.35", "{60*rtc}"),)),
+]
+
+
+def write_noise_run(folder, groups):
     freq = np.logspace(0, 4, 81)
     density = np.full_like(freq, 1e-12)
-    write(tmp_path / "noise.spec", ["frequency", "inoise_spectrum"], np.column_stack([freq, density]))
-    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.45, 0.1, 0.85, 1.8]])
-    (tmp_path / "noise.groups").write_text(
-        "inoise_total = 1e-10\n"
-        "inoise_total.m.xrx.xmirror.xm1a.msky130_fd_pr__pfet_01v8_lvt = 3e-11\n"
-        "inoise_total.m.xrx.xmirror.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf = 2e-11\n"
-        "inoise_total.m.xrx.xmirror.xm2a.msky130_fd_pr__pfet_01v8_lvt = 4e-11\n"
-    )
-    result = figures.noise(tmp_path)
-    white = 1e-12 * math.sqrt(1e4 - 1.0)
-    load = math.sqrt(4 * 1.380649e-23 * 300.15 / 500e3 * (1e4 - 1.0))
-    assert result["transistors_pa"] == pytest.approx(white * 1e12, rel=1e-6)
-    assert result["load_term_pa"] == pytest.approx(load * 1e12, rel=1e-6)
-    assert result["in_rms_pa"] == pytest.approx(math.hypot(white, load) * 1e12, rel=1e-6)
+    write(folder / "noise.spec", ["frequency", "inoise_spectrum"], np.column_stack([freq, density]))
+    write(folder / "noise.op", OP_NAMES, [[0.5, 27.0, 0.45, 0.1, 0.85, 1.8]])
+    write(folder / "poly.op", [pair.name for pair in PAIRS], [[495e3, 440e3]])
+    (folder / "noise.groups").write_text(groups)
+
+
+GROUPS = (
+    "inoise_total = 1e-10\n"
+    "inoise_total_rpoly_xload_top_bot = 3e-11\n"
+    "inoise_total_rpoly_xload_top_bot_thermal = 3e-11\n"
+    "inoise_total_rpoly_xbias_rs_vss = 4e-11\n"
+    "inoise_total.m.xrx.xmirror.xm1a.msky130_fd_pr__pfet_01v8_lvt = 3e-11\n"
+    "inoise_total.m.xrx.xmirror.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf = 2e-11\n"
+    "inoise_total.m.xrx.xmirror.xm2a.msky130_fd_pr__pfet_01v8_lvt = 4e-11\n"
+)
+
+
+def test_noise_counts_poly_pairs(tmp_path):
+    write_noise_run(tmp_path, GROUPS)
+    result = figures.noise(tmp_path, PAIRS)
+    total = 1e-12 * math.sqrt(1e4 - 1.0)
+    assert result["in_rms_pa"] == pytest.approx(total * 1e12, rel=1e-6)
+    assert result["poly_pa"] == pytest.approx(50.0, rel=1e-9)
+    assert result["transistors_pa"] == pytest.approx(math.sqrt((total * 1e12) ** 2 - 50.0**2), rel=1e-6)
+    assert result["load_kohm"] == pytest.approx(495.0, rel=1e-9)
     assert result["group_mirror_pa"] == pytest.approx(50.0, rel=1e-9)
 
 
-def test_noise_refuses_missing_groups(tmp_path):
-    freq = np.logspace(0, 4, 81)
-    write(tmp_path / "noise.spec", ["frequency", "inoise_spectrum"], np.column_stack([freq, np.ones_like(freq) * 1e-12]))
-    write(tmp_path / "noise.op", OP_NAMES, [[0.5, 1e-6, 27.0, 0.45, 0.1, 0.85, 1.8]])
+def test_noise_refuses_missing_totals(tmp_path):
+    write_noise_run(tmp_path, GROUPS.replace("inoise_total_rpoly_xbias_rs_vss = 4e-11\n", ""))
+    with pytest.raises(figures.DataError, match="rpoly_xbias_rs_vss"):
+        figures.noise(tmp_path, PAIRS)
+    write_noise_run(tmp_path, "inoise_total = 1e-10\ninoise_total_rpoly_xload_top_bot = 3e-11\n"
+                              "inoise_total_rpoly_xbias_rs_vss = 4e-11\n")
     with pytest.raises(figures.DataError, match="no device noise totals"):
-        figures.noise(tmp_path)
+        figures.noise(tmp_path, PAIRS)
 
 
 # Simulation header

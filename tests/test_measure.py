@@ -292,6 +292,78 @@ def test_step_refuses_wrong_direction():
         measure.step_figures(t, y, 10e-6, "up")
 
 
+# Settling time
+
+def exponential_edge(tau, direction, slew=None):
+    """A first-order edge at 10 us of 0.5 V, optionally slew-limited at slew V/s first."""
+    t = np.linspace(0.0, 150e-6, 150001)
+    sign = 1.0 if direction == "rise" else -1.0
+    start = 0.3 if direction == "rise" else 0.8
+    y = np.full(t.size, start)
+    after = t >= 10e-6
+    if slew is None:
+        y[after] = start + sign * 0.5 * (1.0 - np.exp(-(t[after] - 10e-6) / tau))
+    else:
+        ramp_end = 10e-6 + 0.4 / slew
+        ramping = after & (t < ramp_end)
+        y[ramping] = start + sign * slew * (t[ramping] - 10e-6)
+        tail = t >= ramp_end
+        y[tail] = start + sign * (0.5 - 0.1 * np.exp(-(t[tail] - ramp_end) / tau))
+    return t, y
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_settling_first_order(direction):
+    t, y = exponential_edge(2e-6, direction)
+    expected = 2e-6 * math.log(1.0 / 0.005)
+    assert measure.settling_time(t, y, 10e-6, direction) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_slew_then_exponential():
+    # 0.4 V at 0.1 V/us takes 4 us, then 0.1 V decays to 2.5 mV in tau ln 40
+    t, y = exponential_edge(1e-6, "fall", slew=0.1e6)
+    expected = 4e-6 + 1e-6 * math.log(0.1 / 0.0025)
+    assert measure.settling_time(t, y, 10e-6, "fall") == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_band_and_both_orders():
+    t, fast = exponential_edge(1e-6, "rise")
+    _, slow = exponential_edge(3e-6, "rise")
+    quick = measure.settling_time(t, fast, 10e-6, "rise")
+    late = measure.settling_time(t, slow, 10e-6, "rise")
+    assert late == pytest.approx(3.0 * quick, rel=5e-3)
+    assert measure.worst([quick, late], "max") == late
+    assert measure.worst([late, quick], "max") == late
+    wide = measure.settling_time(t, fast, 10e-6, "rise", band=0.05)
+    assert wide == pytest.approx(1e-6 * math.log(20.0), rel=2e-3)
+
+
+def test_settling_ringing_counts_last_exit():
+    t, y = step_record(0.3, "rise")
+    settle = measure.settling_time(t, y, 10e-6, "rise")
+    unit = (y - 0.9) / 0.2
+    outside = t[(t >= 10e-6) & (np.abs(unit - 1.0) > 0.005)]
+    assert settle == pytest.approx(outside[-1] - 10e-6, abs=2 * (t[1] - t[0]))
+
+
+def test_settling_refuses_unsettled_and_garbled():
+    t = np.linspace(0.0, 100e-6, 1001)
+    ramp = np.where(t >= 10e-6, (t - 10e-6) * 1e4, 0.0)
+    with pytest.raises(ValueError, match="does not settle"):
+        measure.settling_time(t, ramp, 10e-6, "rise")
+    t, y = exponential_edge(2e-6, "rise")
+    with pytest.raises(ValueError, match="direction"):
+        measure.settling_time(t, y, 10e-6, "fall")
+    with pytest.raises(ValueError, match="band"):
+        measure.settling_time(t, y, 10e-6, "rise", band=0.0)
+    garbled = y.copy()
+    garbled[500] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.settling_time(t, garbled, 10e-6, "rise")
+    with pytest.raises(ValueError, match="missing"):
+        measure.settling_time(t, None, 10e-6, "rise")
+
+
 def test_step_refuses_flat_record():
     t = np.linspace(0.0, 1e-4, 101)
     with pytest.raises(ValueError, match="zero"):
