@@ -15,3 +15,15 @@ The corners were then re-centred. The benches used to scale every poly resistor 
 What is left is mostly M1 against M2, and the margin at each end is thin: 0.3% at ss_cold and 0.5% at ff_hot for the worst of the 40 samples. A larger mirror would cost gate capacitance at `g` and the input stage's loop margin.
 
 Figures are from the `pulse` bench and its 40 mismatch samples at tt, ss_cold and ff_hot, with the mirror, FVF, trim array and trim pad extracted.
+
+## Redrawn at 2.85 um
+
+The drawn load uses segments of 2.85 x 115.27 um (328 um2 each), so the load alone has a sigma of 0.10%. The spread of the channel is still set by M1 against M2, and the worst samples now sit 0.42% inside 625 kohm at ss_cold and 0.83% inside 375 kohm at ff_hot.
+
+| Corner | Nominal (kohm) | 40 samples (kohm) | Sigma |
+|---|---|---|---|
+| tt | 498.06 | not run | - |
+| ss_cold | 614.54 | 607.0 to 622.3 | 0.57% |
+| ff_hot | 381.19 | 378.1 to 384.5 | 0.41% |
+
+Figures are from the `pulse` bench with the load extracted as well, nominal at the three corners and 40 fixed-seed mismatch samples at ss_cold and ff_hot. With the new schematic in place of the extracted load, the same bench read 498.07, 614.56 and 381.20 kohm, against 498.08, 614.57 and 381.21 kohm with the 2 um segments.
