@@ -84,13 +84,13 @@ clean:
 	rm -rf build spec
 
 # Layouts of the drawn blocks, drawn by Magic from the kit's generators
-BLOCKS := trim_pad trim_array mirror fvf
+BLOCKS := trim_pad trim_array mirror fvf bias load follower
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout pictures
 
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/rx.gds
 
 # Magic exits with 0 even when the script fails, so its log must show the
 # written GDS and a clean rule check
@@ -103,8 +103,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep -q "^GDS $@" build/layout/$*.log
 	@grep -q "^DRC $*: 0 errors" build/layout/$*.log
 
+# The macro's top cell, from the blocks' outlines and labels, with its LEF
+build/layout/rx.gds: layout/rx.tcl layout/draw.tcl layout/pins.py $(BLOCKS:%=build/layout/%.gds)
+	@rm -f $@ build/layout/rx.lef
+	@echo "make: reading the blocks' outlines and labels into build/layout/pins.tcl"
+	$(KLAYOUT_PYTHON) layout/pins.py build/layout/pins.tcl $(BLOCKS:%=build/layout/%.gds)
+	@echo "make: drawing rx with Magic, log in build/layout/rx.log"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx.tcl < /dev/null > build/layout/rx.log 2>&1
+	@grep -E "^(GDS |LEF |DRC [^ ]+: )" build/layout/rx.log
+	@grep -q "^GDS $@" build/layout/rx.log
+	@grep -q "^LEF build/layout/rx.lef" build/layout/rx.log
+	@test -s build/layout/rx.lef
+	@grep -q "^DRC rx: 0 errors" build/layout/rx.log
+
 # Pictures of the layouts for the documents
 pictures: layout
-	@for block in $(BLOCKS); do \
+	@for block in $(BLOCKS) rx; do \
 	  $(KLAYOUT_PYTHON) layout/picture.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; \
 	done

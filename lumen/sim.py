@@ -121,6 +121,31 @@ def open_top(text, spice=ROOT / "spice"):
     return "\n".join(lines) + "\n"
 
 
+def inline_benches(text, folder=None, depth=0):
+    """Deck text with every include of a file in benches/ replaced by that file's text.
+
+    A flat rx renames the probes of block nets, and the includes of the
+    channel harness hold such probes too, so they are renamed with the deck.
+    A relative path is taken from the including file's folder, as ngspice
+    does, and from the project's root for the deck itself.
+    """
+    if depth > 4:
+        raise SimulationError("benches/ includes nest more than four deep")
+    benches = ROOT / "benches"
+
+    def expand(found):
+        path = Path(found.group(1))
+        if not path.is_absolute():
+            path = (folder or ROOT) / path
+        if path.parent != benches:
+            return found.group(0)
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such include")
+        return inline_benches(path.read_text(), benches, depth + 1)
+
+    return re.sub(r"^\.include\s+(\S+)\s*$", expand, text, flags=re.M | re.I)
+
+
 def extracted_names(text):
     """Deck text with each probe of a block's inner net renamed for a flat rx."""
     blocks = "|".join(BLOCK_INSTANCES)
@@ -198,7 +223,7 @@ class Simulator:
         # Write the deck, with rx from spice/ only where the netlist lacks it
         cells = self.cells()
         if self.flat:
-            body = extracted_names(body)
+            body = extracted_names(inline_benches(body))
         header = re.sub(r"^(\.option.*?)\s+noopiter\b", r"\1", self.header, flags=re.M)
         if stepping:
             header += "\n.options noopiter"

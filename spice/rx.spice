@@ -1,6 +1,13 @@
 * Receiver channel
-.subckt rx vdd vss in out pad t0 t1 t2 t3 test
+.include bias.spice
+.include fvf.spice
+.include mirror.spice
+.include trim_array.spice
+.include load.spice
+.include follower.spice
+.include trim_pad.spice
 
+.subckt rx vdd vss in out pad t0 t1 t2 t3 test
 Xbias vdd vss pb pc nb nc vf vfr bias
 Xfvf vdd vss in g vr pb pc nb nc vf vfr fvf
 Xmirror vdd in g out_i mirror
@@ -8,8 +15,4 @@ Xtrim vdd vss in vr out t0 t1 t2 t3 trim_array
 Xload out_i vss load_en load
 Xfollower vdd vss out_i out out pb follower
 Xpad vdd vss out_i pad test load_en trim_pad
-
-* Wire loads between blocks
-Cwouti out_i vss 40f
-Cwout out vss 60f
 .ends

@@ -117,3 +117,13 @@ def test_open_top_refuses_nothing_to_cut():
         sim.open_top(FLAT_LOOPS.replace("X3 xfollower_f1 out", "X3 xfollower_f1 xfollower_x"))
     with pytest.raises(sim.SimulationError, match="defines no rx"):
         sim.open_top(".subckt fvf a b\n.ends\n")
+
+
+def test_inlines_bench_includes_for_renaming():
+    body = f".include {ROOT / 'benches' / 'harness.inc'}\n.include /opt/elsewhere.inc\nVdd vdd 0 1.8\n"
+    inlined = sim.inline_benches(body)
+    assert "Rtest testd test 1k" in inlined and "Xrx vdd 0 in out pad" in inlined
+    assert ".include /opt/elsewhere.inc" in inlined
+    assert "v(xrx.xfvf_d)" in sim.extracted_names(inlined)
+    with pytest.raises(sim.SimulationError, match="no such include"):
+        sim.inline_benches(f".include {ROOT / 'benches' / 'missing.inc'}\n")
