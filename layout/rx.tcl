@@ -79,6 +79,8 @@ proc horizontal {y x1 x2 {width 0.4}} {
 }
 
 # Port on metal at the cell's edge, its label over the given area
+# Wires that end at an edge stop half their width short of it, so that
+# nothing lies outside the outline.
 proc edge {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -121,7 +123,7 @@ set vss_right [expr {$width - 1.0}]
 # Input node, from the left edge to the FVF, the mirror and the trim array
 set in_y [lindex [at xfvf in] 1]
 set trim_in [at xtrim in -2.0 0]
-horizontal $in_y 0 [lindex $trim_in 0]
+horizontal $in_y 0.2 [lindex $trim_in 0]
 stack [at xfvf in] 2 4
 stack [list [lindex [at xmirror in] 0] $in_y] 2 4
 stack [list [lindex $trim_in 0] $in_y] 3 4
@@ -165,7 +167,7 @@ set out_x [expr {$width - 6.5}]
 set inn [at xfollower inn]
 set trim_out [at xtrim out]
 set out_y [lindex $inn 1]
-horizontal [lindex $out 1] [lindex $out 0] $width
+horizontal [lindex $out 1] [lindex $out 0] [expr {$width - 0.2}]
 stack $out 2 4
 stack [list $out_x [lindex $out 1]] 3 4
 vertical $out_x [lindex $out 1] $out_y
@@ -237,18 +239,18 @@ vertical [lindex $test 0] [lindex $test 1] $test_y
 stack [list [lindex $test 0] $test_y] 3 4
 horizontal $test_y $test_x [lindex $test 0]
 stack [list $test_x $test_y] 3 4
-vertical $test_x $test_y 0
+vertical $test_x $test_y 0.2
 edge test metal3 [expr {$test_x - 0.2}] 0 [expr {$test_x + 0.2}] 0.6
 set pad [at xpad pad -1.86 0]
 stack $pad 2 3
-vertical [lindex $pad 0] [lindex $pad 1] 0
+vertical [lindex $pad 0] [lindex $pad 1] 0.2
 edge pad metal3 [expr {[lindex $pad 0] - 0.2}] 0 [expr {[lindex $pad 0] + 0.2}] 0.6
 
 # Trim code, straight down from the array's inputs to the bottom edge
 foreach bit {0 1 2 3} {
     set point [at xtrim t$bit]
     stack $point 2 3
-    vertical [lindex $point 0] [lindex $point 1] 0
+    vertical [lindex $point 0] [lindex $point 1] 0.2
     edge t$bit metal3 [expr {[lindex $point 0] - 0.2}] 0 [expr {[lindex $point 0] + 0.2}] 0.6
 }
 
@@ -282,7 +284,7 @@ wire metal2 1.0 [lindex $mirror_vdd 0] [lindex $mirror_vdd 1] 4.0 [lindex $mirro
 edge vss metal2 5.0 0 7.0 1.0
 set vdd_x 15.0
 stack [list $vdd_x $vdd_bottom] 2 3
-vertical $vdd_x $vdd_bottom 0 1.0
+vertical $vdd_x $vdd_bottom 0.5 1.0
 edge vdd metal3 [expr {$vdd_x - 0.5}] 0 [expr {$vdd_x + 0.5}] 0.6
 
 # Signal ports on the left and right edges
