@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from lumen import bench, figures, measure, sim, trim  # noqa: E402
+from lumen import bench, figures, measure, poly, sim, trim  # noqa: E402
 from lumen.figures import DataError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -245,29 +245,30 @@ def change_pct(v, i, v_ref=trim.V_REF):
 
 
 def noise_spectrum(folder):
-    """Input-referred densities in A/sqrt(Hz) and the integral over the noise band in A.
+    """Input-referred density in A/sqrt(Hz), its integral over the noise band in A, and the load.
 
-    Returns (frequency, transistors, load, total rms, load resistance). The
-    load term is the flat 4kT/RL of the poly load, which the kit model leaves
-    out of .noise, so the bench adds it apart.
+    Returns (frequency, density, load density, total rms, load resistance).
+    The density holds every poly resistor's thermal noise, which the bench
+    adds as pairs, and the load's 4kT/RL is returned apart for reference.
     """
     folder = Path(folder)
     path = folder / "noise.spec"
     data = figures.read_wrdata(path)
     frequency = column(data, "frequency", path)
-    transistors = np.abs(column(data, "inoise_spectrum", path))
+    density = np.abs(column(data, "inoise_spectrum", path))
     path = folder / "noise.op"
     op = figures.read_wrdata(path)
     figures.check_state(op, path)
-    resistance = float(column(op, "v(xrx.out_i)", path)[0] / column(op, "iload", path)[0])
     temp_c = float(column(op, "temp", path)[0])
+    path = folder / "poly.op"
+    values = figures.read_wrdata(path)
+    resistance = float(column(values, poly.load_pair(poly.channel_pairs()).name, path)[0])
     try:
         load = measure.resistor_noise_density(resistance, temp_c)
-        band = measure.rms_from_density(frequency, transistors, *figures.NOISE_BAND)
+        total = measure.rms_from_density(frequency, density, *figures.NOISE_BAND)
     except ValueError as error:
         raise DataError(f"{folder}: {error}") from None
-    total = measure.add_in_power(band, load * np.sqrt(figures.NOISE_BAND[1] - figures.NOISE_BAND[0]))
-    return frequency, transistors, load, total, resistance
+    return frequency, density, load, total, resistance
 
 
 def step_record(path):
@@ -354,9 +355,9 @@ def pad_data(run, extra):
 def noise_data(run):
     found = bench_figures(run.log)
     folder = accepted(run.folder, "noise", [start for start, _, _ in bench.STARTS])
-    frequency, transistors, load, total, resistance = noise_spectrum(folder)
+    frequency, density, load, total, resistance = noise_spectrum(folder)
     agree(total * 1e12, printed(found, "in_rms_pa", run.log), "in_rms_pa")
-    return {"frequency": frequency, "transistors": transistors, "load": load, "total": total,
+    return {"frequency": frequency, "density": density, "load": load, "total": total,
             "resistance": resistance}
 
 
@@ -424,13 +425,11 @@ def draw_pad_current(data, path):
 def draw_noise(data, path):
     fig, axes = _figure()
     frequency = data["frequency"]
-    total = np.sqrt(data["transistors"] ** 2 + data["load"] ** 2)
     low, high = figures.NOISE_BAND
-    axes.loglog(frequency, total, color="black", linewidth=1.8,
+    axes.loglog(frequency, data["density"], color="black", linewidth=1.8,
                 label=f"total, {data['total'] * 1e12:.1f} pA rms from {low:g} Hz to {high / 1e3:g} kHz")
-    axes.loglog(frequency, data["transistors"], color="C0", label="transistors (.noise)")
     axes.loglog(frequency, np.full_like(frequency, data["load"]), "--", color="C1",
-                label=f"load 4kT/RL, RL = {data['resistance'] / 1e3:.0f} kohm")
+                label=f"of which the load's 4kT/RL, RL = {data['resistance'] / 1e3:.0f} kohm")
     axes.set_xlim(low, high)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel(r"Input-referred noise (A/$\sqrt{\mathrm{Hz}}$)")

@@ -213,8 +213,8 @@ def test_noise_known_integral(tmp_path):
     data = plots.noise_data(runs["noise"])
     assert data["resistance"] == pytest.approx(500e3, rel=1e-9)
     assert data["load"] == pytest.approx(1.820773e-13, rel=1e-6)
-    assert data["total"] == pytest.approx(101.639e-12, rel=1e-5)
-    assert data["transistors"] == pytest.approx(np.full(5, 1e-12))
+    assert data["total"] == pytest.approx(99.995e-12, rel=1e-5)
+    assert data["density"] == pytest.approx(np.full(5, 1e-12))
 
 
 def test_noise_refuses_garbled_spectrum(tmp_path):
@@ -267,7 +267,7 @@ def test_main_draws_and_records(tmp_path, monkeypatch):
     rows = [line for line in record if line.startswith("| `plot_")]
     assert len(rows) == 4
     assert "trimmed code 5, 0.218 %" in rows[1] and "pad sweeps of codes 0" in rows[1]
-    assert "101.6 pA rms" in rows[2]
+    assert "100.0 pA rms" in rows[2]
     assert all("1234567 plus uncommitted changes" in row and "2 extracted (fvf, mirror), 1 schematic (bias)" in row
                for row in rows)
 
