@@ -17,10 +17,11 @@ SOURCES = (
     ("Routing and DRC", "routed register"),
     ("Setup slack", "routed register"),
     ("Hold slack", "routed register"),
-    ("Code at the array's pins", "transistors, core extracted, with the RTL in Icarus"),
-    ("Test mode entered and left", "transistors, core extracted, with the RTL in Icarus"),
+    ("Code at the array's pins", "transistors, macro extracted, with the RTL in Icarus"),
+    ("Test mode entered and left", "transistors, macro extracted, with the RTL in Icarus"),
+    ("Top-cell wiring", "extracted layout"),
 )
-CHANNEL = "transistors, core extracted"
+CHANNEL = "transistors, macro extracted"
 
 
 class ResultsError(ValueError):
