@@ -211,3 +211,76 @@ mode at 1 uA, at 1.8 V and 27 C and at the corners' supply and temperature.
        saturation voltages from kit devices, all held at the channel's node
        voltages. ``d`` and ``sense`` are labelled in the layouts.
      - ``window`` on the extracted core at three corners
+
+Review of the drawn core
+------------------------
+
+The channel with its core drawn was run again, and the plan for the whole
+macro, ambient-light cancellation and precision was read against the landed
+netlists. D1 to D4 come from those runs. E5 is the reviewer's hand estimate
+for the plan. The runs named below are those of ``.ci/run`` on commit
+COMMIT, on one flat extraction of the whole macro, unless the row names
+another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's res_xhigh_po is silent in ``.noise``, so the noise figure
+       held only the load's 4kT/RL. With the bias reference and ``vf``
+       string counted, the input noise rose from 164.9 to 167.4 pA at tt and
+       from 189.1 to 190.7 pA at ff_hot.
+     - Serious
+     - The ``noise`` bench finds every poly chain of the channel in the
+       schematics (bias, ``vf`` string, divider, FVF zero, load) and puts a
+       resistor of its value beside a negative one with ``noisy=0`` across
+       its ends, in the bench only. ``poly_pa`` prints their share.
+     - ``noise`` at three corners (167.4, 151.9 and 191.2 pA, of which 34.0,
+       33.3 and 36.1 pA poly), ``tests/test_poly.py`` (one kit resistor alone
+       within 2% of 4kT/R)
+   * - D2
+     - Extracted poly resistors keep their drawn lengths and lose the
+       temperature scaling that the schematics get, which would move the
+       transimpedance at ss_cold and ff_hot by about 10%.
+     - Serious
+     - ``lumen/sim.py`` writes ``l={L*rtc}`` into every res_xhigh_po of the
+       run's netlist, for the channel benches and, through ``lumen.block``,
+       for the block testbenches.
+     - ``function`` and ``function_mismatch`` on the extracted macro,
+       ``tests/test_resistor_tc.py`` (the drawn load within 0.02% of its
+       schematic at 0 and 70 C, and 6 to 11% off without the scaling)
+   * - D3
+     - No figure showed how long a full-scale pulse takes to settle. The
+       falling edge is a slew of ``g`` on the fold source.
+     - Minor
+     - The ``pulse`` bench prints ``rise_settle_us`` and
+       ``fall_settle_us`` to 0.5% of the step, and project rows hold both
+       at 20 us.
+     - ``pulse_rise_settle`` and ``pulse_fall_settle`` at three corners
+       (8.65 to 11.05 us rising, 12.65 to 15.13 us falling)
+   * - D4
+     - The transimpedance under mismatch kept 0.27% to its limit at ss_cold
+       and 0.5% at ff_hot, and the noise 5.5% at ff_hot.
+     - Serious
+     - The README prints both margins before and on the whole extracted
+       macro. The load drawn at 2.85 um lowered its mismatch from 0.15% to
+       0.10%.
+     - ``function_mismatch`` (608.4 to 622.0 kohm at ss_cold, 378.5 to 384.7
+       kohm at ff_hot, 0.47% and 0.92% inside the limits) and ``noise``
+       (191.2 pA at ff_hot, 4.4% inside 200 pA)
+   * - E5
+     - The 40,000 um2 budget does not close once the rings, the wiring
+       channels and the DAC are counted, and the kit's generator cannot
+       draw the load at 2 um.
+     - Minor
+     - An area budget of about 50,000 um2 from the floorplan. The load is
+       drawn at 2.85 um, 115.27 um a segment, within 0.004% of the old
+       load's resistance at every corner.
+     - ``rx.area_um2`` (44,885 um2), LVS of ``load`` and ``rx``,
+       ``load_resistance`` at three corners

@@ -10,37 +10,52 @@ Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel 
  bias --> pb, pc, nb, nc, vf, vfr to the blocks           t[3:0], test from the trim register
 ```
 
-The circuit is hand-written SPICE on the kit's devices, one block a file in `spice/`, with the top level `rx` in `spice/rx.spice`.
+The circuit is hand-written SPICE on the kit's devices, one block a file in `spice/`, with the top level `rx` in `spice/rx.spice`. Every block and the top cell are drawn (`layout/BLOCK.tcl`).
 
-| Block | Ports | Contents |
-|---|---|---|
-| `bias` | vdd vss pb pc nb nc vf vfr | Weak-inversion beta multiplier (0.15 uA, PTAT) with start-up, PMOS cascode gate `pc`, NMOS reference `nb`, fold gate `nc`, follower gates `vf` and `vfr` from one resistor string |
-| `fvf` | vdd vss in g vr pb pc nb nc vf vfr | Follower M1b (1.5 uA, well on `in`), fold device, sink, 0.6 uA fold source, cascoded cancel source, replica follower making `vr` (well on `vr`), 13.5 pF with a 75 kohm zero at `g` |
-| `mirror` | vdd in g out_i | M1 and M2 as lvt 10/20 halves placed ABBA, with dummies |
-| `trim_array` | vdd vss in vr out t0 t1 t2 t3 | Divider with `sense` at 2/9 of `out` (3 Mohm), M3 as 28 segments of 0.42/2.975 um with shorting switches and drivers, fixed M4 of 21 segments of 0.42/10 um |
-| `load` | top vss en | 500 kohm res_xhigh_po in six 2/80.2 um segments, with a switch to ground |
-| `follower` | vdd vss inp inn out pb | Two-stage Miller OTA with a PMOS-input folded-cascode first stage and a class-AB output stage |
-| `trim_pad` | vdd vss out_i pad test load_en | Transmission gate from `out_i` to `pad`, `load_en` = not `test` |
-| `rx` | vdd vss in out pad t0 t1 t2 t3 test | The channel |
+| Block | Ports | Contents | Layout |
+|---|---|---|---|
+| `bias` | vdd vss pb pc nb nc vf vfr | Weak-inversion beta multiplier (0.15 uA, PTAT) with start-up, PMOS cascode gate `pc`, NMOS reference `nb`, fold gate `nc`, follower gates `vf` and `vfr` from one resistor string | drawn |
+| `fvf` | vdd vss in g vr pb pc nb nc vf vfr | Follower M1b (1.5 uA, well on `in`), fold device, sink, 0.6 uA fold source, cascoded cancel source, replica follower making `vr` (well on `vr`), 13.5 pF with a 75 kohm zero at `g` | drawn |
+| `mirror` | vdd in g out_i | M1 and M2 as lvt 10/20 halves placed ABBA, with dummies | drawn |
+| `trim_array` | vdd vss in vr out t0 t1 t2 t3 | Divider with `sense` at 2/9 of `out` (3 Mohm), M3 as 28 segments of 0.42/2.975 um with shorting switches and drivers, fixed M4 of 21 segments of 0.42/10 um | drawn |
+| `load` | top vss en | 500 kohm res_xhigh_po in six 2.85/115.27 um segments, with a switch to ground | drawn |
+| `follower` | vdd vss inp inn out pb | Two-stage Miller OTA with a PMOS-input folded-cascode first stage and a class-AB output stage | drawn |
+| `trim_pad` | vdd vss out_i pad test load_en | Transmission gate from `out_i` to `pad`, `load_en` = not `test` | drawn |
+| `rx` | vdd vss in out pad t0 t1 t2 t3 test | The channel | drawn, the top cell |
 
 The bias block has two lines more than the first plan: `pc` for the PMOS cascodes and `vfr` for the replica follower's gate, 0.1 V above `vf`.
 
 ## Layout
 
-The mirror, FVF, trim array and trim pad are drawn by Magic scripts (`layout/BLOCK.tcl`) from the kit's device generators, and `make layout` writes their GDS into `build/layout/`. Each has its own configuration of kind analog (`signoff/BLOCK.toml`), which requires zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against its SPICE subcircuit, and one row measured by a testbench that holds the block alone. `signoff/receiver.toml` names the four layouts, so every channel bench simulates them from their extracted netlists (capacitance only) and the bias, load and follower as schematics. The extracted netlists drop the wire capacitors that the schematics of these blocks no longer carry.
+Each block is drawn by a Magic script (`layout/BLOCK.tcl`) from the kit's device generators, and `layout/rx.tcl` places the seven blocks in the top cell `rx` and joins them with straight wires placed by coordinates, vertical on metal3 and horizontal on metal4, inside a vss and a vdd ring on metal2. It reads each block's outline and labels from its GDS (`layout/pins.py`), so a wire lands wherever the block's label lies. `make layout` writes the GDS of every block, and the GDS and the LEF of `rx` (written by Magic), into `build/layout/`.
 
-| Block | Area (um2) | Row of its own configuration | Layout |
+Each block has its own configuration of kind analog (`signoff/BLOCK.toml`), which requires zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against its SPICE subcircuit, and one row measured by a testbench that holds the block alone with its neighbours' loads. `signoff/rx.toml` does the same for the whole macro, checks its LEF, and holds the pulse transimpedance at tt on the flat extraction of `rx`. `signoff/receiver.toml` gives `rx` its layout, so every channel bench simulates one flat extraction of the whole macro (capacitance only), and each block's own extraction serves the model's block benches.
+
+| Cell | Area (um2) | Row of its own configuration | Layout |
 |---|---|---|---|
-| `mirror` | 1711 | Ratio error of M2 against M1 with equal drain voltages, at most 1% | D A B B A D in one row and one n-well, one gate line, equal drain wiring |
+| `bias` | 6125 | Unit current after a supply ramp from zero inside its window (margin at least 0) | K-side units around the diode unit in a 3 x 3 array, PMOS units in one well, reference diodes in one row, reference resistor between dummies, two MIM filters |
 | `fvf` | 8957 | Pedestal with its bias and a stand-in for M1, 0.05 to 0.25 uA | M1b and the replica in their own wells on `in` and `vr`, current units as arrays, four 20/20 gate capacitors |
+| `mirror` | 1711 | Ratio error of M2 against M1 with equal drain voltages, at most 1% | D A B B A D in one row and one n-well, one gate line, equal drain wiring |
 | `trim_array` | 1489 | Error-path current rises at every code step by at least 1% of code 0 | M3 in one row in code order from `vr`, switches beside their bit groups, one n-well on `vr`, divider as a matched row |
+| `load` | 3257 | Resistance from `top` to vss, 375 to 625 kohm | Eight segments in one row, the end ones dummies, the switch under the bottom end |
+| `follower` | 10119 | Phase margin with 5 pF and the divider, at least 55 degrees | Input pair as a common centroid with dummies, bottom mirror side by side, Miller MIM in four units |
 | `trim_pad` | 121 | On-resistance to the pad at 1.2 uA, at most 5 kohm | Transmission gate and inverter in one row |
+| `rx` | 44885 | Pulse transimpedance at tt, 450 to 550 kohm | 235 x 191 um, `in` on the left edge, `out` on the right, the digital pins, `pad` and `vdd` on the bottom |
 
-The areas are the `CELL.area_um2` figures of the block configurations from `.ci/run` on commit a7a1565. Pictures of the layouts are in `doc/layout_BLOCK.png`, written by `make pictures`. In the extracted FVF and trim array the poly resistors keep their drawn lengths, so the zero resistor and the divider lose the temperature scaling that the schematics get. The divider's ratio does not depend on it. The zero would move by about 10% over 0 to 70 C, which the simulation of the extracted FVF does not show.
+The areas are the `CELL.area_um2` figures of `.ci/run` on commit COMMIT. The seven blocks cover 31,760 um2 of the macro's 44,885 um2, and the rest holds the rings and the wiring channels. Pictures of the layouts are in `doc/layout_CELL.png`, written by `make pictures`. Extracted poly resistors keep their drawn lengths, so every bench scales them by the same temperature factor as the schematics (see Benches). The `wiring` bench reads the flat extraction and prints the capacitance that the top cell adds to `in`, `g`, `out_i` and `out` beyond the blocks' own extractions, and rows hold them to the floorplan's budgets.
+
+| Net | Top-cell wiring (fF) | Whole net (fF) | Budget (fF) |
+|---|---|---|---|
+| `in` | 16.7 | 70.7 | 100 |
+| `g` | 6.3 | 59.8 | 50 |
+| `out_i` | 19.5 | 65.0 | 50 |
+| `out` | 23.7 | 431.8 | 100 |
+
+The whole net includes the blocks' own wiring, the mirror's gate line and the Miller capacitor's bottom plate on `out` among it.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a7a1565 with an empty HOME, on 2026-12-25, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). The mirror, FVF, trim array and trim pad were simulated from their extracted layouts, and the bias, load and follower from their schematics. The sign-off command calls such a mixed run "on the schematic" in its status column. The model row compares the model with those transistors, the logic rows come from the register's RTL in Icarus and the flow rows from the routed register. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `spec/table.md`, written here by `python3 -m lumen.results`. Every configuration ended in SIGNOFF PASS, and the whole CI run took 9.2 minutes on 8 cores, 8.4 of them in the channel's configuration.
+The figures below come from `.ci/run` on a clean clone of commit COMMIT with an empty HOME, on 2026-12-26, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). Every channel row was simulated on one flat extraction of the whole macro. The model row compares the model with those transistors, the logic rows come from the register's RTL in Icarus and the flow rows from the routed register. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `build/signoff/receiver/spec/table.md`, written here by `python3 -m lumen.results`. Every configuration ended in SIGNOFF PASS, and the whole CI run took MINUTES minutes on 8 cores and CPU minutes of CPU time, 11.3 minutes of it in the channel's configuration.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -88,7 +103,15 @@ The figures below come from `.ci/run` on a clean clone of commit a7a1565 with an
 | Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- end of results table -->
 
-The transimpedance moves with the poly load from 381 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). Over 40 mismatch samples it stays between 377.0 and 385.0 kohm at ff_hot and between 605.4 and 623.3 kohm at ss_cold, inside the 375 to 625 kohm of the specification by 0.5% and 0.3%. The reset code alone meets the flat row in 40 of 40 samples at tt and ss_cold and in 38 of 40 at ff_hot, and the trimmed code in all 120. At the six crossings of the ranges every binding row is met (`doc/crossings.md`).
+The transimpedance moves with the poly load from 381 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). The two margins that the review of the drawn core named thin are these, before and on the whole extracted macro.
+
+| Figure | Drawn core, commit 39599c8 | Whole macro extracted |
+|---|---|---|
+| Transimpedance over 40 samples at ss_cold (kohm) | 605.4 to 623.3, 0.27% inside 625 | 608.4 to 622.0, 0.47% inside 625 |
+| Transimpedance over 40 samples at ff_hot (kohm) | 377.0 to 385.0, 0.5% inside 375 | 378.5 to 384.7, 0.92% inside 375 |
+| Input noise at ff_hot (pA) | 189.1, with the load's thermal noise only | 191.2, with every poly resistor counted |
+
+The wider gain window comes from the load redrawn at 2.85 um, whose mismatch fell from 0.15% to 0.10% (`doc/notes/load-layout.md`). The noise rose by 2.1 pA. The review of the drawn core found 1.6 pA of that in the thermal noise of the bias reference and `vf` string resistors, which the noise bench now counts, and the rest comes with the bias, load and follower extracted. The reset code alone meets the flat row in 40 of 40 samples at tt and ss_cold and in 38 of 40 at ff_hot, and the trimmed code in all 120. The crossings of the ranges (`doc/crossings.md`) were last run with only the core drawn.
 
 ## Trim
 
@@ -106,7 +129,7 @@ reads a table of `code,vpad,ipad` records (lines that begin with `#` are comment
 | 1 | Rejected: the array does not act, or no code leaves a positive output conductance and the flat row met. The reason goes to stderr |
 | 2 | Records refused: missing, repeated, non-numeric, outside 0.5 to 2 uA, or more than 10% from their code's median |
 
-At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (the `drift_*_ns` figures of the `trim` bench at tt in `.ci/run` on commit a7a1565, with the core extracted).
+At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (the `drift_*_ns` figures of the `trim` bench at tt in `.ci/run` on commit COMMIT, on the whole extracted macro).
 
 ### Trim through the register
 
@@ -123,17 +146,17 @@ The `register` bench writes the code the way a tester does, through the trim reg
 | `pad_change_pct` | Change of the pad current from 0.1 to 0.7 V as a share of the current at 0.1 V, negative for a positive output resistance. It is left out when the test mode was not entered |
 | `out_before_v`, `out_after_v` | `out` in normal mode before and after the test mode |
 
-The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`. The figures below came from that command at each corner on commit b1ef382, with the drawn blocks extracted, and `.ci/run` on commit a7a1565 gave the same. Each corner took 26 s on one core.
+The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`. The figures below come from the `register` runs of `.ci/run` on commit COMMIT, on the whole extracted macro.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | `code_arrived`, `code_arrived_normal` | 11, 11 | 11, 11 | 11, 11 |
 | `code_error` | 0 | 0 | 0 |
 | `mode_error` | 0 | 0 | 0 |
-| `ipad_low_ua` | 1.1290 | 1.0937 | 1.2019 |
+| `ipad_low_ua` | 1.1289 | 1.0935 | 1.2019 |
 | `ipad_high_ua` | 1.1279 | 1.0914 | 1.2016 |
-| `pad_change_pct` | -0.096 | -0.210 | -0.025 |
-| `out_before_v` | 0.5608 | 0.6688 | 0.4602 |
+| `pad_change_pct` | -0.086 | -0.194 | -0.021 |
+| `out_before_v` | 0.5608 | 0.6687 | 0.4602 |
 | `out_after_v` | 0.5600 | 0.6681 | 0.4593 |
 
 At tt the two pad currents lie within 12 pA of a DC pad sweep of code 11 in test mode, so the transient has settled.
@@ -146,22 +169,22 @@ gout(code) = go2 - A r (gm3(code) + gm4) / (1 + g_vr R_vr)
 
 with r = 2/9 the divider's tap. The pad current at 1 uA is a quadratic in the pad voltage about 0.4 V, with this slope and the bend of the same terms. The transimpedance is A RL / (1 + gout RL). The FVF loop is a pole pair and the follower one pole. The input-referred noise density is a white and a flicker term fitted to a `.noise` run of the input stage, plus the load's 4kT/RL referred through A.
 
-Each parameter comes from a block testbench (`benches/model_*.sp`) that the `model` bench runs at the corner in hand, from the netlist that signoff gives it, so the four drawn blocks are characterised from their extracted layouts. The mirror and the array are held at the channel's own node voltages in test mode at 0.4 V, the FVF block draws a current from `vr` into `in` as the array does, and the load, the follower and the input stage run at 1 uA. The model is also a back end of `lumen/trim.py` (`model.ModelBackend`), so the same procedure trims a modelled part.
+Each parameter comes from a block testbench (`benches/model_*.sp`) that the `model` bench runs at the corner in hand, from the netlist that signoff gives it, so every block is characterised from its own extracted layout. The mirror and the array are held at the channel's own node voltages in test mode at 0.4 V, the FVF block draws a current from `vr` into `in` as the array does, and the load, the follower and the input stage run at 1 uA. The model is also a back end of `lumen/trim.py` (`model.ModelBackend`), so the same procedure trims a modelled part.
 
 The `model` bench trims the part with transistors at 1.8 V and 27 C, sweeps the pad at the chosen code at the corner, and compares the signed change of the pad current from 0.1 to 0.7 V, model minus transistors, taking the magnitude only after the subtraction (`flat_error_pp`, at most 0.1 percentage point). The model's own trim, from block benches at 1.8 V and 27 C, is printed apart as `model_code`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | `flat_error_pp` | 0.0017 | 0.0042 | 0.0018 |
-| Signed change, transistors (%) | -0.233 | -0.333 | -0.151 |
-| Signed change, model (%) | -0.232 | -0.329 | -0.149 |
+| Signed change, transistors (%) | -0.233 | -0.332 | -0.151 |
+| Signed change, model (%) | -0.231 | -0.328 | -0.149 |
 | Code of the transistor trim, `model_code` | 5, 4 | 6, 6 | 5, 4 |
-| gout at that code, model and transistors (least squares, nS) | 4.37, 4.39 | 6.00, 6.04 | 3.00, 3.03 |
-| Model transimpedance (kohm) | 497.1 | 613.0 | 382.8 |
-| Model bandwidth (kHz) | 131.1 | 128.8 | 120.2 |
+| gout at that code, model and transistors (least squares, nS) | 4.36, 4.38 | 5.99, 6.02 | 3.00, 3.03 |
+| Model transimpedance (kohm) | 497.0 | 612.9 | 382.7 |
+| Model bandwidth (kHz) | 128.1 | 125.9 | 117.5 |
 | Model noise, 1 Hz to 10 kHz (pA) | 166.1 | 149.7 | 190.9 |
 
-These come from the `model` bench at each corner run by `make record` on commit ad120c8, with the four drawn blocks extracted. Against the transistor benches of the CI run above, the model's bandwidth is 3% high at tt (126.8 kHz), 2% low at ss_cold (131.8 kHz) and 7% high at ff_hot (112.1 kHz), and its noise is within 1% (164.9, 149.2 and 189.1 pA). No row holds the bandwidth or the noise of the model (`doc/notes/model-poles.md`).
+These come from the `model` runs of `.ci/run` on commit COMMIT, with the transistors on the whole extracted macro and the model's block benches on each block's own extraction. Against the transistor benches of the same run, the model's bandwidth is 3% high at tt (124.8 kHz), 2% low at ss_cold (128.6 kHz) and 5% high at ff_hot (112.2 kHz), and its noise is within 2% (167.4, 151.9 and 191.2 pA). The model's noise holds the load's 4kT/RL but not the other poly resistors, which the noise bench counts. No row holds the bandwidth or the noise of the model (`doc/notes/model-poles.md`).
 
 `make record` runs the `model` bench at the three corners and then a 4 s record on the model: 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. `doc/pulse_record.md` holds its table and `doc/plot_pulse_record.png` its plot.
 
@@ -195,7 +218,7 @@ The testbench `benches/logic/trim_reg_tb.sv` writes every code with `test` low a
 | `setup_fast` | `flow.setup_slack_fast_ns` | 43.963 ns | at least 0 |
 | `hold_fast` | `flow.hold_slack_fast_ns` | 0.393 ns | at least 0 |
 
-These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`, and `.ci/run` on commit a7a1565 gave the same. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
+These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`, and `.ci/run` on commit COMMIT gave the same. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
 
 ## Using it
 
@@ -203,7 +226,7 @@ You need ngspice with its Icarus shim (`ivlng`), Icarus Verilog, Magic, netgen, 
 
 ```
 make test        # unit tests of the measurements, the benches' restarts and the trim procedure
-make layout      # draw the four blocks into build/layout
+make layout      # draw the seven blocks and the top cell rx, with its LEF, into build/layout
 make channel     # pulse transimpedance and the trim of one part at tt, with its progress
 make logic       # trim register testbench and reset test in Icarus Verilog
 make flow        # trim register through the OpenROAD flow, with DRC and slack at both corners
@@ -211,20 +234,21 @@ make bench BENCH=step CORNER=ss_cold
 make crossings   # shortest benches at the six crossings of the ranges, into doc/crossings.md
 make record      # model bench at three corners and the long pulse record, into doc/pulse_record.md
 make plots       # datasheet plots at tt into doc/plot_*.png, with their runs in doc/plots.md
+make pictures    # layout pictures into doc/layout_*.png
 ```
 
-`.ci/run` makes the environment, runs the tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`, printing the time of each. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+`.ci/run` draws the layouts, makes the environment, runs the tests and then runs `signoff run` on every configuration in `signoff/`, printing the time of each and at the end its own wall and CPU time. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Benches
 
-Every bench is an ngspice deck in `benches/`, run by `python3 -m lumen.bench NAME`, and the figures come from `lumen/figures.py` and `lumen/measure.py`. The kit's poly resistor has false roots hundreds of volts out, so the command checks that every record holds the circuit's own state (`out`, `sense` and `in` inside the rails, `sense` at 2/9 of `out`) and solves the deck again from another start (gmin stepping, plain Newton, a smaller gmin, source stepping) until it does. The photodiode is a current source with 20 pF, trim and test inputs come through 1 kohm, the pad through the tester's 1 kohm probe, and the output carries 5 pF. Every bench scales the res_xhigh_po lengths by the kit model's own body coefficients (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 about 25 C, with rs the corner's sheet resistance), which ngspice drops because the body's value is an expression (`benches/resistor_tc.inc`).
+Every bench is an ngspice deck in `benches/`, run by `python3 -m lumen.bench NAME`, and the figures come from `lumen/figures.py` and `lumen/measure.py`. The kit's poly resistor has false roots hundreds of volts out, so the command checks that every record holds the circuit's own state (`out`, `sense` and `in` inside the rails, `sense` at 2/9 of `out`) and solves the deck again from another start (gmin stepping, plain Newton, a smaller gmin, source stepping) until it does. The photodiode is a current source with 20 pF, trim and test inputs come through 1 kohm, the pad through the tester's 1 kohm probe, and the output carries 5 pF. Every bench scales the res_xhigh_po lengths by the kit model's own body coefficients (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 about 25 C, with rs the corner's sheet resistance), which ngspice drops because the body's value is an expression (`benches/resistor_tc.inc`). The schematics carry the factor as `l={L*rtc}`, and `lumen/sim.py` writes it into every res_xhigh_po of an extracted netlist before the run, which `tests/test_resistor_tc.py` checks on the drawn load at 0 and 70 C. In a flat extraction of `rx` a block's inner net is named `xfvf_d` rather than `xfvf.d`, so the command renames the deck's probes of such nets, and the loop benches cut `rx_open` out of the run's own netlist (`doc/notes/flat-probe-names.md`). Block testbenches with poly resistors run through `python3 -m lumen.block DECK` for the same scaling.
 
 | Bench | Figures |
 |---|---|
-| `pulse` | `gain_kohm`, settled output change over a 0.1 to 1.2 uA pulse of 50 us; `rise_overshoot_pct` and `fall_undershoot_pct` of the two full-scale edges as a share of the step; `out_min_v` and `floor_margin_v`, the lowest output and its margin above 85 mV |
+| `pulse` | `gain_kohm`, settled output change over a 0.1 to 1.2 uA pulse of 50 us; `rise_overshoot_pct` and `fall_undershoot_pct` of the two full-scale edges as a share of the step; `rise_settle_us` and `fall_settle_us`, the time from each input edge until the output stays within 0.5% of its step; `out_min_v` and `floor_margin_v`, the lowest output and its margin above 85 mV |
 | `linearity` | `dev_pct_fs`, largest deviation from the least-squares line over 0.1 to 1.2 uA after trim, as a share of the fitted span |
 | `trim` | `code`, `flat_pct`, `gout_ns` (smallest local slope), `flat_ok`, the untrimmed figures and `untrimmed_ok` at code 8, all at the corner after a trim at 1.8 V and 27 C, and at tt the `drift_*_ns` figures |
-| `noise` | `in_rms_pa` from 1 Hz to 10 kHz at 1 uA with the load's 4kT/RL added, and the device groups |
+| `noise` | `in_rms_pa` from 1 Hz to 10 kHz at 1 uA, with the thermal noise of every poly resistor chain (bias, `vf` string, divider, FVF zero, load) added in the bench as a resistor beside a negative one with `noisy=0`, which adds 4kT/R and no conductance (`lumen/poly.py`); `poly_pa`, their share; `load_kohm`; the device groups, by block where the netlist keeps the blocks apart (`--schematic`) and as one group on the flat extraction |
 | `ac` | `f3db_khz` at 1 uA |
 | `step` | `overshoot_pct` and `ringing_pct`, worst of both edges of a 1.0 to 1.2 uA step at every code |
 | `follower` | `pm_deg`, loop opened at `inn` by double injection, at 0.1 and 1.2 uA |
@@ -234,6 +258,7 @@ Every bench is an ngspice deck in `benches/`, run by `python3 -m lumen.bench NAM
 | `power` | `idd_ua`, averaged from a transient after a supply ramp |
 | `register` | `code_arrived` and `code_error` of code 11 written through the trim register, `test_entered`, `test_left` and `mode_error`, the pad currents and `pad_change_pct` in test mode (see Trim through the register) |
 | `model` | `flat_error_pp`, model against transistors on the signed pad current change from 0.1 to 0.7 V at the transistor trim's code, with `model_code`, both sides' gout and the model's other figures (see Model) |
+| `wiring` | `in_ff`, `g_ff`, `out_i_ff` and `out_ff`, the capacitance that the top cell's wiring adds to each net beyond the blocks' own extractions, and each net's whole capacitance |
 | `window` | margins of the operating-point window at 0.1, 1 and 1.2 uA, go1 and go2 from a copy of the mirror block, thresholds and saturation voltages from kit devices, all held at the channel's node voltages |
 
 The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismatch samples at each corner, and `function_mismatch` runs the pulse on 40 samples at ss_cold and ff_hot.
@@ -242,11 +267,12 @@ The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismat
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| The follower M1b's well on vdd instead of `in`, in the netlist and the layout alike | `tests/faults/follower_well_on_vdd.patch` | The `psrr` row of the channel: 34.1, 33.9 and 35.1 dB at tt, ss_cold and ff_hot with the core extracted, from a `psrr` run of the patched circuit |
+| The follower M1b's well on vdd instead of `in`, in the netlist and the layout alike | `tests/faults/follower_well_on_vdd.patch` | The `psrr` row of the channel: 33.9, 33.6 and 35.0 dB at tt, ss_cold and ff_hot on the whole extracted macro, from a `psrr` run of the patched copy |
+| The bias tracks of `pc` and `nc` landed on each other's pin of the FVF in the top cell, as two swapped coordinates | `tests/faults/rx_bias_tracks_swapped.patch` | The top cell's LVS in `signoff/rx.toml`: the layout's `pc` and `nc` nets match neither schematic net |
 | One M2 half's drain drawn on `in` instead of `out_i` | `tests/faults/mirror_drain_on_in.patch` | The mirror's LVS |
 | The bit-0 segment of M3 shorted, in the netlist and the layout alike, so codes 2k and 2k + 1 inject the same current | `tests/faults/m3_bit0_shorted.patch` | The trim array's row `trim_array_steps`: the smallest step falls from 2.6% to 0 at its three corners. The model's gm3 + gm4 per code moves with it (41.83 nS at codes 0 and 1, 44.20 nS at codes 2 and 3, at tt), from a `model` run of the patched circuit |
 | The trim register's outputs in reversed bit order, t0 with t3 and t1 with t2 | `tests/faults/trim_reg_bit_order.patch` | The `register_code` row: code 11 arrives as 13 (`code_error` 2) at tt, ss_cold and ff_hot, from a `register` run of the patched copy. `pad_change_pct` is then -0.027, -0.140 and +0.038 %, the last a negative output resistance |
 
 ## Documents
 
-`doc/datasheet.md` is the user guide for an integrator, with the pins, the specification table of the last CI run, the trim steps, the yield, the area and the curves. `doc/design_review.rst` holds the review findings and the run that covers each. `doc/pulse_record.md` holds the results of `make record`. `doc/crossings.md` holds the results of `make crossings`. `make plots` runs the linearity, trim, noise and step benches at tt through `signoff sim` into `build/plots/`, two at a time, draws `doc/plot_transfer.png`, `doc/plot_pad_current.png`, `doc/plot_noise.png` and `doc/plot_step.png` from their tables, and records the command, commit and netlists of each in `doc/plots.md`. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
+`doc/datasheet.md` is the user guide for an integrator, with the pins and their positions, the specification table of the last CI run, the whole macro against its schematic, the trim steps, the yield, the area and the curves. `doc/design_review.rst` holds the review findings and the run that covers each. `doc/pulse_record.md` holds the results of `make record`. `doc/crossings.md` holds the results of `make crossings`. `make plots` runs the linearity, trim, noise and step benches at tt through `signoff sim` into `build/plots/`, two at a time, draws `doc/plot_transfer.png`, `doc/plot_pad_current.png`, `doc/plot_noise.png` and `doc/plot_step.png` from their tables, and records the command, commit and netlists of each in `doc/plots.md`. `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.

@@ -1,6 +1,6 @@
 # Athwart-Lumen photodiode receiver
 
-Athwart-Lumen turns the current of a photodiode into a voltage that an ADC can sample. It is meant for the optical pulse channel of a wearable health sensor on SKY130. A pulse of 0.1 to 1.2 uA gives an output of about 0.11 to 0.66 V at typical, through a 500 kohm transimpedance, and the whole channel draws about 10 uA from a 1.62 to 1.98 V supply (the window and power rows of the specification table below, transistors with the core extracted).
+Athwart-Lumen turns the current of a photodiode into a voltage that an ADC can sample. It is meant for the optical pulse channel of a wearable health sensor on SKY130. A pulse of 0.1 to 1.2 uA gives an output of about 0.11 to 0.66 V at typical, through a 500 kohm transimpedance, and the whole channel draws about 10 uA from a 1.62 to 1.98 V supply (the window and power rows of the specification table below, transistors of the whole extracted macro).
 
 The transimpedance element is a PMOS current mirror. A flipped voltage follower holds the photodiode node `in` near 0.84 V and drives the mirror's gate, and the mirror's output current flows into a 500 kohm poly load. A follower buffers the load voltage for the ADC. The mirror's output conductance would make the output current depend on the output voltage, so two error-current devices, M3 and M4, sense 2/9 of the output and feed a current back into `in` that cancels it. M3 is a 4-bit array that you set once per part in production, so the trim procedure is part of the product.
 
@@ -26,6 +26,22 @@ The analog macro `rx` has these pins.
 | `t0` to `t3` | input | Trim code, CMOS levels, from the trim register |
 | `test` | input | Test mode when high. The load is switched off and `pad` is connected |
 
+The macro is 235 by 191 um. Every pin lies on the outline, and `make layout` writes its LEF (`build/layout/rx.lef`) beside its GDS. The positions below are the pin shapes of that LEF, with the origin at the lower-left corner.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| `in` | left | metal4 | y = 90.83 |
+| `out` | right | metal4 | y = 85.90 |
+| `vss` | bottom | metal2 | x = 0 to 25.3, the outer ring |
+| `vdd` | bottom | metal3 | x = 15.0, from the inner ring |
+| `t3`, `t2`, `t1`, `t0` | bottom | metal3 | x = 44.56, 50.92, 54.10, 56.26 |
+| `test` | bottom | metal3 | x = 94.00 |
+| `pad` | bottom | metal3 | x = 99.41 |
+
+A vss ring on metal2 runs along the outline and a vdd ring 3 um inside it, so you can also reach either supply on any side. The top cell's own wires use metal3 and metal4 over the blocks, and the four MIM capacitors use metal3 and metal4 inside the bias and the follower, so you must not route over the macro on metal3 or metal4. Keep digital lines away from `in` on the left edge, because `in` carries the photodiode's current unamplified.
+
+![Layout of the macro](layout_rx.png)
+
 The trim register `trim_reg` is delivered as synthesizable SystemVerilog (`rtl/trim_reg.sv`). You place it with your own logic and connect `trim[3:0]` and `test` to the macro's pins of the same names.
 
 | Port | Direction | Function |
@@ -50,9 +66,9 @@ The trim register `trim_reg` is delivered as synthesizable SystemVerilog (`rtl/t
 
 ## Specification
 
-Every row below holds at the three corners of the specification unless the row names its own: tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The source column says what made each figure. "Transistors, core extracted" means the whole channel in ngspice with the mirror, FVF, trim array and trim pad extracted from their layouts and the bias, load and follower as schematics, which the sign-off command's status column calls "on the schematic". Rows marked as stretch are goals that are printed and gate nothing.
+Every row below holds at the three corners of the specification unless the row names its own: tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The source column says what made each figure. "Transistors, macro extracted" means the whole channel in ngspice from one flat extraction of the drawn macro, wiring capacitance included. Rows marked as stretch are goals that are printed and gate nothing.
 
-The table is the `spec/table.md` of `.ci/run` on a clean clone of commit a7a1565 with an empty HOME, on 2026-12-25, which took 9.2 minutes on 8 cores. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
+The table is the `spec/table.md` of `.ci/run` on a clean clone of commit COMMIT with an empty HOME, on 2026-12-26. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Source | Least | Greatest | Status |
@@ -145,40 +161,68 @@ The rows with 40 fixed-seed mismatch samples at each corner give the yield, from
 |---|---|---|---|
 | Trimmed parts that meet the flat row and keep a positive output resistance | 40 of 40 | 40 of 40 | 40 of 40 |
 | Parts whose reset code 8 already meets the flat row (untrimmed) | 40 of 40 | 40 of 40 | 38 of 40 |
-| Transimpedance over the samples (kohm) | not run | 605.4 to 623.3 | 377.0 to 385.0 |
+| Transimpedance over the samples (kohm) | not run | 608.4 to 622.0 | 378.5 to 384.7 |
 
-The transimpedance stays inside 375 to 625 kohm in every sample, but by only 0.3% at ss_cold and 0.5% at ff_hot. These two corners put the load's sheet resistance and temperature at opposite ends, and the spread within a corner (sigma 0.4 to 0.6%) comes mostly from the mismatch of M1 against M2. A system that needs a tighter gain must calibrate it.
+The transimpedance stays inside 375 to 625 kohm in every sample, by 0.47% at ss_cold and 0.92% at ff_hot. These two corners put the load's sheet resistance and temperature at opposite ends, and the spread within a corner (sigma 0.4 to 0.6%) comes mostly from the mismatch of M1 against M2. A system that needs a tighter gain must calibrate it.
 
 ## Model
 
-`lumen/model.py` describes the channel with the equations of its blocks, fitted to block testbenches at the corner in hand. It gives the output conductance per code, gout(code) = go2 - A r (gm3(code) + gm4) / (1 + g_vr R_vr), the pad current, the transimpedance, the loop poles and the noise density, and it can stand in for the tester in the trim procedure. At the code that the transistor trim chose, it agrees with the transistors on the signed current change from 0.1 to 0.7 V within 0.0042 percentage point at the worst corner, ss_cold (limit 0.1), in the specification table's run. Its bandwidth lies within 7% of the transistors' at the three corners, and its noise within 1%.
+`lumen/model.py` describes the channel with the equations of its blocks, fitted to block testbenches at the corner in hand. It gives the output conductance per code, gout(code) = go2 - A r (gm3(code) + gm4) / (1 + g_vr R_vr), the pad current, the transimpedance, the loop poles and the noise density, and it can stand in for the tester in the trim procedure. At the code that the transistor trim chose, it agrees with the transistors on the signed current change from 0.1 to 0.7 V within 0.0042 percentage point at the worst corner, ss_cold (limit 0.1), in the specification table's run. Its bandwidth lies within 5% of the transistors' at the three corners, and its noise within 2%.
 
 A 4 s record on the model, with pulses of 0.5 uA at 100 Hz and an ambient photocurrent that steps from 0.1 to 0.6 uA halfway, keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.10% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.07% to 0.09%. The figures come from `make record` on commit ad120c8 (`doc/pulse_record.md`), from the model with its parameters taken from the extracted core.
 
 ![Long pulse record on the model](plot_pulse_record.png)
 
+## Full-scale settling
+
+A full-scale pulse from 0.1 to 1.2 uA and back settles to 0.5% of its step in the times below, from the `pulse` rows of the specification table's run. The falling edge is the slower, because the gate `g` slews up on the 0.6 uA fold source. A project row holds both at 20 us at every corner.
+
+| Edge | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rising (us) | 8.65 | 11.05 | 9.07 |
+| Falling (us) | 12.65 | 15.13 | 12.78 |
+
+## Whole macro against its schematic
+
+At tt the small-signal figures of the flat extraction of the drawn macro and of the schematics alone differ by at most 1.6%, and the full-scale settling is 6 to 11% slower on the extracted macro. The extracted column comes from the specification table's run, and the schematic column from `signoff sim signoff/receiver.toml BENCH --corner tt --schematic --samples 0` on the same commit.
+
+| Figure | Schematic | Macro extracted |
+|---|---|---|
+| Transimpedance (kohm) | 498.08 | 498.09 |
+| Input noise, 1 Hz to 10 kHz (pA) | 167.46 | 167.35 |
+| -3 dB bandwidth (kHz) | 126.75 | 124.78 |
+| Input-stage loop phase margin (deg) | 77.77 | 77.76 |
+| Follower phase margin (deg) | 74.70 | 75.87 |
+| Supply rejection at 1 kHz (dB) | 49.59 | 48.96 |
+| Supply current (uA) | 10.13 | 10.22 |
+| Full-scale settling, rising and falling (us) | 7.79, 11.95 | 8.65, 12.65 |
+
+The wiring slows the full-scale edges most. The top cell adds 16.7 fF to `in`, 6.3 fF to `g`, 19.5 fF to `out_i` and 23.7 fF to `out` beyond the blocks' own wiring (the `wiring` rows, budgets 100, 50, 50 and 100 fF).
+
 ## Area
 
-The drawn areas are the `area_um2` figures of the block configurations in the same CI run.
+The macro's drawn area is the `rx.area_um2` figure of the specification table's run, and the blocks' areas are the `area_um2` figures of their own configurations in the same run.
 
-| Block | Area (um2) | Source |
-|---|---|---|
-| Mirror M1:M2 | 1711 | drawn, `signoff/mirror.toml` |
-| FVF input stage | 8957 | drawn, `signoff/fvf.toml` |
-| Trim array M3, M4 and divider | 1489 | drawn, `signoff/trim_array.toml` |
-| Trim pad | 121 | drawn, `signoff/trim_pad.toml` |
-| Bias, load and follower | about 21400 | estimate from device area |
-| Macro | about 33600 | drawn blocks plus the estimate |
+| Cell | Area (um2) |
+|---|---|
+| Bias | 6125 |
+| FVF input stage | 8957 |
+| Mirror M1:M2 | 1711 |
+| Trim array M3, M4 and divider | 1489 |
+| Load | 3257 |
+| Follower | 10119 |
+| Trim pad | 121 |
+| Macro `rx`, 235 x 191 um | 44885 |
 
-The bias, load and follower are not drawn yet. Their devices occupy 11541 um2 (bias 3813, follower 6765, load 963) by their netlists (`python3 -m lumen.area`), and the drawn FVF needs 1.85 times its device area, so they are estimated at about 21400 um2. The macro is therefore estimated at about 33600 um2 before the routing between blocks. The trim register took 21 standard cells before buffering in the OpenROAD flow on a 60 by 60 um die.
+The blocks cover 31,760 um2, and the supply rings and the wiring channels take the rest, inside the floorplan's budget of about 50,000 um2. The trim register took 21 standard cells before buffering in the OpenROAD flow on a 60 by 60 um die.
 
 ## Curves
 
-The curves below come from `make plots` on commit b0b178f at tt, with the mirror, FVF, trim array and trim pad extracted and the bias, load and follower as schematics. `doc/plots.md` names the command behind each.
+The curves below come from `make plots` at tt on the whole extracted macro, on the circuit of commit COMMIT. `doc/plots.md` names the command behind each.
 
 ![Transfer curve and its deviation from the best-fit line](plot_transfer.png)
 
-The transfer curve at the trimmed code 5 deviates from its best-fit line by at most 0.109% of full scale, and the line's slope is 497.7 kohm.
+The transfer curve at the trimmed code 5 deviates from its best-fit line by at most 0.110% of full scale, and the line's slope is 497.7 kohm.
 
 ![Pad current against pad voltage at several codes](plot_pad_current.png)
 
@@ -186,15 +230,18 @@ In test mode the pad current falls with the pad voltage at low codes (positive o
 
 ![Input-referred noise spectrum](plot_noise.png)
 
-The input-referred noise at 1 uA is 164.9 pA rms from 1 Hz to 10 kHz at code 8. The spectrum flattens near 1.5 pA/sqrt(Hz) above about 1 kHz, and that floor gives most of the figure. The load's 4kT/RL (496 kohm) is added by the bench, because the kit's poly resistor is silent in ngspice's noise analysis.
+The input-referred noise at 1 uA is 167.4 pA rms from 1 Hz to 10 kHz at code 8, with the thermal noise of every poly resistor counted. The spectrum flattens near 1.5 pA/sqrt(Hz) above about 1 kHz, and that floor gives most of the figure. The dashed line is the load's own 4kT/RL (495 kohm), one of the poly terms that the bench adds, because the kit's poly resistor is silent in ngspice's noise analysis.
 
 ![Response to a 20% input step at several codes](plot_step.png)
 
-A step from 1.0 to 1.2 uA and back settles without ringing at every code, with at most 4e-05% overshoot at tt.
+A step from 1.0 to 1.2 uA and back settles without ringing at every code, with at most 0.00013% overshoot at tt.
 
-![Layout of the mirror](layout_mirror.png)
+![Layout of the bias](layout_bias.png)
 ![Layout of the FVF](layout_fvf.png)
+![Layout of the mirror](layout_mirror.png)
 ![Layout of the trim array](layout_trim_array.png)
+![Layout of the load](layout_load.png)
+![Layout of the follower](layout_follower.png)
 ![Layout of the trim pad](layout_trim_pad.png)
 
-The four drawn blocks are shown at their own scales, written by `make pictures` from the GDS that `make layout` draws.
+The blocks are shown at their own scales, written by `make pictures` from the GDS that `make layout` draws. The macro's picture is under Pins.
