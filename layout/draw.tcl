@@ -61,6 +61,11 @@ proc finish {cell path} {
     file mkdir [file dirname $path]
     gds write $path
     puts "GDS $path"
+    check $cell
+}
+
+# Report Magic's full DRC of the loaded cell
+proc check {cell} {
     drc style drc(full)
     drc on
     drc check
@@ -75,8 +80,9 @@ proc finish {cell path} {
 
 # Tap strips, horizontal or vertical, with contacts and metal along them
 # The ends reach half a contact past the given points, so strips that meet
-# at a corner overlap in one square contact.
-proc tap {kind x1 y1 x2 y2} {
+# at a corner overlap in one square contact. With metal 0 the strip stops at
+# locali, for ring sides that metal1 wires cross.
+proc tap {kind x1 y1 x2 y2 {metal 1}} {
     if {$kind eq "n"} {
         set contact nsc
         set diffusion nsd
@@ -95,9 +101,12 @@ proc tap {kind x1 y1 x2 y2} {
     }
     lassign $along ax ay
     rect $contact $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
     rect locali [expr {$x1 - 0.08 * $ax}] [expr {$y1 - 0.08 * $ay}] [expr {$x2 + 0.08 * $ax}] [expr {$y2 + 0.08 * $ay}]
     rect $diffusion [expr {$x1 - 0.12 * $ax}] [expr {$y1 - 0.12 * $ay}] [expr {$x2 + 0.12 * $ax}] [expr {$y2 + 0.12 * $ay}]
+    if {!$metal} {
+        return
+    }
+    rect mcon $x1 $y1 $x2 $y2
     rect metal1 [expr {$x1 - 0.06 * $ax - 0.03 * $ay}] [expr {$y1 - 0.06 * $ay - 0.03 * $ax}] \
         [expr {$x2 + 0.06 * $ax + 0.03 * $ay}] [expr {$y2 + 0.06 * $ay + 0.03 * $ax}]
 }

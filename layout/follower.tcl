@@ -3,29 +3,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 load follower_parts -force
 
-# Tap strip with its contacts on locali only, for ring sides that metal1 wires cross
-proc tap_li {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set contact nsc
-        set diffusion nsd
-    } else {
-        set contact psc
-        set diffusion psd
-    }
-    set x1 [expr {$x1 - 0.085}]
-    set y1 [expr {$y1 - 0.085}]
-    set x2 [expr {$x2 + 0.085}]
-    set y2 [expr {$y2 + 0.085}]
-    if {$y2 - $y1 < $x2 - $x1} {
-        lassign {1 0} ax ay
-    } else {
-        lassign {0 1} ax ay
-    }
-    rect $contact $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 - 0.08 * $ax}] [expr {$y1 - 0.08 * $ay}] [expr {$x2 + 0.08 * $ax}] [expr {$y2 + 0.08 * $ay}]
-    rect $diffusion [expr {$x1 - 0.12 * $ax}] [expr {$y1 - 0.12 * $ay}] [expr {$x2 + 0.12 * $ax}] [expr {$y2 + 0.12 * $ay}]
-}
-
 # Horizontal metal1 stub 0.3 um wide
 proc stub {x1 x2 y} {
     rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
@@ -81,8 +58,8 @@ rect nwell [expr {$array_left - 0.5}] [expr {$array_bottom - 0.5}] \
 tap n $array_left $array_bottom $array_right $array_bottom
 tap n $array_left $array_top $array_right $array_top
 tap n $array_right $array_bottom $array_right $array_top
-tap_li n $array_left $array_bottom $array_left $array_top
-tap_li n [expr {$ax + 21.28}] $array_bottom [expr {$ax + 21.28}] $array_top
+tap n $array_left $array_bottom $array_left $array_top 0
+tap n [expr {$ax + 21.28}] $array_bottom [expr {$ax + 21.28}] $array_top 0
 
 # Take the supply strips to the right side of the ring
 for {set r 0} {$r < $rows} {incr r} {
@@ -129,7 +106,7 @@ rect nwell [expr {$well_left - 0.45}] [expr {$well_bottom - 0.45}] \
 tap n $well_left $well_bottom $well_right $well_bottom
 tap n $well_left $well_top $well_right $well_top
 tap n $well_right $well_bottom $well_right $well_top
-tap_li n $well_left $well_bottom $well_left $well_top
+tap n $well_left $well_bottom $well_left $well_top 0
 
 # Miller capacitor, four 23 x 23 um MIM units in two columns
 # The right column is mirrored, so the bottom-plate contact strips of both
@@ -185,8 +162,8 @@ rect nwell [expr {$cb_left - 0.5}] [expr {$cb_bottom - 0.5}] [expr {$cb_right + 
 tap n $cb_left $cb_bottom $cb_right $cb_bottom
 tap n $cb_left $cb_bottom $cb_left $cb_top
 tap n $cb_right $cb_bottom $cb_right $cb_top
-tap_li n $cb_left $cb_top $cb_right $cb_top
-tap_li n [expr {$cbx + 21.28}] $cb_bottom [expr {$cbx + 21.28}] $cb_top
+tap n $cb_left $cb_top $cb_right $cb_top 0
+tap n [expr {$cbx + 21.28}] $cb_bottom [expr {$cbx + 21.28}] $cb_top 0
 
 # Join the CB gate strips to a metal1 pb bus on their right, which leaves
 # through the locali-only top of the ring. The strips reach vdd through the
@@ -362,7 +339,7 @@ set p3_pc1 [expr {$p3_x + 4.615}]
 set p4_o1p [expr {$p4_x + 0.325}]
 set p4_pc2 [expr {$p4_x + 4.615}]
 rect nwell [expr {$p3_x - 0.9}] [expr {$p_y - 0.9}] [expr {$array_left + 0.1}] [expr {$p_y + 3.3}]
-tap_li n [expr {$p3_x - 0.4}] [expr {$p_y - 0.4}] $array_left [expr {$p_y - 0.4}]
+tap n [expr {$p3_x - 0.4}] [expr {$p_y - 0.4}] $array_left [expr {$p_y - 0.4}] 0
 set p_gate_y [expr {$p_y + 2.63}]
 rect metal1 [expr {$p3_x + 0.49}] [expr {$p_gate_y - 0.115}] [expr {$p4_x + 4.45}] [expr {$p_gate_y + 0.115}]
 

@@ -305,14 +305,5 @@ gds write build/layout/rx.gds
 puts "GDS build/layout/rx.gds"
 lef write build/layout/rx.lef -hide
 puts "LEF build/layout/rx.lef"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC rx: $errors errors"
-if {$errors > 0} {
-    drc why
-    puts [drc listall why]
-}
+check rx
 quit -noprompt

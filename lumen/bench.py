@@ -269,12 +269,11 @@ def main(argv=None):
         print(f"usage: python3 -m lumen.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[0]]()
+        results = BENCHES[argv[0]]()
     except (SimulationError, ValueError) as error:
         print(f"bench: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    figures.print_figures(results)
     return 0
 
 

@@ -3,6 +3,7 @@
 import re
 import sys
 
+from lumen.figures import print_figures
 from lumen.sim import FIGURE, ROOT, SimulationError, Simulator
 
 
@@ -52,8 +53,7 @@ def main(argv=None):
     except SimulationError as error:
         print(f"block: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -373,6 +373,12 @@ def window(folder):
     }
 
 
+def print_figures(figures):
+    """Print figures as signoff reads them, one 'name = value' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 BENCHES = {
     "pulse": pulse,
     "ac": ac,
@@ -397,8 +403,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"figures: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from lumen.figures import print_figures
 from lumen.poly import NetlistError, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,8 +82,7 @@ def main():
     except (OSError, NetlistError) as error:
         print(f"wiring: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
