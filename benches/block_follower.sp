@@ -1,9 +1,9 @@
 * Follower loop margin and offset
 .param iin=0.1u va=1 ia=0
-.include benches/corner.inc
 .include spice/bias.spice
 .include spice/load.spice
 .include spice/trim_pad.spice
+.include benches/corner.inc
 
 Vdd vdd 0 dc {vdd}
 Xbias vdd 0 pb pc nb nc vf vfr bias

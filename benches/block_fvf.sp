@@ -1,6 +1,6 @@
 * FVF pedestal and input level
-.include benches/corner.inc
 .include spice/bias.spice
+.include benches/corner.inc
 
 Vdd vdd 0 dc {vdd}
 Xbias vdd 0 pb pc nb nc vf vfr bias

@@ -1,9 +1,9 @@
 * Load resistance
-.include benches/corner.inc
 .include spice/bias.spice
 .include spice/mirror.spice
 .include spice/follower.spice
 .include spice/trim_pad.spice
+.include benches/corner.inc
 
 Vdd vdd 0 dc {vdd}
 Xdut top 0 en load

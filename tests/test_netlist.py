@@ -127,3 +127,15 @@ def test_inlines_bench_includes_for_renaming():
     assert "v(xrx.xfvf_d)" in sim.extracted_names(inlined)
     with pytest.raises(sim.SimulationError, match="no such include"):
         sim.inline_benches(f".include {ROOT / 'benches' / 'missing.inc'}\n")
+
+
+def test_decks_include_schematics_before_the_corner():
+    print("checking that no deck sets rtc=1 again after benches/corner.inc")
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        lines = [line.strip() for line in deck.read_text().splitlines()]
+        includes = [line for line in lines if line.startswith(".include ")]
+        if ".include benches/corner.inc" not in includes:
+            continue
+        corner = includes.index(".include benches/corner.inc")
+        late = [line for line in includes[corner:] if line.startswith(".include spice/") and "rx.spice" not in line]
+        assert not late, f"{deck.name} includes {late} after benches/corner.inc"
