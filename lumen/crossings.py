@@ -97,8 +97,8 @@ def write_report(results, specs, path):
         "# Crossings",
         "",
         f"Each block's shortest bench was run once at every crossing of the supply, temperature, process and "
-        f"passive ranges by `make crossings`, on {commit()}, {datetime.date.today().isoformat()}. The mirror, "
-        f"FVF, trim array and trim pad are extracted from their layouts, and the other blocks are schematic. "
+        f"passive ranges by `make crossings`, on {commit()}, {datetime.date.today().isoformat()}. The whole "
+        f"macro is simulated from one flat extraction of its layout. "
         f"The verdicts are the sign-off command's own. Rows that name their own corners (typical only, or the "
         f"mismatch rows) do not apply at a crossing and are left out.",
         "",

@@ -51,7 +51,7 @@ The areas are the `CELL.area_um2` figures of `.ci/run` on commit COMMIT. The sev
 | `out_i` | 19.5 | 65.0 | 50 |
 | `out` | 23.7 | 431.8 | 100 |
 
-The whole net includes the blocks' own wiring, the mirror's gate line and the Miller capacitor's bottom plate on `out` among it.
+The whole-net figures add the blocks' own wiring, among it the mirror's gate line on `g` and the Miller capacitor's bottom plate on `out`. The budgets are for the top cell's wiring.
 
 ## Results
 
@@ -111,7 +111,7 @@ The transimpedance moves with the poly load from 381 kohm (ff_hot, low sheet res
 | Transimpedance over 40 samples at ff_hot (kohm) | 377.0 to 385.0, 0.5% inside 375 | 378.5 to 384.7, 0.92% inside 375 |
 | Input noise at ff_hot (pA) | 189.1, with the load's thermal noise only | 191.2, with every poly resistor counted |
 
-The wider gain window comes from the load redrawn at 2.85 um, whose mismatch fell from 0.15% to 0.10% (`doc/notes/load-layout.md`). The noise rose by 2.1 pA. The review of the drawn core found 1.6 pA of that in the thermal noise of the bias reference and `vf` string resistors, which the noise bench now counts, and the rest comes with the bias, load and follower extracted. The reset code alone meets the flat row in 40 of 40 samples at tt and ss_cold and in 38 of 40 at ff_hot, and the trimmed code in all 120. The crossings of the ranges (`doc/crossings.md`) were last run with only the core drawn.
+The wider gain window comes from the load redrawn at 2.85 um, whose mismatch fell from 0.15% to 0.10% (`doc/notes/load-layout.md`). The noise rose by 2.1 pA. The review of the drawn core found 1.6 pA of that in the thermal noise of the bias reference and `vf` string resistors, which the noise bench now counts, and the rest comes with the bias, load and follower extracted. The reset code alone meets the flat row in 40 of 40 samples at tt and ss_cold and in 38 of 40 at ff_hot, and the trimmed code in all 120. At the six crossings of the ranges every binding row is met on the whole extracted macro (`doc/crossings.md`).
 
 ## Trim
 
