@@ -219,7 +219,7 @@ The channel with its core drawn was run again, and the plan for the whole
 macro, ambient-light cancellation and precision was read against the landed
 netlists. D1 to D4 come from those runs. E5 is the reviewer's hand estimate
 for the plan. The runs named below are those of ``.ci/run`` on commit
-COMMIT, on one flat extraction of the whole macro, unless the row names
+243760c, on one flat extraction of the whole macro, unless the row names
 another.
 
 .. list-table::

@@ -42,7 +42,7 @@ Each block has its own configuration of kind analog (`signoff/BLOCK.toml`), whic
 | `trim_pad` | 121 | On-resistance to the pad at 1.2 uA, at most 5 kohm | Transmission gate and inverter in one row |
 | `rx` | 44885 | Pulse transimpedance at tt, 450 to 550 kohm | 235 x 191 um, `in` on the left edge, `out` on the right, the digital pins, `pad` and `vdd` on the bottom |
 
-The areas are the `CELL.area_um2` figures of `.ci/run` on commit COMMIT. The seven blocks cover 31,760 um2 of the macro's 44,885 um2, and the rest holds the rings and the wiring channels. Pictures of the layouts are in `doc/layout_CELL.png`, written by `make pictures`. Extracted poly resistors keep their drawn lengths, so every bench scales them by the same temperature factor as the schematics (see Benches). The `wiring` bench reads the flat extraction and prints the capacitance that the top cell adds to `in`, `g`, `out_i` and `out` beyond the blocks' own extractions, and rows hold them to the floorplan's budgets.
+The areas are the `CELL.area_um2` figures of `.ci/run` on commit 243760c. The seven blocks cover 31,760 um2 of the macro's 44,885 um2, and the rest holds the rings and the wiring channels. Pictures of the layouts are in `doc/layout_CELL.png`, written by `make pictures`. Extracted poly resistors keep their drawn lengths, so every bench scales them by the same temperature factor as the schematics (see Benches). The `wiring` bench reads the flat extraction and prints the capacitance that the top cell adds to `in`, `g`, `out_i` and `out` beyond the blocks' own extractions, and rows hold them to the floorplan's budgets.
 
 | Net | Top-cell wiring (fF) | Whole net (fF) | Budget (fF) |
 |---|---|---|---|
@@ -55,31 +55,31 @@ The whole-net figures add the blocks' own wiring, among it the mirror's gate lin
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit COMMIT with an empty HOME, on 2026-12-26, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). Every channel row was simulated on one flat extraction of the whole macro. The model row compares the model with those transistors, the logic rows come from the register's RTL in Icarus and the flow rows from the routed register. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `build/signoff/receiver/spec/table.md`, written here by `python3 -m lumen.results`. Every configuration ended in SIGNOFF PASS, and the whole CI run took MINUTES minutes on 8 cores and CPU minutes of CPU time, 11.3 minutes of it in the channel's configuration.
+The figures below come from `.ci/run` on a clean clone of commit 243760c with an empty HOME, on 2026-12-26, at the three corners of `signoff/receiver.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high passives, ff_hot at 1.98 V and 70 C with low passives). Every channel row was simulated on one flat extraction of the whole macro. The model row compares the model with those transistors, the logic rows come from the register's RTL in Icarus and the flow rows from the routed register. The yield rows used 40 fixed-seed mismatch samples at each of their corners. The table is that run's `build/signoff/receiver/spec/table.md`, written here by `python3 -m lumen.results`. Every configuration ended in SIGNOFF PASS, and the whole CI run took 13 minutes on 8 cores and 84.2 minutes of CPU time, 11.0 minutes of it in the channel's configuration.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.08 | kohm | tt | 498.08 | 498.08 | met on the schematic |
-| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.21 | kohm | ff_hot | 381.21 | 614.57 | met on the schematic |
-| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17833 | % | ss_cold | 0.10941 | 0.17833 | met on the schematic |
-| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33317 | % | ss_cold | 0.15103 | 0.33317 | met on the schematic |
-| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.181 | nS | ff_hot | 2.181 | 4.9423 | met on the schematic |
-| Output current change at the reset code, printed only | no limit | 0.17295 | % | tt | 0.095365 | 0.29037 | measured on the schematic (stretch) |
-| Output conductance at the reset code, printed only | no limit | 2.2164 | nS | tt | 0.98138 | 4.1014 | measured on the schematic (stretch) |
-| Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | 1 | 1 | met on the schematic |
-| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.437 | nS | tt | 3.437 | 3.437 | missed on the schematic (stretch) |
-| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 189.1 | pA | ff_hot | 149.17 | 189.1 | met on the schematic |
-| Input-referred noise goal | at most 150 | 189.1 | pA | ff_hot | 149.17 | 189.1 | missed on the schematic (stretch) |
-| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.07 | kHz | ff_hot | 112.07 | 131.77 | met on the schematic |
-| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00021669 | % | ss_cold | 9.8405e-06 | 0.00021669 | met on the schematic |
-| Swing back past the final value after the first peak, worst code | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Follower phase margin with its 5 pF load | at least 55 | 66.402 | deg | ff_hot | 66.402 | 80.295 | met on the schematic |
-| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.02 | deg | ss_cold | 72.02 | 82.841 | met on the schematic |
-| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.43 | % | ss_cold | 98.43 | 99.337 | met on the schematic |
-| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.439 | dB | ff_hot | 49.439 | 49.544 | met on the schematic |
-| Supply current at 1 uA of input | at most 12 | 10.128 | uA | tt | 10.128 | 10.128 | met on the schematic |
-| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041598 | pp | ss_cold | 0.0016606 | 0.0041598 | met on the schematic |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.09 | kohm | tt | 498.09 | 498.09 | met |
+| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.2 | kohm | ff_hot | 381.2 | 614.6 | met |
+| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17883 | % | ss_cold | 0.10979 | 0.17883 | met |
+| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33226 | % | ss_cold | 0.15088 | 0.33226 | met |
+| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.1781 | nS | ff_hot | 2.1781 | 4.926 | met |
+| Output current change at the reset code, printed only | no limit | 0.17231 | % | tt | 0.095199 | 0.28939 | measured (stretch) |
+| Output conductance at the reset code, printed only | no limit | 2.2041 | nS | tt | 0.97817 | 4.084 | measured (stretch) |
+| Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | 1 | 1 | met |
+| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.4259 | nS | tt | 3.4259 | 3.4259 | missed (stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 191.21 | pA | ff_hot | 151.94 | 191.21 | met |
+| Input-referred noise goal | at most 150 | 191.21 | pA | ff_hot | 151.94 | 191.21 | missed (stretch) |
+| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.2 | kHz | ff_hot | 112.2 | 128.64 | met |
+| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00057126 | % | ss_cold | 0.00013103 | 0.00057126 | met |
+| Swing back past the final value after the first peak, worst code | at most 1 | 0.00016271 | % | tt | 0 | 0.00016271 | met |
+| Follower phase margin with its 5 pF load | at least 55 | 68.309 | deg | ff_hot | 68.309 | 82.451 | met |
+| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.946 | deg | ss_cold | 72.946 | 81.769 | met |
+| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.349 | % | ss_cold | 98.349 | 99.302 | met |
+| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 48.32 | dB | ss_cold | 48.32 | 49.169 | met |
+| Supply current at 1 uA of input | at most 12 | 10.22 | uA | tt | 10.22 | 10.22 | met |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041554 | pp | ss_cold | 0.001661 | 0.0041554 | met |
 | Self-checking bench mismatches | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -87,20 +87,26 @@ The figures below come from `.ci/run` on a clean clone of commit COMMIT with an 
 | Hold slack, slow corner, 5% derate | at least 0 | 1.6566 | ns | tt | 1.6566 | 1.6566 | met |
 | Setup slack, fast corner, 5% derate | at least 0 | 43.963 | ns | tt | 43.963 | 43.963 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.3926 | ns | tt | 0.3926 | 0.3926 | met |
-| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00023624 | % | ss_cold | 5.745e-05 | 0.00023624 | met on the schematic |
-| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 1.428 | % | ss_cold | 5.1164e-05 | 1.428 | met on the schematic |
-| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.020058 | V | ss_cold | 0.020058 | 0.031846 | met on the schematic |
-| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 623.33 | kohm | ss_cold sample 3 | 377.04 | 623.33 | met on the schematic |
-| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | 0.95 | 1 | measured on the schematic (stretch) |
-| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027099 | V | tt | 0.027099 | 0.032294 | met on the schematic |
-| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.069225 | V | ss_cold | 0.069225 | 0.32339 | met on the schematic |
-| Follower error at both ends of the output range | at most 0.5 | 0.13385 | mV | ff_hot | 0.042452 | 0.13385 | met on the schematic |
-| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.050443 | V | ss_cold | 0.050443 | 0.33584 | met on the schematic |
-| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4552 | nS | ss_cold | 0.26434 | 1.4552 | met on the schematic |
-| Sink above saturation at 1.2 uA | at least 0 | 0.1322 | V | ss_cold | 0.1322 | 0.14973 | met on the schematic |
-| Fold device above saturation at 1.2 uA | at least 0 | 0.38199 | V | ss_cold | 0.38199 | 0.78283 | met on the schematic |
-| Code at the array's pins after writing code 11 through the trim register, difference from 11 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00041216 | % | ss_cold | 2.5098e-05 | 0.00041216 | met |
+| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 0.99125 | % | ss_cold | 3.5997e-06 | 0.99125 | met |
+| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.022949 | V | ss_cold | 0.022949 | 0.031852 | met |
+| Time for the output to settle within 0.5% of the rising full-scale step, 0.1 to 1.2 uA with 20 pF | at most 20 | 11.05 | us | ss_cold | 8.6549 | 11.05 | met |
+| Time for the output to settle within 0.5% of the falling full-scale step, 1.2 to 0.1 uA with 20 pF, the slew-limited edge | at most 20 | 15.13 | us | ss_cold | 12.649 | 15.13 | met |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 622.03 | kohm | ss_cold sample 15 | 378.45 | 622.03 | met |
+| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | 0.95 | 1 | measured (stretch) |
+| Top-cell wiring on in beyond the blocks' own extractions, beside the photodiode's 20 pF | at most 100 | 16.658 | fF | tt | 16.658 | 16.658 | met |
+| Top-cell wiring on g beyond the blocks' own extractions, part of the input stage's compensation | at most 50 | 6.3209 | fF | tt | 6.3209 | 6.3209 | met |
+| Top-cell wiring on out_i beyond the blocks' own extractions, which sets the pole at the load | at most 50 | 19.53 | fF | tt | 19.53 | 19.53 | met |
+| Top-cell wiring on out beyond the blocks' own extractions, beside the 5 pF ADC load | at most 100 | 23.68 | fF | tt | 23.68 | 23.68 | met |
+| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027091 | V | tt | 0.027091 | 0.032302 | met |
+| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.06928 | V | ss_cold | 0.06928 | 0.3234 | met |
+| Follower error at both ends of the output range | at most 0.5 | 0.13182 | mV | ff_hot | 0.039599 | 0.13182 | met |
+| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.050869 | V | ss_cold | 0.050869 | 0.33597 | met |
+| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4604 | nS | ss_cold | 0.26456 | 1.4604 | met |
+| Sink above saturation at 1.2 uA | at least 0 | 0.13236 | V | ss_cold | 0.13236 | 0.14985 | met |
+| Fold device above saturation at 1.2 uA | at least 0 | 0.38179 | V | ss_cold | 0.38179 | 0.78268 | met |
+| Code at the array's pins after writing code 11 through the trim register, difference from 11 | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- end of results table -->
 
 The transimpedance moves with the poly load from 381 kohm (ff_hot, low sheet resistance, 70 C) to 615 kohm (ss_cold, high, 0 C). The two margins that the review of the drawn core named thin are these, before and on the whole extracted macro.
@@ -129,7 +135,7 @@ reads a table of `code,vpad,ipad` records (lines that begin with `#` are comment
 | 1 | Rejected: the array does not act, or no code leaves a positive output conductance and the flat row met. The reason goes to stderr |
 | 2 | Records refused: missing, repeated, non-numeric, outside 0.5 to 2 uA, or more than 10% from their code's median |
 
-At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (the `drift_*_ns` figures of the `trim` bench at tt in `.ci/run` on commit COMMIT, on the whole extracted macro).
+At tt the drift of gout at the frozen code, from 1.8 V and 27 C, is +0.80 nS at 0 C, -0.98 nS at 70 C, +0.28 nS at 1.62 V and -0.25 nS at 1.98 V (the `drift_*_ns` figures of the `trim` bench at tt in `.ci/run` on commit 243760c, on the whole extracted macro).
 
 ### Trim through the register
 
@@ -146,7 +152,7 @@ The `register` bench writes the code the way a tester does, through the trim reg
 | `pad_change_pct` | Change of the pad current from 0.1 to 0.7 V as a share of the current at 0.1 V, negative for a positive output resistance. It is left out when the test mode was not entered |
 | `out_before_v`, `out_after_v` | `out` in normal mode before and after the test mode |
 
-The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`. The figures below come from the `register` runs of `.ci/run` on commit COMMIT, on the whole extracted macro.
+The rows `register_code` and `register_mode` require `code_error` and `mode_error` to be 0 at every corner. You run the bench with `signoff sim signoff/receiver.toml register --corner tt`. The figures below come from the `register` runs of `.ci/run` on commit 243760c, on the whole extracted macro.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -184,7 +190,7 @@ The `model` bench trims the part with transistors at 1.8 V and 27 C, sweeps the 
 | Model bandwidth (kHz) | 128.1 | 125.9 | 117.5 |
 | Model noise, 1 Hz to 10 kHz (pA) | 166.1 | 149.7 | 190.9 |
 
-These come from the `model` runs of `.ci/run` on commit COMMIT, with the transistors on the whole extracted macro and the model's block benches on each block's own extraction. Against the transistor benches of the same run, the model's bandwidth is 3% high at tt (124.8 kHz), 2% low at ss_cold (128.6 kHz) and 5% high at ff_hot (112.2 kHz), and its noise is within 2% (167.4, 151.9 and 191.2 pA). The model's noise holds the load's 4kT/RL but not the other poly resistors, which the noise bench counts. No row holds the bandwidth or the noise of the model (`doc/notes/model-poles.md`).
+These come from the `model` runs of `.ci/run` on commit 243760c, with the transistors on the whole extracted macro and the model's block benches on each block's own extraction. Against the transistor benches of the same run, the model's bandwidth is 3% high at tt (124.8 kHz), 2% low at ss_cold (128.6 kHz) and 5% high at ff_hot (112.2 kHz), and its noise is within 2% (167.4, 151.9 and 191.2 pA). The model's noise holds the load's 4kT/RL but not the other poly resistors, which the noise bench counts. No row holds the bandwidth or the noise of the model (`doc/notes/model-poles.md`).
 
 `make record` runs the `model` bench at the three corners and then a 4 s record on the model: 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. `doc/pulse_record.md` holds its table and `doc/plot_pulse_record.png` its plot.
 
@@ -218,7 +224,7 @@ The testbench `benches/logic/trim_reg_tb.sv` writes every code with `test` low a
 | `setup_fast` | `flow.setup_slack_fast_ns` | 43.963 ns | at least 0 |
 | `hold_fast` | `flow.hold_slack_fast_ns` | 0.393 ns | at least 0 |
 
-These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`, and `.ci/run` on commit COMMIT gave the same. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
+These are the figures of `make logic` and `make flow` on 2026-12-25, which run `signoff sim signoff/receiver.toml logic --corner tt` and the same for `flow`, and `.ci/run` on commit 243760c gave the same. The logic bench took 2 s and the flow 63 s, on two cores. The register took 21 cells before the flow's buffers and hold repair. At both corners the worst setup path starts at `latch`, which changes half a period before the edge that takes it, and the worst hold path runs from the shift register into the output registers.
 
 ## Using it
 

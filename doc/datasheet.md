@@ -68,31 +68,31 @@ The trim register `trim_reg` is delivered as synthesizable SystemVerilog (`rtl/t
 
 Every row below holds at the three corners of the specification unless the row names its own: tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The source column says what made each figure. "Transistors, macro extracted" means the whole channel in ngspice from one flat extraction of the drawn macro, wiring capacitance included. Rows marked as stretch are goals that are printed and gate nothing.
 
-The table is the `spec/table.md` of `.ci/run` on a clean clone of commit COMMIT with an empty HOME, on 2026-12-26. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
+The table is the `spec/table.md` of `.ci/run` on a clean clone of commit 243760c with an empty HOME, on 2026-12-26. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Source | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.08 | kohm | tt | transistors, core extracted | 498.08 | 498.08 | met on the schematic |
-| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.21 | kohm | ff_hot | transistors, core extracted | 381.21 | 614.57 | met on the schematic |
-| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17833 | % | ss_cold | transistors, core extracted | 0.10941 | 0.17833 | met on the schematic |
-| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33317 | % | ss_cold | transistors, core extracted | 0.15103 | 0.33317 | met on the schematic |
-| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.181 | nS | ff_hot | transistors, core extracted | 2.181 | 4.9423 | met on the schematic |
-| Output current change at the reset code, printed only | no limit | 0.17295 | % | tt | transistors, core extracted | 0.095365 | 0.29037 | measured on the schematic (stretch) |
-| Output conductance at the reset code, printed only | no limit | 2.2164 | nS | tt | transistors, core extracted | 0.98138 | 4.1014 | measured on the schematic (stretch) |
-| Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | transistors, core extracted | 1 | 1 | met on the schematic |
-| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.437 | nS | tt | transistors, core extracted | 3.437 | 3.437 | missed on the schematic (stretch) |
-| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 189.1 | pA | ff_hot | transistors, core extracted | 149.17 | 189.1 | met on the schematic |
-| Input-referred noise goal | at most 150 | 189.1 | pA | ff_hot | transistors, core extracted | 149.17 | 189.1 | missed on the schematic (stretch) |
-| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.07 | kHz | ff_hot | transistors, core extracted | 112.07 | 131.77 | met on the schematic |
-| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00021669 | % | ss_cold | transistors, core extracted | 9.8405e-06 | 0.00021669 | met on the schematic |
-| Swing back past the final value after the first peak, worst code | at most 1 | 0 | % | tt | transistors, core extracted | 0 | 0 | met on the schematic |
-| Follower phase margin with its 5 pF load | at least 55 | 66.402 | deg | ff_hot | transistors, core extracted | 66.402 | 80.295 | met on the schematic |
-| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.02 | deg | ss_cold | transistors, core extracted | 72.02 | 82.841 | met on the schematic |
-| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.43 | % | ss_cold | transistors, core extracted | 98.43 | 99.337 | met on the schematic |
-| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 49.439 | dB | ff_hot | transistors, core extracted | 49.439 | 49.544 | met on the schematic |
-| Supply current at 1 uA of input | at most 12 | 10.128 | uA | tt | transistors, core extracted | 10.128 | 10.128 | met on the schematic |
-| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041598 | pp | ss_cold | model and transistors | 0.0016606 | 0.0041598 | met on the schematic |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.09 | kohm | tt | transistors, macro extracted | 498.09 | 498.09 | met |
+| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.2 | kohm | ff_hot | transistors, macro extracted | 381.2 | 614.6 | met |
+| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17883 | % | ss_cold | transistors, macro extracted | 0.10979 | 0.17883 | met |
+| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33226 | % | ss_cold | transistors, macro extracted | 0.15088 | 0.33226 | met |
+| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.1781 | nS | ff_hot | transistors, macro extracted | 2.1781 | 4.926 | met |
+| Output current change at the reset code, printed only | no limit | 0.17231 | % | tt | transistors, macro extracted | 0.095199 | 0.28939 | measured (stretch) |
+| Output conductance at the reset code, printed only | no limit | 2.2041 | nS | tt | transistors, macro extracted | 0.97817 | 4.084 | measured (stretch) |
+| Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | transistors, macro extracted | 1 | 1 | met |
+| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.4259 | nS | tt | transistors, macro extracted | 3.4259 | 3.4259 | missed (stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 191.21 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.21 | met |
+| Input-referred noise goal | at most 150 | 191.21 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.21 | missed (stretch) |
+| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.2 | kHz | ff_hot | transistors, macro extracted | 112.2 | 128.64 | met |
+| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00057126 | % | ss_cold | transistors, macro extracted | 0.00013103 | 0.00057126 | met |
+| Swing back past the final value after the first peak, worst code | at most 1 | 0.00016271 | % | tt | transistors, macro extracted | 0 | 0.00016271 | met |
+| Follower phase margin with its 5 pF load | at least 55 | 68.309 | deg | ff_hot | transistors, macro extracted | 68.309 | 82.451 | met |
+| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.946 | deg | ss_cold | transistors, macro extracted | 72.946 | 81.769 | met |
+| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.349 | % | ss_cold | transistors, macro extracted | 98.349 | 99.302 | met |
+| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 48.32 | dB | ss_cold | transistors, macro extracted | 48.32 | 49.169 | met |
+| Supply current at 1 uA of input | at most 12 | 10.22 | uA | tt | transistors, macro extracted | 10.22 | 10.22 | met |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041554 | pp | ss_cold | model and transistors | 0.001661 | 0.0041554 | met |
 | Self-checking bench mismatches | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | routed register | 0 | 0 | met |
@@ -100,20 +100,26 @@ The table is the `spec/table.md` of `.ci/run` on a clean clone of commit COMMIT 
 | Hold slack, slow corner, 5% derate | at least 0 | 1.6566 | ns | tt | routed register | 1.6566 | 1.6566 | met |
 | Setup slack, fast corner, 5% derate | at least 0 | 43.963 | ns | tt | routed register | 43.963 | 43.963 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.3926 | ns | tt | routed register | 0.3926 | 0.3926 | met |
-| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00023624 | % | ss_cold | transistors, core extracted | 5.745e-05 | 0.00023624 | met on the schematic |
-| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 1.428 | % | ss_cold | transistors, core extracted | 5.1164e-05 | 1.428 | met on the schematic |
-| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.020058 | V | ss_cold | transistors, core extracted | 0.020058 | 0.031846 | met on the schematic |
-| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 623.33 | kohm | ss_cold sample 3 | transistors, core extracted | 377.04 | 623.33 | met on the schematic |
-| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | transistors, core extracted | 0.95 | 1 | measured on the schematic (stretch) |
-| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027099 | V | tt | transistors, core extracted | 0.027099 | 0.032294 | met on the schematic |
-| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.069225 | V | ss_cold | transistors, core extracted | 0.069225 | 0.32339 | met on the schematic |
-| Follower error at both ends of the output range | at most 0.5 | 0.13385 | mV | ff_hot | transistors, core extracted | 0.042452 | 0.13385 | met on the schematic |
-| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.050443 | V | ss_cold | transistors, core extracted | 0.050443 | 0.33584 | met on the schematic |
-| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4552 | nS | ss_cold | transistors, core extracted | 0.26434 | 1.4552 | met on the schematic |
-| Sink above saturation at 1.2 uA | at least 0 | 0.1322 | V | ss_cold | transistors, core extracted | 0.1322 | 0.14973 | met on the schematic |
-| Fold device above saturation at 1.2 uA | at least 0 | 0.38199 | V | ss_cold | transistors, core extracted | 0.38199 | 0.78283 | met on the schematic |
-| Code at the array's pins after writing code 11 through the trim register, difference from 11 | at most 0 | 0 |  | tt | transistors, core extracted, with the RTL in Icarus | 0 | 0 | met on the schematic |
-| Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | transistors, core extracted, with the RTL in Icarus | 0 | 0 | met on the schematic |
+| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00041216 | % | ss_cold | transistors, macro extracted | 2.5098e-05 | 0.00041216 | met |
+| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 0.99125 | % | ss_cold | transistors, macro extracted | 3.5997e-06 | 0.99125 | met |
+| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.022949 | V | ss_cold | transistors, macro extracted | 0.022949 | 0.031852 | met |
+| Time for the output to settle within 0.5% of the rising full-scale step, 0.1 to 1.2 uA with 20 pF | at most 20 | 11.05 | us | ss_cold | transistors, macro extracted | 8.6549 | 11.05 | met |
+| Time for the output to settle within 0.5% of the falling full-scale step, 1.2 to 0.1 uA with 20 pF, the slew-limited edge | at most 20 | 15.13 | us | ss_cold | transistors, macro extracted | 12.649 | 15.13 | met |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 622.03 | kohm | ss_cold sample 15 | transistors, macro extracted | 378.45 | 622.03 | met |
+| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | transistors, macro extracted | 0.95 | 1 | measured (stretch) |
+| Top-cell wiring on in beyond the blocks' own extractions, beside the photodiode's 20 pF | at most 100 | 16.658 | fF | tt | extracted layout | 16.658 | 16.658 | met |
+| Top-cell wiring on g beyond the blocks' own extractions, part of the input stage's compensation | at most 50 | 6.3209 | fF | tt | extracted layout | 6.3209 | 6.3209 | met |
+| Top-cell wiring on out_i beyond the blocks' own extractions, which sets the pole at the load | at most 50 | 19.53 | fF | tt | extracted layout | 19.53 | 19.53 | met |
+| Top-cell wiring on out beyond the blocks' own extractions, beside the 5 pF ADC load | at most 100 | 23.68 | fF | tt | extracted layout | 23.68 | 23.68 | met |
+| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027091 | V | tt | transistors, macro extracted | 0.027091 | 0.032302 | met |
+| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.06928 | V | ss_cold | transistors, macro extracted | 0.06928 | 0.3234 | met |
+| Follower error at both ends of the output range | at most 0.5 | 0.13182 | mV | ff_hot | transistors, macro extracted | 0.039599 | 0.13182 | met |
+| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.050869 | V | ss_cold | transistors, macro extracted | 0.050869 | 0.33597 | met |
+| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4604 | nS | ss_cold | transistors, macro extracted | 0.26456 | 1.4604 | met |
+| Sink above saturation at 1.2 uA | at least 0 | 0.13236 | V | ss_cold | transistors, macro extracted | 0.13236 | 0.14985 | met |
+| Fold device above saturation at 1.2 uA | at least 0 | 0.38179 | V | ss_cold | transistors, macro extracted | 0.38179 | 0.78268 | met |
+| Code at the array's pins after writing code 11 through the trim register, difference from 11 | at most 0 | 0 |  | tt | transistors, macro extracted, with the RTL in Icarus | 0 | 0 | met |
+| Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | transistors, macro extracted, with the RTL in Icarus | 0 | 0 | met |
 <!-- end of results table -->
 
 ## Trim
@@ -218,7 +224,7 @@ The blocks cover 31,760 um2, and the supply rings and the wiring channels take t
 
 ## Curves
 
-The curves below come from `make plots` at tt on the whole extracted macro, on the circuit of commit COMMIT. `doc/plots.md` names the command behind each.
+The curves below come from `make plots` at tt on the whole extracted macro, on the circuit of commit 243760c. `doc/plots.md` names the command behind each.
 
 ![Transfer curve and its deviation from the best-fit line](plot_transfer.png)
 
