@@ -487,21 +487,11 @@ rect metal1 [expr {$string_x + 1.2}] [segment_y 0] [expr {$string_x + 1.5}] $vfr
 # from the capacitor (capm.11), where vias take it down to metal2. The bottom
 # plates reach metal2 through a metal3 strip beside them, because a via2
 # under the capacitor is refused (capm.8).
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 proc island {x y tongue} {
     rect metal4 [expr {$x - 0.5}] [expr {min($y, $tongue) - 0.5}] [expr {$x + 0.5}] [expr {max($y, $tongue)}]
     rect metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    via3 $x $y
-    via2 $x $y
+    via3 $x $y {0.25 0.25} {0.25 0.25}
+    via2 $x $y {0.2 0.2} {0.2 0.2}
 }
 set cap_x 0.5
 set vf_cap_y 1.5
@@ -516,7 +506,7 @@ set vfr_island [expr {$vfr_cap_y + 22.2}]
 island $vfr_line $vfr_island [expr {$vfr_cap_y + 19.6}]
 foreach y [list $vf_cap_y $vfr_cap_y] {
     rect metal3 [expr {$cap_x - 0.8}] $y $cap_x [expr {$y + 20.4}]
-    via2 [expr {$cap_x - 0.4}] [expr {$y + 10.2}]
+    via2 [expr {$cap_x - 0.4}] [expr {$y + 10.2}] {0.2 0.2} {0.2 0.2}
     wire metal2 0.3 $rail_x [expr {$y + 10.2}] [expr {$cap_x - 0.4}] [expr {$y + 10.2}]
 }
 

@@ -36,6 +36,24 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Vias from metal2 to metal3 and from metal3 to metal4 on a point, each
+# metal given by its half width and half height
+proc via2 {x y {metal2 {0.14 0.185}} {metal3 {0.165 0.165}}} {
+    lassign $metal2 mx my
+    rect metal2 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    lassign $metal3 mx my
+    rect metal3 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y {metal3 {0.19 0.16}} {metal4 {0.165 0.165}}} {
+    lassign $metal3 mx my
+    rect metal3 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    lassign $metal4 mx my
+    rect metal4 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # Wires of a given width between two points on one axis
 proc wire {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]

@@ -55,14 +55,10 @@ proc stack {point from to} {
                 pad metal2 $x $y 0.4
             }
             2 {
-                pad metal2 $x $y 0.4
-                pad metal3 $x $y 0.5
-                pad via2 $x $y 0.28
+                via2 $x $y {0.2 0.2} {0.25 0.25}
             }
             3 {
-                pad metal3 $x $y 0.5
-                pad metal4 $x $y 0.5
-                pad via3 $x $y 0.32
+                via3 $x $y {0.25 0.25} {0.25 0.25}
             }
         }
     }
