@@ -95,7 +95,7 @@ clean:
 	rm -rf build spec
 
 # Layouts of the drawn blocks, drawn by Magic from the kit's generators
-BLOCKS := trim_pad trim_array mirror fvf bias load follower
+BLOCKS := trim_pad trim_array mirror fvf bias load follower alc
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 

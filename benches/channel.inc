@@ -3,7 +3,7 @@
 Cpad pad 0 1p
 Cadc out 0 5p
 
-Xrx vdd 0 in out pad t0 t1 t2 t3 test rx
+Xrx vdd 0 in out pad t0 t1 t2 t3 test alc_en a0 a1 a2 a3 a4 a5 a6 rx
 
 * Operating-point hints at the deck's starting input iin, because the poly
 * resistor model can run away from a poor guess; nodes hung from the supply

@@ -13,5 +13,6 @@ Rt1 t1d t1 1k
 Rt2 t2d t2 1k
 Rt3 t3d t3 1k
 Rtest testd test 1k
+.include benches/alc_pins.inc
 
 .include channel.inc

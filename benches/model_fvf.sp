@@ -22,6 +22,9 @@ Cwout out 0 60f
 
 * current from the replica rail into in, as the error path passes it
 Irail vr in dc @rail@
+
+* input edges for the slew of g, off in the other analyses
+Islew in 0 dc 0 pwl(@slew_pwl@)
 .nodeset v(in)=0.84 v(g)={vdd-0.7} v(vr)=0.93 v(pb)={vdd-0.73} v(pc)={vdd-0.98}
 .nodeset v(nb)=0.87 v(nc)=1.05 v(xfvf.d)=0.43 v(vf)=0.56 v(vfr)=0.67 v(out_i)=0.56 v(out)=0.56
 
@@ -38,12 +41,16 @@ wrdata fvf.op v(in) v(g) v(out_i) v(vdd)
 dc irail @rail_low@ @rail_high@ 5n
 wrdata fvf_rail.dc v(vr) v(in) v(out_i)
 
-* response of out_i to the photodiode current
+* response of out_i and g to the photodiode current
 ac dec 20 100 10Meg
-wrdata fvf_response.ac v(out_i)
+wrdata fvf_response.ac v(out_i) v(g)
 
 * input-referred noise with the load, whose poly resistor is silent here
 noise v(out_i) Ipd dec 10 1 10k
 setplot noise1
 wrdata fvf_noise.spec inoise_spectrum
+
+* g and in over the large input edges
+tran 20n @slew_end@ 0 20n
+wrdata fvf_slew.tran v(g) v(in)
 .endc

@@ -19,4 +19,8 @@ wrdata mirror_output.dc i(vout) i(vin)
 * step the gate 1 mV either side for the current gain
 dc vg @vg_low@ @vg_high@ 1m
 wrdata mirror_gain.dc i(vout) i(vin)
+
+* sweep the gate from far below its state to the supply for M1's large-signal law
+dc vg @law_from@ @law_to@ 2m
+wrdata mirror_law.dc i(vin)
 .endc

@@ -14,10 +14,11 @@ Rt1 t1d t1 1k
 Rt2 t2d t2 1k
 Rt3 t3d t3 1k
 Rtest testd test 1k
+.include benches/alc_pins.inc
 Cpad pad 0 1p
 Cadc out 0 5p
 
-Xrx vdd 0 in out pad t0 t1 t2 t3 test gf gm inn rx_open
+Xrx vdd 0 in out pad t0 t1 t2 t3 test alc_en a0 a1 a2 a3 a4 a5 a6 gf gm inn rx_open
 
 * Operating-point hints, as in the closed harness
 .nodeset v(out)={0.06+0.5e6*iin} v(xrx.out_i)={0.06+0.5e6*iin} v(inn)={0.06+0.5e6*iin} v(xrx.xtrim.sense)={(0.06+0.5e6*iin)*2/9}

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 source build/layout/pins.tcl
-foreach block {bias fvf mirror trim_array load follower trim_pad} {
+foreach block {bias fvf mirror trim_array load follower trim_pad alc} {
     gds read build/layout/$block.gds
 }
 load rx -force
@@ -109,20 +109,26 @@ proc bottom {name point class use} {
 }
 
 # Floorplan
-# The mirror stands on its side left of the FVF, so in, g and out_i reach
-# it from the FVF's left edge. The trim array lies under the FVF, turned so
-# that its code inputs face the bottom edge and its divider faces the output
-# line. The trim pad sits under the load, and the follower, turned so that
-# its inputs face the bottom, under the bias.
-set width 235.0
+# The DAC fills the left end, its slices and the in bus on its right edge
+# and its code inputs on the bottom edge. The rest of the channel stands
+# right of it: the mirror on its side left of the FVF, so in, g and out_i
+# reach it from the FVF's left edge. The trim array lies under the FVF,
+# turned so that its code inputs face the bottom edge and its divider faces
+# the output line. The trim pad sits under the load, and the follower,
+# turned so that its inputs face the bottom, under the bias.
+set alc_x 7.5
+lassign $outline(alc) alc_left alc_bottom alc_right alc_top
+set east [expr {ceil(($alc_x + $alc_right - $alc_left + 2.0 - 7.0) / 0.5) * 0.5}]
+set width [expr {235.0 + $east}]
 set height 191.0
-place xmirror mirror 7.0 40.0 clockwise
-place xfvf fvf 24.0 34.0
-place xtrim trim_array 24.0 7.0 upsidedown
-place xload load 93.0 24.0
-place xpad trim_pad 96.0 7.0
-place xfollower follower 124.0 7.0 upsidedown
-place xbias bias 133.0 113.0
+place xalc alc $alc_x 7.0
+place xmirror mirror [expr {$east + 7.0}] 40.0 clockwise
+place xfvf fvf [expr {$east + 24.0}] 34.0
+place xtrim trim_array [expr {$east + 24.0}] 7.0 upsidedown
+place xload load [expr {$east + 93.0}] 24.0
+place xpad trim_pad [expr {$east + 96.0}] 7.0
+place xfollower follower [expr {$east + 124.0}] 7.0 upsidedown
+place xbias bias [expr {$east + 133.0}] 113.0
 
 # Supply rings on metal2, vss outside and vdd inside
 proc ring {x1 y1 x2 y2 band} {
@@ -141,9 +147,11 @@ set vss_left 1.0
 set vss_right [expr {$width - 1.0}]
 set crossings {}
 
-# Input node, from the left edge to the FVF, the mirror and the trim array
+# Input node, from the left edge over the DAC to the FVF, the mirror and the
+# trim array
 # The line turns down to metal3 before the supply stripes, and its port
-# lies on the metal3 track nearest the line.
+# lies on the metal3 track nearest the line. It crosses the DAC where only
+# the unit rows, their collectors and the top of the in bus lie under it.
 set in_y [lindex [at xfvf in] 1]
 set in_turn 7.0
 set in_pin_y [track $in_y 0.68]
@@ -155,6 +163,7 @@ lappend crossings [list [expr {$in_pin_y - 0.3}] [expr {$in_pin_y + 0.3}]]
 stack [at xfvf in] 2 4
 stack [list [lindex [at xmirror in] 0] $in_y] 2 4
 stack [list [lindex $trim_in 0] $in_y] 3 4
+stack [list [lindex [at xalc in] 0] $in_y] 2 4
 vertical [lindex $trim_in 0] $in_y [lindex $trim_in 1]
 stack $trim_in 1 3
 
@@ -169,7 +178,7 @@ stack $mirror_g 1 4
 # Mirror output, down the gap beside the follower to its input, with the
 # load's top and the trim pad on branches
 set out_i_y 64.0
-set out_i_x 121.5
+set out_i_x [expr {$east + 121.5}]
 set mirror_out_i [list [lindex [at xmirror out_i] 0] $out_i_y]
 set follower_inp [at xfollower inp]
 set load_top [at xload top]
@@ -210,7 +219,7 @@ vertical [lindex $trim_out 0] $out_y [lindex $trim_out 1]
 stack $trim_out 1 3
 
 # Replica rail, from the FVF down the gap left of it to the trim array
-set vr_x 22.0
+set vr_x [expr {$east + 22.0}]
 set fvf_vr [at xfvf vr]
 set trim_vr [at xtrim vr]
 horizontal [lindex $fvf_vr 1] $vr_x [lindex $fvf_vr 0]
@@ -223,7 +232,8 @@ stack $trim_vr 1 4
 
 # Bias lines, each from its pad on the bias block's bottom edge down to a
 # track in the channel above the follower and along it to the FVF
-# pb reaches the follower's pad from 4.5 um inside, clear of the output.
+# pb reaches the follower's pad from 4.5 um inside, clear of the output,
+# and runs on over the mirror to the DAC's start-up pair.
 # The fvf landing of vf is moved along its gate strip, clear of the nc drop.
 set track 107.6
 foreach {net landing} [list vf [at xfvf vf -1.67 0] vfr [at xfvf vfr] nb [at xfvf nb] \
@@ -239,6 +249,11 @@ foreach {net landing} [list vf [at xfvf vf -1.67 0] vfr [at xfvf vfr] nb [at xfv
         stack [list $pb_x [lindex $follower_pb 1]] 3 4
         vertical $pb_x $track [lindex $follower_pb 1]
         stack [list $pb_x $track] 3 4
+        set alc_pb [at xalc pb]
+        lappend ends [lindex $alc_pb 0]
+        stack $alc_pb 2 3
+        vertical [lindex $alc_pb 0] [lindex $alc_pb 1] $track
+        stack [list [lindex $alc_pb 0] $track] 3 4
     }
     horizontal $track [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
     vertical [lindex $source 0] [lindex $source 1] $track
@@ -264,7 +279,7 @@ vertical [lindex $load_en_end 0] $load_en_y [lindex $load_en_end 1]
 stack $load_en_end 2 3
 set test [at xpad test]
 set test_y 19.5
-set test_x 94.0
+set test_x [expr {$east + 94.0}]
 stack $test 2 3
 vertical [lindex $test 0] [lindex $test 1] $test_y
 stack [list [lindex $test 0] $test_y] 3 4
@@ -280,6 +295,16 @@ foreach bit {0 1 2 3} {
     set point [at xtrim t$bit]
     stack $point 2 3
     bottom t$bit $point input signal
+}
+
+# DAC enable and code, straight down from its NAND row to the bottom edge
+set point [at xalc en]
+stack $point 1 3
+bottom alc_en $point input signal
+foreach bit {0 1 2 3 4 5 6} {
+    set point [at xalc a$bit]
+    stack $point 1 3
+    bottom a$bit $point input signal
 }
 
 # Supply straps from each block to the nearest side of its ring
@@ -311,9 +336,9 @@ strap [at xbias vdd] 2 $vdd_top
 across [at xfvf vss] 2 $vss_left $in_turn
 across [at xfollower vss] 2 $vss_right [expr {$width - 6.4}]
 across [at xbias vss] 2 $vss_left $in_turn
-set mirror_vdd [at xmirror vdd -30.0 0]
-via1 {*}$mirror_vdd
-wire metal2 1.0 [lindex $mirror_vdd 0] [lindex $mirror_vdd 1] 4.0 [lindex $mirror_vdd 1]
+strap [at xmirror vdd -30.0 0] 1 $vdd_top
+strap [at xalc vdd] 1 $vdd_top
+strap [at xalc vss] 2 $vss_bottom
 
 # Supply ports, full-height metal4 stripes over the sides of each ring,
 # joined to the ring below every 5 um

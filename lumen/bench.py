@@ -6,6 +6,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lumen import blocks, figures, measure, model, poly, register, trim
 from lumen.sim import PadBackend, SimulationError, Simulator, open_top, transfer
 
@@ -213,7 +215,8 @@ def model_bench():
 
     # Model at the corner from its own block benches
     print("model parameters at the corner", file=sys.stderr)
-    parameters = blocks.characterise(corner, result.code)
+    report = {}
+    parameters = blocks.characterise(corner, result.code, report)
     model.save(parameters, corner.folder / "model_parameters.json")
     backend = model.ModelBackend(parameters)
     model_change = measure.current_change_pct(
@@ -246,6 +249,48 @@ def model_bench():
         "follower_khz": parameters.follower_f / 1e3,
         "noise_pa": model.noise_rms(parameters, *figures.NOISE_BAND) * 1e12,
         "load_kohm": parameters.rl / 1e3,
+        **alc_figures(parameters, result.code, corner),
+        **report,
+    }
+
+
+def alc_figures(parameters, code, corner):
+    """The model's figures of the ambient-light DAC and of the slew of g, and its code change against transistors.
+
+    Both sides take the same 16-code change with the ambient light that the
+    new code cancels and the same residual through the mirror, for 200 us.
+    """
+    from lumen import alc
+
+    full = model.ALC_CODES - 1
+    noise = model.alc_noise_rms(parameters, full, *figures.NOISE_BAND)
+    shot = model.shot_noise_rms(parameters.alc_current[full], *figures.NOISE_BAND)
+    change = model.code_change(parameters, code, *model.SETTLE_CODES)
+    rise, fall = model.pulse_settling(parameters, code)
+
+    # Code change on the model and on the whole channel
+    low, high = alc.SETTLE_CODES
+    modelled = model.code_change(parameters, code, low, high, residual=alc.SETTLE_RESIDUAL)
+    photo = parameters.alc_current[high] + alc.SETTLE_RESIDUAL
+    print(f"code {low} to {high} on transistors with the photodiode at {photo * 1e6:.4f} uA", file=sys.stderr)
+    time, out, _ = alc.settle_run(corner, "model_alc_settle", low, high, photo)
+    measured, _ = alc.settle_figures(time, out, "fall")
+    after = time >= alc.SETTLE_AT
+    track = np.interp(time[after] - alc.SETTLE_AT, modelled["time"], modelled["output"])
+    return {
+        "alc_settle_transistors_us": measured * 1e6,
+        "alc_settle_model_us": modelled["settle_s"] * 1e6,
+        "alc_settle_error_us": abs(modelled["settle_s"] - measured) * 1e6,
+        "alc_track_mv": float(np.max(np.abs(track - out[after]))) * 1e3,
+        "alc_full_scale_ua": parameters.alc_current[full] * 1e6,
+        "alc_step_max_ua": float(np.max(model.alc_steps(parameters))) * 1e6,
+        "alc_noise_pa": noise * 1e12,
+        "alc_noise_shot_ratio": noise / shot,
+        "gate_slew_up_v_per_us": parameters.gate_slew_up * 1e-6,
+        "gate_slew_down_v_per_us": parameters.gate_slew_down * 1e-6,
+        "alc_settle_us": change["settle_s"] * 1e6,
+        "rise_settle_model_us": rise * 1e6,
+        "fall_settle_model_us": fall * 1e6,
     }
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from lumen import figures, model, trim
+from lumen import figures, model, poly, trim
 from lumen.sim import ROOT, SimulationError, _sweep_body, checked_sweep
 
 LOOP_RANGE = (100.0, 2e6)
@@ -16,6 +16,22 @@ LOAD_RANGE = (300e3, 800e3)
 IN_RANGE = (0.6, 1.1)
 OUTPUT_CURRENT_RANGE = trim.IPAD_RANGE
 FOLLOWER_OFFSET = 0.005
+
+# Gate sweep of M1 below its state, far enough for the largest ambient light
+# with the DAC off, and the input edges of the slew run
+GATE_SPAN = 0.45
+
+# Photocurrent of the slew run above its 1 uA: up to 2.1 uA, down to 0.1 uA
+# and up again, with 100 ns edges, and the falling and rising 2 uA edges
+SLEW_RUN = ((0.0, 20e-6, 20.1e-6, 60e-6, 60.1e-6, 110e-6, 110.1e-6, 150e-6),
+            (0.0, 0.0, 1.1e-6, 1.1e-6, -0.9e-6, -0.9e-6, 1.1e-6, 1.1e-6))
+SLEW_EDGES = (SLEW_RUN[0][3], SLEW_RUN[0][5])
+
+# Start of the DAC's output sweep, below the lowest v(in) at any corner, and
+# the blocks of its deck on the deck's nets
+ALC_SWEEP_FROM = 0.6
+ALC_DECK = (("Xbias", "bias", ("vdd", "0", "pb", "pc", "nb", "nc", "vf", "vfr")),
+            ("Xdut", "alc", ("vdd", "0", "in", "en", "a0", "a1", "a2", "a3", "a4", "a5", "a6", "pb")))
 
 
 def block_problem(name, values):
@@ -68,12 +84,14 @@ def _sweep_points(offset):
     }
 
 
-def characterise(simulator, code):
+def characterise(simulator, code, report=None):
     """Run every block bench at the simulator's corner and return the model's parameters.
 
     The mirror and the array are held at the channel's own node voltages in
     test mode at v_ref and the given code. The other blocks run in normal
-    mode at 1 uA.
+    mode at 1 uA, and the DAC at full code. report, a dict, receives how far
+    the model's large-signal loop lies from the input stage's own run of the
+    same input edges.
     """
     vdd = simulator.vdd
     state = _state(simulator, code)
@@ -86,14 +104,16 @@ def characterise(simulator, code):
     # Mirror with g and in held, output over the pad range
     print("mirror block", file=sys.stderr)
     values = {"vg": state["xrx.g"], "vin": state["in"], "vout": state["xrx.out_i"],
-              "vg_low": state["xrx.g"] - 0.001, "vg_high": state["xrx.g"] + 0.0015}
+              "vg_low": state["xrx.g"] - 0.001, "vg_high": state["xrx.g"] + 0.0015,
+              "law_from": state["xrx.g"] - GATE_SPAN, "law_to": vdd + 0.001}
     values.update(_sweep_points(state["xrx.out_i"] - trim.V_REF))
-    outputs = simulator.run(f"model_mirror_{conditions}", deck("model_mirror", values), ["mirror_output.dc", "mirror_gain.dc"],
-                            sweep_tolerance=True)
+    outputs = simulator.run(f"model_mirror_{conditions}", deck("model_mirror", values),
+                            ["mirror_output.dc", "mirror_gain.dc", "mirror_law.dc"], sweep_tolerance=True)
     i2 = outputs["mirror_output.dc"]["i(vout)"]
     _check_points(i2, x, "mirror")
     _, go2, go2_bend = model.fit_quadratic(x, i2)
     gain = model.current_gain(outputs["mirror_gain.dc"]["i(vout)"], outputs["mirror_gain.dc"]["i(vin)"])
+    mirror_gate, mirror_current = _mirror_law(outputs["mirror_law.dc"], state["xrx.g"], vdd)
 
     # Array with in and vr held, out over the pad range at every code
     print("trim array block, 16 codes", file=sys.stderr)
@@ -128,9 +148,12 @@ def characterise(simulator, code):
     # Input stage with the mirror and load, response and noise
     print("input stage response and noise", file=sys.stderr)
     rail = inject_ref[code]
-    values = {"rail": rail, "rail_low": rail - 5e-9, "rail_high": rail + 5.001e-9}
+    values = {"rail": rail, "rail_low": rail - 5e-9, "rail_high": rail + 5.001e-9,
+              "slew_pwl": " ".join(f"{time:.9g} {current:.9g}" for time, current in zip(*SLEW_RUN)),
+              "slew_end": SLEW_RUN[0][-1]}
     outputs = simulator.run(f"model_fvf_{conditions}", deck("model_fvf", values),
-                            ["fvf.op", "fvf_rail.dc", "fvf_response.ac", "fvf_noise.spec"], sweep_tolerance=False)
+                            ["fvf.op", "fvf_rail.dc", "fvf_response.ac", "fvf_noise.spec", "fvf_slew.tran"],
+                            sweep_tolerance=False)
     op = outputs["fvf.op"]
     _check("input stage", **{"in": float(op["v(in)"][0]), "out_i": float(op["v(out_i)"][0]), "rl": rl})
     data = outputs["fvf_rail.dc"]
@@ -138,8 +161,21 @@ def characterise(simulator, code):
     response = outputs["fvf_response.ac"]
     band = (response["frequency"] >= LOOP_RANGE[0]) & (response["frequency"] <= LOOP_RANGE[1])
     loop_f0, loop_q, loop_pole_f = model.fit_pole_pair(response["frequency"][band], response["v(out_i)"][band])
+
+    # Split the response at g, whose sign is M1's, for the large-signal loop
+    gate = -np.asarray(response["v(g)"])
+    gate_f0, gate_q = model.fit_pair(response["frequency"][band], gate[band])
+    chain = np.asarray(response["v(out_i)"]) / gate
+    chain_f0, chain_q, chain_pole_f = model.fit_pole_pair(response["frequency"][band], chain[band])
     spectrum = outputs["fvf_noise.spec"]
     noise_white, noise_flicker = model.fit_noise(spectrum["frequency"], np.abs(spectrum["inoise_spectrum"]))
+    slew = outputs["fvf_slew.tran"]
+    time, gate = np.asarray(slew["time"]), np.asarray(slew["v(g)"])
+    falling = time < SLEW_EDGES[1]
+    gate_slew_up = model.gate_slew(time[falling], gate[falling], SLEW_EDGES[0], "up")
+    gate_slew_down = model.gate_slew(time, gate, SLEW_EDGES[1], "down")
+    print(f"input stage: g slews up at {gate_slew_up * 1e-6:.4g} V/us and down at {gate_slew_down * 1e-6:.4g} V/us",
+          file=sys.stderr)
 
     # Follower with the ADC load and the divider
     print("follower block", file=sys.stderr)
@@ -150,7 +186,21 @@ def characterise(simulator, code):
     response = outputs["follower_response.ac"]
     follower_f = model.fit_single_pole(response["frequency"], response["v(out)"])
 
-    return model.Parameters(
+    # Ambient-light DAC at v(in), every code, its output curve and its noise
+    print("ambient-light DAC block, 128 codes", file=sys.stderr)
+    values = {"vin": state["in"], "from": ALC_SWEEP_FROM, "to": vdd + 0.001}
+    values["poly_elements"], values["poly_control"] = poly.deck_parts(poly.block_pairs(ALC_DECK))
+    outputs = simulator.run(f"model_alc_{conditions}", deck("model_alc", values),
+                            ["alc.op", "alc_codes.dc", "alc_output.dc", "alc_noise.spec"], sweep_tolerance=True)
+    alc_current = _alc_codes(outputs["alc_codes.dc"])
+    data = outputs["alc_output.dc"]
+    alc_out_voltage, alc_out_current = tuple(float(v) for v in _scale(data)), tuple(float(i) for i in data["v(sense)"])
+    spectrum = outputs["alc_noise.spec"]
+    alc_noise_white, alc_noise_flicker = model.fit_noise(spectrum["frequency"], np.abs(spectrum["onoise_spectrum"]))
+    print(f"ambient-light DAC: {alc_current[-1] * 1e6:.4g} uA at full code, "
+          f"largest step {np.max(np.diff(alc_current)) * 1e9:.4g} nA", file=sys.stderr)
+
+    parameters = model.Parameters(
         vdd=vdd, temp_c=simulator.temp, v_ref=trim.V_REF, sense_ratio=figures.SENSE_RATIO,
         gain=gain, go2=go2, go2_bend=go2_bend,
         code_ref=code, ipad_ref=state["ipad"],
@@ -158,7 +208,57 @@ def characterise(simulator, code):
         rail_conductance=tuple(rail_conductance), rail_resistance=rail_resistance,
         rl=rl, loop_f0=loop_f0, loop_q=loop_q, loop_pole_f=loop_pole_f, follower_f=follower_f,
         noise_white=noise_white, noise_flicker=noise_flicker,
+        gate_f0=gate_f0, gate_q=gate_q, chain_f0=chain_f0, chain_q=chain_q, chain_pole_f=chain_pole_f,
+        in_ref=state["in"], gate_ref=state["xrx.g"], mirror_gate=mirror_gate, mirror_current=mirror_current,
+        gate_slew_up=gate_slew_up, gate_slew_down=gate_slew_down,
+        alc_current=alc_current, alc_out_voltage=alc_out_voltage, alc_out_current=alc_out_current,
+        alc_noise_white=alc_noise_white, alc_noise_flicker=alc_noise_flicker,
     )
+
+    # Run the same input edges on the model's loop
+    gate_error, in_error = slew_error(parameters, code, slew)
+    print(f"input stage: model's g within {gate_error * 1e3:.3g} mV and in within {in_error * 1e3:.3g} mV "
+          "of the transistors over the input edges", file=sys.stderr)
+    if report is not None:
+        report.update(slew_gate_error_mv=gate_error * 1e3, slew_in_error_mv=in_error * 1e3)
+    return parameters
+
+
+def slew_error(parameters, code, data):
+    """Largest differences of g and of in between the model's loop and the slew run's transistors.
+
+    The model starts from rest at 1 uA and sees the photocurrent of the
+    slew run, with the DAC off.
+    """
+    time = np.asarray(data["time"], dtype=float)
+    stage = model.InputStage(parameters, code)
+    grid = np.arange(int(round(time[-1] / stage.time_step))) * stage.time_step
+    photo = trim.I_INPUT + np.interp(grid, SLEW_RUN[0], SLEW_RUN[1])
+    _, moves = stage.run(photo, np.zeros_like(grid), stage.steady(trim.I_INPUT, 0.0))
+    gate = np.interp(grid, time, np.asarray(data["v(g)"], dtype=float)) - parameters.gate_ref
+    in_node = np.interp(grid, time, np.asarray(data["v(in)"], dtype=float)) - parameters.in_ref
+    return float(np.max(np.abs(moves[:, 1] - gate))), float(np.max(np.abs(moves[:, 0] - in_node)))
+
+
+def _mirror_law(data, gate_ref, vdd):
+    """M1's current against its gate, positive, from the gate sweep of the mirror bench."""
+    gate = np.asarray(_scale(data), dtype=float)
+    current = np.asarray(data["i(vin)"], dtype=float)
+    if gate.size < 3 or not gate[0] < gate_ref < gate[-1] or gate[-1] < vdd - 0.002:
+        raise SimulationError(f"mirror gate sweep covers {gate[0]:.4g} to {gate[-1]:.4g} V, "
+                              f"not {gate_ref:.4g} V to the supply")
+    current = current * np.sign(np.interp(gate_ref, gate, current))
+    if not np.interp(gate_ref, gate, current) > 0.0:
+        raise SimulationError("M1 carries no current at the state's gate voltage")
+    return tuple(float(v) for v in gate), tuple(float(i) for i in current)
+
+
+def _alc_codes(data):
+    """Current into in at codes 0 to 127 from the DAC's code sweep."""
+    codes = np.asarray(_scale(data), dtype=float)
+    if codes.size != model.ALC_CODES or np.any(np.abs(codes - np.arange(model.ALC_CODES)) > 1e-6):
+        raise SimulationError(f"DAC code sweep holds {codes.size} points, not codes 0 to {model.ALC_CODES - 1}")
+    return tuple(float(i) for i in data["v(sense)"])
 
 
 def _state(simulator, code):

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 RECEIVER = "signoff/receiver.toml"
 LIMITS = "signoff/receiver.limits.toml"
-BENCHES = ("window", "psrr", "pulse", "trim", "step", "fvf_loop", "follower", "startup")
+BENCHES = ("window", "psrr", "pulse", "trim", "step", "fvf_loop", "follower", "startup",
+           "alc", "alc_dnl", "alc_window", "alc_noise", "alc_loop", "alc_settle")
 ROW = re.compile(r"^row (?P<name>[^,]+), (?P<verdict>[^:]+): (?P<value>\S+)(?: (?P<unit>[^\s(]+))? "
                  r"\((?P<limit>[^)]*)\) at (?P<where>[^,\s]+)")
 UNMEASURED = re.compile(r"^row (?P<name>[^,]+), not measured: .*? at (?P<where>[^,\s]+), (?P<reason>.*)")

@@ -238,7 +238,7 @@ def noise(folder, pairs):
 
 def _group(device):
     """Noise group of a device, from its instance path."""
-    for block in ("xmirror", "xfvf", "xbias", "xfollower", "xtrim", "xload", "xpad"):
+    for block in ("xmirror", "xfvf", "xbias", "xfollower", "xtrim", "xload", "xpad", "xalc"):
         if f".{block}." in device:
             return block[1:]
     return "other"

@@ -29,6 +29,14 @@ PIN_TYPES = {
     "t2": ("SIGNAL", "INPUT"),
     "t3": ("SIGNAL", "INPUT"),
     "test": ("SIGNAL", "INPUT"),
+    "alc_en": ("SIGNAL", "INPUT"),
+    "a0": ("SIGNAL", "INPUT"),
+    "a1": ("SIGNAL", "INPUT"),
+    "a2": ("SIGNAL", "INPUT"),
+    "a3": ("SIGNAL", "INPUT"),
+    "a4": ("SIGNAL", "INPUT"),
+    "a5": ("SIGNAL", "INPUT"),
+    "a6": ("SIGNAL", "INPUT"),
 }
 SUPPLY_NETS = {"vdd": "VDD", "vss": "VSS"}
 

@@ -30,7 +30,7 @@ RECORD = DOC / "plots.md"
 GENERATOR = "lumen/plots.py"
 
 # The step bench is the longest, so it starts first and the others share the second slot
-BENCHES = ("step", "trim", "linearity", "noise")
+BENCHES = ("step", "trim", "linearity", "noise", "alc_dnl")
 WORKERS = 2
 
 PAD_CODES = (0, 4, 8, 12, 15)
@@ -374,6 +374,36 @@ def step_data(run, trimmed):
 
 # Drawing
 
+def alc_data(run):
+    """The DAC's current at every code, its step and DNL, from the alc_dnl run's code table."""
+    path = run.folder / "alc_codes.csv"
+    if not path.is_file():
+        raise DataError(f"{path}: the DAC run left no code table")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != "code,current_ua":
+        raise DataError(f"{path}: no code,current_ua header")
+    try:
+        rows = [[float(field) for field in line.split(",")] for line in lines[1:]]
+    except ValueError as error:
+        raise DataError(f"{path}: unreadable number: {error}") from None
+    table = np.array(rows)
+    if table.shape != (128, 2) or not np.array_equal(table[:, 0], np.arange(128)):
+        raise DataError(f"{path}: expected codes 0 to 127 in order")
+    current = table[:, 1]
+    lsb = (current[-1] - current[0]) / 127
+    return {"code": table[:, 0], "current": current, "dnl": np.diff(current) / lsb - 1.0, "lsb": lsb}
+
+
+def draw_alc(data, path):
+    fig, (top, bottom) = _figure(nrows=2, sharex=True)
+    top.plot(data["code"], data["current"], ".", markersize=2)
+    top.set_ylabel("DAC current (uA)")
+    bottom.plot(data["code"][1:], data["dnl"], ".", markersize=2)
+    bottom.set_ylabel("DNL (LSB)")
+    bottom.set_xlabel("code")
+    _save(fig, path)
+
+
 def _figure(**layout):
     plt.rcdefaults()
     plt.rcParams.update(STYLE)
@@ -567,6 +597,7 @@ def main(argv=None):
         pad = pad_data(runs["trim"], extra)
         noise = noise_data(runs["noise"])
         step = step_data(runs["step"], pad["code"])
+        dac = alc_data(runs["alc_dnl"])
         sources = {name: describe_sources(netlist_sources(run.netlist)) for name, run in runs.items()}
         corners = {name: "{} ({:g} V, {:g} C)".format(CORNER, *header_conditions(run.corner))
                    for name, run in runs.items()}
@@ -579,6 +610,7 @@ def main(argv=None):
     draw_pad_current(pad, DOC / "plot_pad_current.png")
     draw_noise(noise, DOC / "plot_noise.png")
     draw_step(step, DOC / "plot_step.png")
+    draw_alc(dac, DOC / "plot_alc.png")
 
     # Record the runs
     def command(name):
@@ -594,6 +626,8 @@ def main(argv=None):
          "figure": f"{noise['total'] * 1e12:.1f} pA rms from 1 Hz to 10 kHz, load {noise['resistance'] / 1e3:.0f} kohm"},
         {"plot": "plot_step.png", "run": "step",
          "figure": f"worst overshoot {step['overshoot']:.3g} % (code {step['worst_code']} of 16)"},
+        {"plot": "plot_alc.png", "run": "alc_dnl",
+         "figure": f"DAC step {dac['lsb'] * 1e3:.2f} nA, largest DNL {np.max(np.abs(dac['dnl'])):.3f} LSB"},
     ]
     for row in rows:
         row["command"] = command(row["run"])

@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 POLY = "sky130_fd_pr__res_xhigh_po"
 # Nets of the channel harness that the rx instance's ports connect to
 HARNESS = {"vdd": "vdd", "vss": "0", "in": "in", "out": "out", "pad": "pad",
-           "t0": "t0", "t1": "t1", "t2": "t2", "t3": "t3", "test": "test"}
+           "t0": "t0", "t1": "t1", "t2": "t2", "t3": "t3", "test": "test", "alc_en": "alc_en",
+           **{f"a{bit}": f"a{bit}" for bit in range(7)}}
 # Voltage across each reference copy
 COPY_VOLTS = 0.1
 
@@ -164,26 +165,40 @@ def channel_pairs(spice=ROOT / "spice"):
         if line[0] not in "xX":
             continue
         instance, nets, block, _ = _instance(line)
-        path = spice / f"{block}.spice"
-        if not path.is_file():
-            raise NetlistError(f"{path}: no schematic for instance {instance}")
-        found = subcircuits(path.read_text()).get(block.lower())
-        if found is None:
-            raise NetlistError(f"{path} defines no {block}")
-        ports, lines = found
-        if len(ports) != len(nets):
-            raise NetlistError(f"{instance} connects {len(nets)} nets to the {len(ports)} ports of {block}")
-        mapping = dict(zip(ports, nets))
-
-        def name(net, instance=instance, mapping=mapping):
-            return outside(mapping[net]) if net in mapping else f"xrx.{instance.lower()}.{net}"
-
-        for chain in chains(ports, lines):
-            label = f"rpoly_{instance.lower()}_{chain.a}_{chain.b}"
-            pairs.append(Pair(label, name(chain.a), name(chain.b), chain.segments))
+        pairs += _instance_pairs(instance, block, [outside(net) for net in nets], "xrx.", spice)
     if not pairs:
         raise NetlistError("the channel has no poly resistors")
     return pairs
+
+
+def block_pairs(instances, spice=ROOT / "spice"):
+    """Every poly chain of a block deck, from its instances as (name, block, nets), named as the deck sees it."""
+    pairs = []
+    for instance, block, nets in instances:
+        pairs += _instance_pairs(instance, block, nets, "", spice)
+    if not pairs:
+        raise NetlistError("the deck's blocks have no poly resistors")
+    return pairs
+
+
+def _instance_pairs(instance, block, nets, prefix, spice):
+    """Pairs of one instance's chains, with its ports on the given nets and its inner nets under prefix."""
+    path = spice / f"{block}.spice"
+    if not path.is_file():
+        raise NetlistError(f"{path}: no schematic for instance {instance}")
+    found = subcircuits(path.read_text()).get(block.lower())
+    if found is None:
+        raise NetlistError(f"{path} defines no {block}")
+    ports, lines = found
+    if len(ports) != len(nets):
+        raise NetlistError(f"{instance} connects {len(nets)} nets to the {len(ports)} ports of {block}")
+    mapping = dict(zip(ports, nets))
+
+    def name(net):
+        return mapping[net] if net in mapping else f"{prefix}{instance.lower()}.{net}"
+
+    return [Pair(f"rpoly_{instance.lower()}_{chain.a}_{chain.b}", name(chain.a), name(chain.b), chain.segments)
+            for chain in chains(ports, lines)]
 
 
 def deck_parts(pairs):

@@ -24,17 +24,29 @@ LOAD_FAILURE = re.compile(r"fail|unable|cannot", re.IGNORECASE)
 CODE = 11
 BITS = 4
 
+# DAC code 10 (0001010) arrives as 40 with its bits reversed, and as 20, 5
+# or 69 with its field one place off in the word. At 0.07 uA a step it
+# takes at most 0.7 uA of the photodiode's 1 uA.
+ALC_CODE = 10
+ALC_BITS = 7
+
 # Tester timing in s, clock at 10 MHz
 PERIOD = 100e-9
 EDGE = 3e-9
 
 # rst_n idles high and pulses low, because the register starts unknown and
-# Icarus resets it only on a falling edge of rst_n
+# Icarus resets it only on a falling edge of rst_n. Each write is (time,
+# trim code, test, DAC code, DAC enable).
 RESET = (0.2e-6, 0.7e-6)
-WRITES = ((10e-6, CODE, 1), (130e-6, CODE, 0))
+WRITES = (
+    (10e-6, CODE, 1, 0, 0),
+    (130e-6, CODE, 0, 0, 0),
+    (200e-6, CODE, 0, ALC_CODE, 1),
+    (210e-6, CODE, 0, ALC_CODE, 0),
+)
 RAMP = (60e-6, 80e-6)
 RELEASE = 135e-6
-END = 200e-6
+END = 220e-6
 
 # Pad force in V
 V_LOW = trim.V_LOW
@@ -45,17 +57,26 @@ BEFORE = (8e-6, 10e-6)
 LOW = (55e-6, 60e-6)
 HIGH = (125e-6, 130e-6)
 AFTER = (195e-6, 200e-6)
+ENABLED = (205e-6, 210e-6)
+DISABLED = (215e-6, 220e-6)
+WINDOWS = (BEFORE, LOW, HIGH, AFTER, ENABLED, DISABLED)
+
+# Register pins of the channel
+TRIM_PINS = tuple(f"t{bit}" for bit in range(BITS))
+ALC_PINS = tuple(f"a{bit}" for bit in range(ALC_BITS))
+PINS = TRIM_PINS + ("test", "alc_en") + ALC_PINS
 
 # The output moves by about 1 mV between normal mode before and after the
 # test mode, because the code changes from 8 to 11
 LOAD_MATCH_V = 0.005
 
 
-def shift_order(code, test):
-    """Serial bits of the word {test, trim[3:0]}, test first and t0 last."""
-    if not 0 <= code < 2 ** BITS or test not in (0, 1):
-        raise ValueError(f"no register word for code {code} and test {test}")
-    return [test] + [(code >> bit) & 1 for bit in reversed(range(BITS))]
+def shift_order(code, test, alc=0, alc_en=0):
+    """Serial bits of the word {alc_en, alc[6:0], test, trim[3:0]}, alc_en first and t0 last."""
+    if not (0 <= code < 2 ** BITS and 0 <= alc < 2 ** ALC_BITS and test in (0, 1) and alc_en in (0, 1)):
+        raise ValueError(f"no register word for code {code}, test {test}, DAC code {alc} and enable {alc_en}")
+    return ([alc_en] + [(alc >> bit) & 1 for bit in reversed(range(ALC_BITS))] + [test]
+            + [(code >> bit) & 1 for bit in reversed(range(BITS))])
 
 
 def _steps(changes, initial):
@@ -75,13 +96,14 @@ def _steps(changes, initial):
 def program():
     """Tester pins as PWL points, logic levels in units of the supply.
 
-    A write is six clock cycles that idle low. sdi moves at each falling edge
-    and half a period before the first rising edge, latch rises after the
-    fifth rising edge and falls after the sixth, which copies the word.
+    A write is fourteen clock cycles that idle low. sdi moves at each falling
+    edge and half a period before the first rising edge, latch rises after
+    the thirteenth rising edge and falls after the fourteenth, which copies
+    the word.
     """
     clock, data, latch = [], [], []
-    for start, code, test in WRITES:
-        bits = shift_order(code, test)
+    for start, *word in WRITES:
+        bits = shift_order(*word)
         for index, bit in enumerate(bits):
             data.append((start + index * PERIOD, bit))
         data.append((start + len(bits) * PERIOD, 0))
@@ -172,15 +194,16 @@ def _mean(time, values, window, path):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def read_code(data, window, path):
-    """Code and test level at the channel's pins, each pin against half the supply."""
+def read_pins(data, window, path):
+    """Logic level of each register pin of the channel, against half the supply."""
     time = figures._vector(data, "time", path)
     half = _mean(time, figures._vector(data, "v(vdd)", path), window, path) / 2.0
-    high = {}
-    for pin in [f"t{bit}" for bit in range(BITS)] + ["test"]:
-        high[pin] = _mean(time, figures._vector(data, f"v({pin})", path), window, path) > half
-    code = sum(1 << bit for bit in range(BITS) if high[f"t{bit}"])
-    return code, int(high["test"])
+    return {pin: int(_mean(time, figures._vector(data, f"v({pin})", path), window, path) > half) for pin in PINS}
+
+
+def pin_code(levels, pins):
+    """Code on a group of pins, least significant pin first."""
+    return sum(levels[pin] << bit for bit, pin in enumerate(pins))
 
 
 def register(folder):
@@ -192,17 +215,32 @@ def register(folder):
         raise figures.DataError(f"{path}: record stops at {time[-1]:g} s, before {END:g} s")
 
     # Refuse a false root of the poly resistor at the end of every window
-    for window in (BEFORE, LOW, HIGH, AFTER):
+    for window in WINDOWS:
         figures.check_state(data, path, int(np.searchsorted(time, window[1], side="right")) - 1)
 
-    code_test, test_high = read_code(data, LOW, path)
-    code_normal, test_after = read_code(data, AFTER, path)
+    test_levels = read_pins(data, LOW, path)
+    normal_levels = read_pins(data, AFTER, path)
+    enabled_levels = read_pins(data, ENABLED, path)
+    disabled_levels = read_pins(data, DISABLED, path)
+    code_test = pin_code(test_levels, TRIM_PINS)
+    code_normal = pin_code(normal_levels, TRIM_PINS)
+    test_high = test_levels["test"]
+    test_after = normal_levels["test"]
     current = figures._vector(data, "i(vforce)", path)
     out = figures._vector(data, "v(out)", path)
     ipad_low = _mean(time, current, LOW, path)
     ipad_high = _mean(time, current, HIGH, path)
     out_before = _mean(time, out, BEFORE, path)
     out_after = _mean(time, out, AFTER, path)
+
+    # The DAC stays off at code 0 through the test mode, then takes its code
+    # with the enable high and keeps it with the enable low
+    alc_written = {LOW: 0, AFTER: 0, ENABLED: ALC_CODE, DISABLED: ALC_CODE}
+    alc_levels = {LOW: test_levels, AFTER: normal_levels, ENABLED: enabled_levels, DISABLED: disabled_levels}
+    alc_arrived = {window: pin_code(alc_levels[window], ALC_PINS) for window in alc_written}
+    alc_code_error = max(abs(alc_arrived[window] - alc_written[window]) for window in alc_written)
+    alc_enabled = int(enabled_levels["alc_en"] == 1)
+    alc_disabled = int(disabled_levels["alc_en"] == 0)
 
     # In test mode the load is off, so the mirror's whole current leaves
     # through the pad at both voltages. After it the load holds out again.
@@ -221,6 +259,13 @@ def register(folder):
         "ipad_high_ua": ipad_high * 1e6,
         "out_before_v": out_before,
         "out_after_v": out_after,
+        "alc_code_written": ALC_CODE,
+        "alc_code_arrived": alc_arrived[ENABLED],
+        "alc_code_arrived_disabled": alc_arrived[DISABLED],
+        "alc_code_error": alc_code_error,
+        "alc_enabled": alc_enabled,
+        "alc_disabled": alc_disabled,
+        "alc_enable_error": (1 - alc_enabled) + (1 - alc_disabled),
     }
 
     # The change is a share of the current at 0.1 V, which is only there in test mode

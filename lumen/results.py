@@ -22,6 +22,12 @@ SOURCES = (
     ("Test mode entered and left", "transistors, macro extracted, with the RTL in Icarus"),
     ("Top-cell wiring", "extracted layout"),
     ("Integration run", "stock flow with the macro's LEF and GDS"),
+    ("DAC code at the macro's pins", "transistors, macro extracted, with the RTL in Icarus"),
+    ("DAC enabled and disabled through", "transistors, macro extracted, with the RTL in Icarus"),
+    ("Largest DNL over every code", "transistors, DAC and bias extracted"),
+    ("Every step of the DAC's current rises", "transistors, DAC and bias extracted"),
+    ("Current into in from the disabled DAC", "transistors, DAC and bias extracted"),
+    ("Code change of the DAC, model against", "model and transistors"),
 )
 CHANNEL = "transistors, macro extracted"
 

@@ -19,8 +19,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 TIMEOUT_S = 600
 # Block instances of rx, whose inner nets a flat extraction of rx names
 # INSTANCE_NET rather than INSTANCE.NET
-BLOCK_INSTANCES = ("xbias", "xfvf", "xmirror", "xtrim", "xload", "xfollower", "xpad")
-BLOCKS = ("bias", "fvf", "mirror", "trim_array", "load", "follower", "trim_pad")
+BLOCK_INSTANCES = ("xbias", "xfvf", "xmirror", "xtrim", "xload", "xfollower", "xpad", "xalc")
+BLOCKS = ("bias", "fvf", "mirror", "trim_array", "load", "follower", "trim_pad", "alc")
 SWEEP_TOLERANCE = """* a sweep step moves the pad current by 0.1 nA, far under the default tolerance
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 itl2=20"""
 

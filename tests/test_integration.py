@@ -23,7 +23,7 @@ def read(name):
 def test_clean_pins():
     origin, pins = integration.read_pins(read("integration_pins_clean.rpt"))
     assert origin == (38.64, 40.8)
-    assert len(pins) == 10
+    assert len(pins) == 18
     assert pins["vdd"] == {"sig_type": "POWER", "io_type": "INOUT", "net": "VDD", "shapes": 2, "reached": 2,
                            "cell_pins": 7852}
     assert integration.pin_figures(pins) == {"unconnected_pins": 0, "analog_cell_pins": 0, "lef_type_errors": 0}
@@ -46,7 +46,7 @@ def test_missing_and_extra_pins_are_type_errors():
 @pytest.mark.parametrize("text, message", [
     (read("integration_pins_garbled.rpt"), "line 5"),
     (read("integration_pins_truncated.rpt"), "pin count"),
-    (read("integration_pins_clean.rpt").replace("pins 10", "pins 11"), "counts 11"),
+    (read("integration_pins_clean.rpt").replace("pins 18", "pins 19"), "counts 19"),
     (read("integration_pins_clean.rpt").replace("pin t1 SIGNAL INPUT trim\\[1\\] 1 1", "pin t0 SIGNAL INPUT x 1 1"),
      "t0 twice"),
     (read("integration_pins_clean.rpt").replace("VDD 2 2", "VDD 2 3"), "3 shapes reached of 2"),

@@ -38,7 +38,7 @@ def test_reset_log_has_no_failures_line():
 
 def test_bench_passes_on_the_register(tmp_path):
     output = logic.run_bench("trim_reg_tb", tmp_path)
-    assert logic.parse_count(output, "checks") == 696
+    assert logic.parse_count(output, "checks") == 13920
     assert logic.parse_count(output, "failures") == 0
 
 
@@ -57,7 +57,7 @@ def test_bench_with_nothing_checked(tmp_path):
 
 def test_reset_test_counts_missed_checkpoints(tmp_path):
     output = logic.run_bench("trim_reg_reset_tb", tmp_path, [STOPS], ["stop_at_start"])
-    assert logic.parse_count(output, "x_outputs") == 24
+    assert logic.parse_count(output, "x_outputs") == 56
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):

@@ -10,6 +10,26 @@ from scipy import signal
 
 from lumen import measure, model, trim
 
+
+def mirror_law(gate):
+    """M1 through 1.2 uA at g = 1.1 V, near weak inversion, off at the supply."""
+    def shape(value):
+        return math.log1p(math.exp((1.8 - value - 0.45) / 0.0725)) ** 2
+    return 1.2e-6 * shape(gate) / shape(1.1)
+
+
+# M1's law from 0.65 V to the supply, and a DAC of 45 nA steps that falls
+# from v(in) = 1.19 to 1.34 V
+GATE = tuple(float(value) for value in np.round(np.arange(0.65, 1.8001, 0.002), 6))
+IN_SWEEP = tuple(float(value) for value in np.round(np.arange(0.6, 1.8001, 0.01), 6))
+DAC = dict(
+    gate_f0=300e3, gate_q=0.45, chain_f0=1e6, chain_q=0.6, chain_pole_f=1e7, in_ref=0.84, gate_ref=1.1, mirror_gate=GATE, mirror_current=tuple(mirror_law(gate) for gate in GATE),
+    gate_slew_up=5e4, gate_slew_down=1e5,
+    alc_current=tuple(45e-9 * code for code in range(128)), alc_out_voltage=IN_SWEEP,
+    alc_out_current=tuple(5.715e-6 * min(1.0, max(0.0, (1.34 - volts) / 0.15)) for volts in IN_SWEEP),
+    alc_noise_white=2e-26, alc_noise_flicker=1e-23,
+)
+
 # A part worked by hand: gm(code) = 45 + 2 code nS, g_vr = 100 nS, R_vr = 100 kohm
 HAND = model.Parameters(
     vdd=1.8, temp_c=27.0, v_ref=0.4, sense_ratio=2.0 / 9.0,
@@ -18,7 +38,7 @@ HAND = model.Parameters(
     inject_ref=tuple([10e-9] * 16), gm=tuple((45.0 + 2.0 * code) * 1e-9 for code in range(16)),
     gm_bend=tuple([0.0] * 16), rail_conductance=tuple([100e-9] * 16), rail_resistance=100e3,
     rl=500e3, loop_f0=400e3, loop_q=0.5, loop_pole_f=2e6, follower_f=500e3,
-    noise_white=1e-26, noise_flicker=1e-22,
+    noise_white=1e-26, noise_flicker=1e-22, **DAC,
 )
 
 

@@ -54,9 +54,10 @@ def test_channel_pairs_name_every_poly_chain():
     assert pairs["rpoly_xtrim_sense_vss"].a == "xrx.xtrim.sense"
     assert pairs["rpoly_xfvf_g_gz"].a == "xrx.g"
     assert poly.load_pair(pairs.values()).a == "xrx.out_i"
+    assert pairs["rpoly_xalc_x_vss"].a == "xrx.xalc.x" and pairs["rpoly_xalc_x_vss"].b == "0"
     assert sum(len(pair.segments) for pair in pairs.values()) == sum(
         (ROOT / "spice" / f"{block}.spice").read_text().count("sky130_fd_pr__res_xhigh_po")
-        for block in ("bias", "fvf", "trim_array", "load", "follower", "mirror", "trim_pad"))
+        for block in ("bias", "fvf", "trim_array", "load", "follower", "mirror", "trim_pad", "alc"))
 
 
 def test_share_refuses_missing_totals():
@@ -112,3 +113,35 @@ def test_kit_resistor_alone_against_4ktr(tmp_path):
     print(f"R {resistance / 1e3:.1f} kohm, kit alone {silent:.3e} V, with pair {counted:.3e} V, 4kTR {expected:.3e} V")
     assert silent < 0.1 * expected
     assert counted == pytest.approx(expected, rel=0.02)
+
+
+def test_block_pairs_name_the_deck_nets(tmp_path):
+    print("naming the poly chains of a block deck")
+    (tmp_path / "divider.spice").write_text(BLOCK)
+    pairs = {pair.name: pair for pair in poly.block_pairs([("Xdut", "divider", ("vdd", "0", "sense"))], tmp_path)}
+    assert sorted(pairs) == ["rpoly_xdut_tap_bottom", "rpoly_xdut_top_tap"]
+    assert (pairs["rpoly_xdut_top_tap"].a, pairs["rpoly_xdut_top_tap"].b) == ("vdd", "sense")
+    assert len(pairs["rpoly_xdut_top_tap"].segments) == 3
+    block = BLOCK.replace("XR4 tap bottom", "XR4 tap n3").replace(".ends", "XR5 n3 n4 bottom "
+                                                                  "sky130_fd_pr__res_xhigh_po w=0.35 l=1\nXM2 n3 n3 n4 n4 "
+                                                                  "sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends")
+    (tmp_path / "divider.spice").write_text(block)
+    inner = {pair.name: pair for pair in poly.block_pairs([("Xdut", "divider", ("vdd", "0", "sense"))], tmp_path)}
+    assert (inner["rpoly_xdut_n3_n4"].a, inner["rpoly_xdut_n3_n4"].b) == ("xdut.n3", "xdut.n4")
+
+
+def test_block_pairs_refuse_a_wrong_instance(tmp_path):
+    (tmp_path / "divider.spice").write_text(BLOCK)
+    with pytest.raises(poly.NetlistError, match="connects 2 nets"):
+        poly.block_pairs([("Xdut", "divider", ("vdd", "0"))], tmp_path)
+    with pytest.raises(poly.NetlistError, match="no schematic"):
+        poly.block_pairs([("Xdut", "nokit", ("vdd", "0"))], tmp_path)
+
+
+def test_dac_deck_counts_the_dac_reference_resistor():
+    from lumen import blocks
+
+    pairs = {pair.name: pair for pair in poly.block_pairs(blocks.ALC_DECK)}
+    assert (pairs["rpoly_xdut_x_vss"].a, pairs["rpoly_xdut_x_vss"].b) == ("xdut.x", "0")
+    assert sum(len(pair.segments) for pair in pairs.values()) == sum(
+        (ROOT / "spice" / f"{block}.spice").read_text().count("sky130_fd_pr__res_xhigh_po") for block in ("bias", "alc"))

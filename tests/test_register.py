@@ -47,34 +47,47 @@ def changes(points):
     return [first[0] for first, second in zip(points, points[1:]) if first[1] != second[1]]
 
 
-def test_shift_order_sends_test_first_and_t0_last():
-    assert register.shift_order(11, 1) == [1, 1, 0, 1, 1]
-    assert register.shift_order(11, 0) == [0, 1, 0, 1, 1]
-    assert register.shift_order(13, 1) == [1, 1, 1, 0, 1]
-    with pytest.raises(ValueError, match="no register word"):
-        register.shift_order(16, 0)
+def test_shift_order_sends_alc_en_first_and_t0_last():
+    assert register.shift_order(11, 1) == [0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 1, 1]
+    assert register.shift_order(11, 0) == [0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 1]
+    assert register.shift_order(13, 1) == [0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 1]
+    assert register.shift_order(11, 0, 10, 1) == [1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 1]
+    assert register.shift_order(0, 0, 64, 0) == [0, 1] + [0] * 11
+    for word in [(16, 0), (11, 2), (11, 0, 128, 0), (11, 0, 10, 2), (11, 0, -1, 0)]:
+        with pytest.raises(ValueError, match="no register word"):
+            register.shift_order(*word)
 
 
-def test_program_latches_code_11_in_and_out_of_test_mode():
-    """A model of the register clocked by the program receives both words."""
+def test_dac_code_differs_when_reversed_or_shifted():
+    code = register.ALC_CODE
+    reversed_code = int(format(code, "07b")[::-1], 2)
+    shifted = {(code << 1) & 0x7F, (code << 1 | 1) & 0x7F, code >> 1, code >> 1 | 0x40}
+    assert reversed_code != code and code not in shifted
+    assert code not in (0, register.CODE)
+
+
+def test_program_latches_the_four_words():
+    """A model of the register clocked by the program receives every word."""
     pins = register.program()
     assert level(pins["rst"], 0.45e-6) == 0 and level(pins["rst"], 1e-6) == 1
-    shift = [0, 1, 0, 0, 0]
+    shift = register.shift_order(8, 0)
     latched = []
     for edge in rising_edges(pins["clk"]):
         assert edge > register.RESET[1]
         if level(pins["latch"], edge) > 0.5:
-            latched.append((shift[0], int("".join(str(bit) for bit in shift[1:]), 2)))
+            word = int("".join(str(bit) for bit in shift), 2)
+            latched.append((word & 0xF, word >> 4 & 1, word >> 5 & 0x7F, word >> 12))
         else:
             shift = shift[1:] + [int(level(pins["sdi"], edge) > 0.5)]
-    assert latched == [(1, 11), (0, 11)]
+    assert latched == [(11, 1, 0, 0), (11, 0, 0, 0), (11, 0, 10, 1), (11, 0, 10, 0)]
 
 
 def test_program_moves_data_on_falling_edges_at_10_mhz():
     pins = register.program()
     edges = rising_edges(pins["clk"])
-    assert len(edges) == 12
-    assert np.allclose(np.diff(edges[:6]), register.PERIOD) and np.allclose(np.diff(edges[6:]), register.PERIOD)
+    assert len(edges) == 4 * 14
+    for first in range(0, len(edges), 14):
+        assert np.allclose(np.diff(edges[first:first + 14]), register.PERIOD)
     falling = [time for time in changes(pins["clk"]) if level(pins["clk"], time) == 1]
     for pin in ("sdi", "latch"):
         for time in changes(pins[pin]):
@@ -83,6 +96,13 @@ def test_program_moves_data_on_falling_edges_at_10_mhz():
     for points in pins.values():
         for first, second in zip(points, points[1:]):
             assert first[1] == second[1] or second[0] - first[0] == pytest.approx(register.EDGE)
+
+
+def test_each_window_lies_between_its_write_and_the_next():
+    starts = [start for start, *_ in register.WRITES]
+    windows = [register.LOW, register.AFTER, register.ENABLED, register.DISABLED]
+    for write, (first, last), following in zip(starts, windows, [*starts[1:], register.END]):
+        assert write + 14 * register.PERIOD < first < last <= following
 
 
 def test_tester_sources():
@@ -134,12 +154,51 @@ def test_code_11_known(tmp_path):
     assert result["ipad_high_ua"] == pytest.approx(0.997, rel=1e-9)
     assert result["pad_change_pct"] == pytest.approx(-0.3, rel=1e-6)
     assert result["out_before_v"] == pytest.approx(0.560) and result["out_after_v"] == pytest.approx(0.561)
+    assert result["alc_code_arrived"] == 10 and result["alc_code_arrived_disabled"] == 10
+    assert result["alc_code_error"] == 0
+    assert (result["alc_enabled"], result["alc_disabled"], result["alc_enable_error"]) == (1, 1, 0)
 
 
 def test_reversed_bits_arrive_as_13(tmp_path):
     result = register.register(record(tmp_path, "code13"))
     assert (result["code_arrived"], result["code_error"]) == (13, 2)
-    assert result["mode_error"] == 0
+    assert result["mode_error"] == 0 and result["alc_code_error"] == 0
+
+
+# DAC pins after the enable and after the disable
+DAC_ROWS = [205e-6, 210e-6, 215e-6, 220e-6]
+
+
+def dac_code(code):
+    return {f"v(a{bit})": 1.8 * ((code >> bit) & 1) for bit in range(register.ALC_BITS)}
+
+
+def test_dac_bits_reversed(tmp_path):
+    result = register.register(edited(tmp_path, "code11", DAC_ROWS, dac_code(40)))
+    assert (result["alc_code_arrived"], result["alc_code_arrived_disabled"], result["alc_code_error"]) == (40, 40, 30)
+    assert result["alc_enable_error"] == 0 and result["code_error"] == 0
+
+
+def test_dac_field_one_place_low(tmp_path):
+    """The test bit reaches a0 in test mode, and code 10 arrives as 20."""
+    folder = edited(tmp_path, "code11", [55e-6, 60e-6], {"v(a0)": 1.8})
+    result = register.register(edited(folder, "code11", DAC_ROWS, dac_code(20)))
+    assert result["alc_code_arrived"] == 20 and result["alc_code_error"] == 10
+
+
+def test_dac_code_read_while_off(tmp_path):
+    result = register.register(edited(tmp_path, "code11", [195e-6, 200e-6], {"v(a6)": 1.8}))
+    assert result["alc_code_arrived"] == 10 and result["alc_code_error"] == 64
+
+
+@pytest.mark.parametrize(
+    "rows, level, counts",
+    [([205e-6, 210e-6], 0.0, (0, 1, 1)), ([215e-6, 220e-6], 1.8, (1, 0, 1)), ([215e-6, 220e-6], 0.95, (1, 0, 1))],
+)
+def test_dac_enable_events(tmp_path, rows, level, counts):
+    result = register.register(edited(tmp_path, "code11", rows, {"v(alc_en)": level}))
+    assert (result["alc_enabled"], result["alc_disabled"], result["alc_enable_error"]) == counts
+    assert result["alc_code_error"] == 0
 
 
 def test_test_mode_not_entered(tmp_path):

@@ -4,7 +4,7 @@
 module trim_reg_reset_tb;
 
   localparam time PERIOD = 100ns;
-  localparam int OUTPUT_BITS = 6;
+  localparam int OUTPUT_BITS = 14;
   localparam int CHECKPOINTS = 4;
 
   // Power up with every input unknown
@@ -15,6 +15,8 @@ module trim_reg_reset_tb;
   logic sdo;
   logic [3:0] trim;
   logic test;
+  logic alc_en;
+  logic [6:0] alc;
 
   int x_outputs = 0;
   int checkpoints = 0;
@@ -26,17 +28,21 @@ module trim_reg_reset_tb;
       .latch(latch),
       .sdo(sdo),
       .trim(trim),
-      .test(test)
+      .test(test),
+      .alc_en(alc_en),
+      .alc(alc)
   );
 
   // Count the output bits that are x or z
   function automatic void count_unknown(string when);
-    logic [OUTPUT_BITS-1:0] outputs = {sdo, test, trim};
+    logic [OUTPUT_BITS-1:0] outputs = {sdo, alc_en, alc, test, trim};
     int unknown = 0;
     for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown++;
     end
-    if (unknown != 0) $display("%0d unknown output bits %s: sdo %b test %b trim %b", unknown, when, sdo, test, trim);
+    if (unknown != 0)
+      $display("%0d unknown output bits %s: sdo %b alc_en %b alc %b test %b trim %b", unknown, when, sdo, alc_en, alc,
+               test, trim);
     x_outputs += unknown;
     checkpoints++;
   endfunction

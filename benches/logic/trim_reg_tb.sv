@@ -4,9 +4,10 @@
 module trim_reg_tb;
 
   localparam time PERIOD = 100ns;
-  localparam logic [4:0] RESET_WORD = 5'b0_1000;
-  localparam logic [4:0] PARTIAL_WORD = 5'b1_0110;
-  localparam int CYCLE_LIMIT = 2000;
+  localparam int WORD_BITS = 13;
+  localparam logic [WORD_BITS-1:0] RESET_WORD = 13'b0_0000000_0_1000;
+  localparam logic [WORD_BITS-1:0] PARTIAL_WORD = 13'b1_1010011_1_0110;
+  localparam int CYCLE_LIMIT = 10000;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -15,6 +16,8 @@ module trim_reg_tb;
   logic sdo;
   logic [3:0] trim;
   logic test;
+  logic alc_en;
+  logic [6:0] alc;
 
   int failures = 0;
   int checks = 0;
@@ -27,31 +30,34 @@ module trim_reg_tb;
       .latch(latch),
       .sdo(sdo),
       .trim(trim),
-      .test(test)
+      .test(test),
+      .alc_en(alc_en),
+      .alc(alc)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Reference model. The register is kept as the last five bits written,
-  // oldest first, so sdo is the head of the queue and a latched word reads
-  // the queue from head to tail as test, t3, t2, t1, t0.
+  // Outputs in word order
+  logic [WORD_BITS-1:0] outputs;
+  assign outputs = {alc_en, alc, test, trim};
+
+  // Reference model. The register is kept as the last thirteen bits
+  // written, oldest first, so sdo is the head of the queue and a latched
+  // word reads the queue from head (alc_en) to tail (t0).
   logic written[$];
-  logic model_test;
-  logic [3:0] model_trim;
+  logic [WORD_BITS-1:0] model_word;
 
   function automatic void model_reset();
     written.delete();
-    for (int bit_index = 4; bit_index >= 0; bit_index--) written.push_back(RESET_WORD[bit_index]);
-    model_test = RESET_WORD[4];
-    model_trim = RESET_WORD[3:0];
+    for (int bit_index = WORD_BITS - 1; bit_index >= 0; bit_index--) written.push_back(RESET_WORD[bit_index]);
+    model_word = RESET_WORD;
   endfunction
 
   always @(posedge clk or negedge rst_n) begin
     if (rst_n !== 1'b1) begin
       model_reset();
     end else if (latch) begin
-      model_test = written[0];
-      model_trim = {written[1], written[2], written[3], written[4]};
+      for (int position = 0; position < WORD_BITS; position++) model_word[WORD_BITS-1-position] = written[position];
     end else begin
       written.push_back(sdi);
       void'(written.pop_front());
@@ -59,7 +65,7 @@ module trim_reg_tb;
   end
 
   // Compare a word or a bit with its expectation, including x and z
-  function automatic void expect_bits(string what, logic [4:0] seen, logic [4:0] wanted);
+  function automatic void expect_bits(string what, logic [WORD_BITS-1:0] seen, logic [WORD_BITS-1:0] wanted);
     checks++;
     if (seen !== wanted) begin
       failures++;
@@ -78,19 +84,19 @@ module trim_reg_tb;
   // Check the outputs against the model on every falling edge
   always @(negedge clk) begin
     expect_bit("sdo against the model", sdo, written[0]);
-    expect_bits("{test, trim} against the model", {test, trim}, {model_test, model_trim});
+    expect_bits("{alc_en, alc, test, trim} against the model", outputs, model_word);
   end
 
-  logic [4:0] latched;
-  logic [4:0] stored;
+  logic [WORD_BITS-1:0] latched;
+  logic [WORD_BITS-1:0] stored;
 
   // Each task below starts just after a falling edge and ends at a later one,
   // so the words follow each other without an idle shift between them
 
-  // Shift a word in, test bit first, and read the previous contents back
-  task automatic shift_word(input logic [4:0] word, output logic [4:0] read_back);
-    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
-      expect_bits("outputs while shifting", {test, trim}, latched);
+  // Shift a word in, alc_en first, and read the previous contents back
+  task automatic shift_word(input logic [WORD_BITS-1:0] word, output logic [WORD_BITS-1:0] read_back);
+    for (int bit_index = WORD_BITS - 1; bit_index >= 0; bit_index--) begin
+      expect_bits("outputs while shifting", outputs, latched);
       read_back[bit_index] = sdo;
       sdi <= word[bit_index];
       latch <= 1'b0;
@@ -99,19 +105,19 @@ module trim_reg_tb;
   endtask
 
   // Latch the shifted word; sdi carries the opposite of t0, which must not shift in
-  task automatic latch_word(input logic [4:0] word);
-    expect_bits("outputs before the latch", {test, trim}, latched);
+  task automatic latch_word(input logic [WORD_BITS-1:0] word);
+    expect_bits("outputs before the latch", outputs, latched);
     sdi <= ~word[0];
     latch <= 1'b1;
     @(negedge clk);
     latch <= 1'b0;
-    expect_bits("latched word", {test, trim}, word);
+    expect_bits("latched word", outputs, word);
     latched = word;
     stored = word;
   endtask
 
-  task automatic write_word(input logic [4:0] word);
-    logic [4:0] read_back;
+  task automatic write_word(input logic [WORD_BITS-1:0] word);
+    logic [WORD_BITS-1:0] read_back;
     shift_word(word, read_back);
     expect_bits("word read back on sdo", read_back, stored);
     latch_word(word);
@@ -128,22 +134,39 @@ module trim_reg_tb;
     // Reset between the clock edges and release it on a falling edge
     #(PERIOD / 4) rst_n = 1'b0;
     #(PERIOD / 8);
-    expect_bits("outputs in reset", {test, trim}, RESET_WORD);
-    expect_bit("sdo in reset", sdo, RESET_WORD[4]);
+    expect_bits("outputs in reset", outputs, RESET_WORD);
+    expect_bit("sdo in reset", sdo, RESET_WORD[12]);
     @(negedge clk);
     rst_n <= 1'b1;
     latched = RESET_WORD;
     stored = RESET_WORD;
 
-    // Write every code with test low and high, reading each word back
+    // Write every trim code with test low and high, the DAC off at code 0
     for (int test_bit = 0; test_bit <= 1; test_bit++) begin
       for (int code = 0; code <= 15; code++) begin
-        write_word({test_bit[0], code[3:0]});
+        write_word({1'b0, 7'd0, test_bit[0], code[3:0]});
       end
     end
 
+    // Write every DAC code with its enable high and low. The trim and test
+    // bits take the complement of the DAC code's low bits, so no field
+    // repeats its neighbour.
+    for (int code = 0; code <= 127; code++) begin
+      for (int enable = 1; enable >= 0; enable--) begin
+        write_word({enable[0], code[6:0], ~code[4:0]});
+      end
+    end
+
+    // Walk a one and then a zero through every bit of the word
+    for (int bit_index = 0; bit_index < WORD_BITS; bit_index++) begin
+      write_word(13'b1 << bit_index);
+    end
+    for (int bit_index = 0; bit_index < WORD_BITS; bit_index++) begin
+      write_word(~(13'b1 << bit_index));
+    end
+
     // Shift three bits of a word, then assert reset between the clock edges
-    for (int bit_index = 4; bit_index >= 2; bit_index--) begin
+    for (int bit_index = WORD_BITS - 1; bit_index >= WORD_BITS - 3; bit_index--) begin
       sdi <= PARTIAL_WORD[bit_index];
       @(negedge clk);
     end
@@ -151,21 +174,21 @@ module trim_reg_tb;
     sdi <= 1'b1;
     #(PERIOD / 4) rst_n = 1'b0;
     #1ns;
-    expect_bits("outputs just after reset", {test, trim}, RESET_WORD);
-    expect_bit("sdo just after reset", sdo, RESET_WORD[4]);
+    expect_bits("outputs just after reset", outputs, RESET_WORD);
+    expect_bit("sdo just after reset", sdo, RESET_WORD[12]);
 
     // Hold reset over a rising edge with latch high
     @(negedge clk);
-    expect_bits("outputs in reset", {test, trim}, RESET_WORD);
-    expect_bit("sdo in reset", sdo, RESET_WORD[4]);
+    expect_bits("outputs in reset", outputs, RESET_WORD);
+    expect_bit("sdo in reset", sdo, RESET_WORD[12]);
     latch <= 1'b0;
     rst_n <= 1'b1;
     latched = RESET_WORD;
     stored = RESET_WORD;
 
     // Read the reset word back while the next words shift in
-    write_word(5'b1_0011);
-    write_word(5'b0_1100);
+    write_word(13'b1_0110101_1_0011);
+    write_word(13'b0_1001010_0_1100);
 
     finished = 1'b1;
     $finish;

@@ -13,8 +13,8 @@ export ADDITIONAL_LEFS = $(WORK_HOME)/rx.lef
 export ADDITIONAL_GDS = $(WORK_HOME)/rx.gds
 
 # Floorplan with rows of at least 18 um on each side of the macro
-export DIE_AREA = 0 0 300 280
-export CORE_AREA = 5.52 5.44 294.4 274.72
+export DIE_AREA = 0 0 500 280
+export CORE_AREA = 5.52 5.44 494.5 274.72
 
 # Macro origin in um, on the metal3 and metal4 tracks and the rows
 export RX_ORIGIN ?= 38.64 40.8

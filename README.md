@@ -1,13 +1,14 @@
 # Athwart-Lumen
 
-Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel of a wearable health chip on SKY130. It turns 0.1 to 1.2 uA of photodiode current into a voltage for an ADC with a 500 kohm transimpedance, from a 1.62 to 1.98 V supply and 0 to 70 C. Its transimpedance element is a PMOS current mirror whose output conductance is nulled by error-current transistors M3 and M4. They sense 2/9 of the output and inject a current into the mirror input, and M3 is a 4-bit array that a production trim sets once per part through a small serial trim register.
+Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel of a wearable health chip on SKY130. It turns 0.1 to 1.2 uA of photodiode current into a voltage for an ADC with a 500 kohm transimpedance, from a 1.62 to 1.98 V supply and 0 to 70 C. Its transimpedance element is a PMOS current mirror whose output conductance is nulled by error-current transistors M3 and M4. They sense 2/9 of the output and inject a current into the mirror input, and M3 is a 4-bit array that a production trim sets once per part through a small serial trim register. A 7-bit current DAC at the input, which the chip's controller sets through the same register between pulses, cancels up to 4 uA of ambient light, so the mirror carries only the pulse and a small residual.
 
 ```
  photodiode -> in --- fvf --g--> mirror M1:M2 --> out_i --+--> follower --> out (ADC, 5 pF)
- (20 pF)       ^                                          +--> load 500 kohm (off in test mode)
-               |                                          +<-> trim_pad <-> pad
-               +--- trim_array M3, M4 <-- out * 2/9 <------------------------ out
- bias --> pb, pc, nb, nc, vf, vfr to the blocks           t[3:0], test from the trim register
+ (20 pF)       ^ ^                                        +--> load 500 kohm (off in test mode)
+               | |                                        +<-> trim_pad <-> pad
+               | +--- trim_array M3, M4 <-- out * 2/9 <---------------------- out
+               +----- alc, ambient-light DAC, 7 bits, 4.1 to 5.5 uA full scale
+ bias --> pb, pc, nb, nc, vf, vfr to the blocks    t[3:0], test, alc_en, a[6:0] from the register
 ```
 
 ## Results
@@ -57,7 +58,7 @@ make channel     # the main job: pulse transimpedance and the trim of one part a
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws the seven blocks and the top cell `rx`, with its LEF, into `build/layout` |
+| `make layout` | Draws the eight blocks and the top cell `rx`, with its LEF, into `build/layout` |
 | `make bench BENCH=step CORNER=ss_cold` | Runs one bench at one corner |
 | `make logic` | Trim register testbench and reset test in Icarus Verilog |
 | `make flow` | Trim register through the OpenROAD flow, with DRC and slack at both corners |
@@ -75,10 +76,10 @@ make channel     # the main job: pulse transimpedance and the trim of one part a
 |---|---|
 | `spice/` | Schematics, one block a file, with the top level in `spice/rx.spice` |
 | `layout/` | Magic scripts of the blocks and the top cell |
-| `rtl/` | The trim register `trim_reg.sv` |
+| `rtl/` | The trim register `trim_reg.sv`, which also holds the DAC's code and enable |
 | `benches/` | ngspice decks and the register's testbenches |
 | `flow/` | OpenROAD flow of the trim register, and in `flow/chip/` the integration run of the macro beside it |
-| `lumen/` | Trim procedure, model, bench harness and figure computations |
+| `lumen/` | Trim procedure, the host's ambient-light rule (`ambient.py`), model, bench harness and figure computations |
 | `signoff/` | Sign-off configurations, the specification and `pending` |
 | `tests/` | Unit tests, their recorded cases and the planted faults |
 | `doc/datasheet.md` | User guide: blocks, pins, trim register, full results table, trim, model, layout, area and curves |
@@ -86,3 +87,4 @@ make channel     # the main job: pulse transimpedance and the trim of one part a
 | `doc/design_review.rst` | Review findings and the run that covers each |
 | `doc/crossings.md`, `doc/pulse_record.md`, `doc/plots.md` | Results of `make crossings`, `make record` and `make plots` |
 | `doc/notes/` | A short note for each design failure met so far, with its cause and fix |
+| `doc/attempts/` | Three recorded attempts at each row still missed, with its analysis |

@@ -6,10 +6,11 @@ The transimpedance element is a PMOS current mirror. A flipped voltage follower 
 
 ```
  photodiode -> in --- fvf --g--> mirror M1:M2 --> out_i --+--> follower --> out (ADC, 5 pF)
- (20 pF)       ^                                          +--> load 500 kohm (off in test mode)
-               |                                          +<-> trim_pad <-> pad
-               +--- trim_array M3, M4 <-- out * 2/9 <------------------------ out
- bias --> pb, pc, nb, nc, vf, vfr to the blocks           t[3:0], test from the trim register
+ (20 pF)       ^ ^                                        +--> load 500 kohm (off in test mode)
+               | |                                        +<-> trim_pad <-> pad
+               | +--- trim_array M3, M4 <-- out * 2/9 <---------------------- out
+               +----- alc, ambient-light DAC, 7 bits, 4.1 to 5.5 uA full scale
+ bias --> pb, pc, nb, nc, vf, vfr to the blocks    t[3:0], test, alc_en, a[6:0] from the register
 ```
 
 ## Blocks
@@ -25,7 +26,8 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `spi
 | `load` | top vss en | 500 kohm res_xhigh_po in six 2.85/115.27 um segments, with a switch to ground |
 | `follower` | vdd vss inp inn out pb | Two-stage Miller OTA with a PMOS-input folded-cascode first stage and a class-AB output stage |
 | `trim_pad` | vdd vss out_i pad test load_en | Transmission gate from `out_i` to `pad`, `load_en` = not `test` |
-| `rx` | vdd vss in out pad t0 t1 t2 t3 test | The channel, the top cell |
+| `alc` | vdd vss in en a0 to a6 pb | Ambient-light DAC: 127 current units of three lvt 0.5/20 in series, binary weighted into `in` through series switches and cascodes, copied from a 32-unit reference diode that carries Vgs over R of its own self-biased reference (1.3 uA), off with `en` low |
+| `rx` | vdd vss in out pad t0 t1 t2 t3 test alc_en a0 to a6 | The channel, the top cell |
 
 ## Pins
 
@@ -40,28 +42,41 @@ The analog macro `rx` has these pins.
 | `pad` | analog | Test pad. In test mode it connects to the mirror output, and the tester forces it and reads its current |
 | `t0` to `t3` | input | Trim code, CMOS levels, from the trim register |
 | `test` | input | Test mode when high. The load is switched off and `pad` is connected |
+| `alc_en` | input | Ambient-light DAC enabled when high, CMOS level, from the trim register |
+| `a0` to `a6` | input | DAC code, `a0` the least significant bit, CMOS levels, from the trim register |
 
-The macro is 235 by 191 um, and every pin lies on its outline. The supplies are full-height metal4 stripes at both side edges, `in` leaves the left edge and `out` the right edge on metal3, and `pad`, `t0` to `t3` and `test` leave the bottom edge on metal4. Integration gives the LEF's pin shapes and how a digital flow places and powers the macro. Keep digital lines away from `in` on the left edge, because `in` carries the photodiode's current unamplified.
+The macro is 419 by 191 um, and every pin lies on its outline. The supplies are full-height metal4 stripes at both side edges, `in` leaves the left edge and `out` the right edge on metal3, and `pad`, `t0` to `t3`, `test`, `alc_en` and `a0` to `a6` leave the bottom edge on metal4. Integration gives the LEF's pin shapes and how a digital flow places and powers the macro. Keep digital lines away from `in` on the left edge, because `in` carries the photodiode's current unamplified.
 
 ![Layout of the macro](layout_rx.png)
 
 ## Trim register
 
-The trim register `trim_reg` is delivered as synthesizable SystemVerilog (`rtl/trim_reg.sv`), a 5-bit serial register that the tester clocks. You place it with your own logic and connect `trim[3:0]` and `test` to the macro's pins of the same names.
+The trim register `trim_reg` is delivered as synthesizable SystemVerilog (`rtl/trim_reg.sv`), a 13-bit serial register. It holds the trim code and the test mode, which the tester writes in production, and the code and enable of the ambient-light DAC, which the host writes in use. You place it with your own logic and connect `trim[3:0]`, `test`, `alc_en` and `alc[6:0]` to the macro's pins `t3` to `t0`, `test`, `alc_en` and `a6` to `a0`.
 
 | Port | Direction | Function |
 |---|---|---|
 | `clk` | input | Shift clock, up to 10 MHz, rising edge |
-| `rst_n` | input | Asynchronous reset, active low, to code 8 with `test` low |
-| `sdi` | input | Serial data, `test` first and `t0` last |
+| `rst_n` | input | Asynchronous reset, active low, to the reset word below |
+| `sdi` | input | Serial data, `alc_en` first and `t0` last |
 | `latch` | input | Applies the shifted word at a rising edge of `clk` while high |
-| `sdo` | output | Oldest bit of the shift register, to read a word back |
+| `sdo` | output | Oldest bit of the shift register, the word's top bit, to read a word back |
 | `trim[3:0]` | output | Trim code to `t3` to `t0` |
 | `test` | output | Test mode to `test`, which switches the load off and connects `pad` |
+| `alc_en` | output | DAC enable to `alc_en` |
+| `alc[6:0]` | output | DAC code to `a6` to `a0`, `alc[0]` the least significant bit |
 
-A word is five bits, `{test, t3, t2, t1, t0}`. You change `sdi` on the falling edge of `clk` and the register takes it on the rising edge, so you send `test` first and `t0` last. While you shift, `trim` and `test` keep the word applied last. To apply the new word, hold `latch` high over one rising edge. On that edge the shift register is copied to the outputs and does not shift, so `sdi` is ignored. The word stays in the shift register, and the five bits that you see on `sdo` before each rising edge of the next word are that word, `test` first.
+The word is `{alc_en, alc[6:0], test, trim[3:0]}`, and you send it most significant bit first.
 
-Reset sets the shift register and the outputs to code 8 with `test` low, the code at which an untrimmed part runs. `rst_n` acts at once, and you should release it on a falling edge of `clk`. The register's testbenches, its flow and its timing are described in `doc/verification.md`.
+| Word bits | Field | Reset value |
+|---|---|---|
+| 12 | `alc_en` | 0, DAC off |
+| 11 to 5 | `alc[6:0]` | 0 |
+| 4 | `test` | 0, normal mode |
+| 3 to 0 | `trim[3:0]` | 8 |
+
+You change `sdi` on the falling edge of `clk` and the register takes it on the rising edge, so a word takes 13 clock cycles to shift and one more to apply. While you shift, the outputs keep the word applied last. To apply the new word, hold `latch` high over one rising edge. On that edge the shift register is copied to the outputs and does not shift, so `sdi` is ignored. The word stays in the shift register, and the 13 bits that you see on `sdo` before each rising edge of the next word are that word, `alc_en` first.
+
+Reset sets the shift register and the outputs to the reset word, 13'b0_0000000_0_1000 (0x0008). That is trim code 8, the code at which an untrimmed part runs, with `test` low and the DAC off at code 0. `rst_n` acts at once, and you should release it on a falling edge of `clk`. A change of the DAC code alone still rewrites the whole word, so you send the trim code and `test` again with it. The register's testbenches, its flow and its timing are described in `doc/verification.md`.
 
 ## Integration
 
@@ -69,13 +84,14 @@ You place `rx` as a hard macro of class BLOCK from its LEF and merge its GDS int
 
 | Pin | Direction | Use | Layer | Shape and position (um) |
 |---|---|---|---|---|
-| `vss` | INOUT | GROUND | metal4 | Two stripes, x = 0 to 2 and 233 to 235, full height |
-| `vdd` | INOUT | POWER | metal4 | Two stripes, x = 3 to 5 and 230 to 232, full height |
+| `vss` | INOUT | GROUND | metal4 | Two stripes, x = 0 to 2 and 417 to 419, full height |
+| `vdd` | INOUT | POWER | metal4 | Two stripes, x = 3 to 5 and 414 to 416, full height |
 | `in` | INPUT | ANALOG | metal3 | Left edge, centred at y = 90.78, 0.6 wide, x = 0 to 6.84 |
-| `out` | OUTPUT | ANALOG | metal3 | Right edge, centred at y = 86.02, 0.6 wide, x = 228.66 to 235 |
-| `t3`, `t2`, `t1`, `t0` | INPUT | SIGNAL | metal4 | Bottom edge, centred at x = 44.62, 51.06, 53.82 and 56.58, 0.4 wide, y = 0 to 6.04 |
-| `test` | INPUT | SIGNAL | metal4 | Bottom edge, centred at x = 94.30, 0.4 wide, y = 0 to 6.04 |
-| `pad` | INOUT | ANALOG | metal4 | Bottom edge, centred at x = 99.82, 0.4 wide, y = 0 to 6.04 |
+| `out` | OUTPUT | ANALOG | metal3 | Right edge, centred at y = 86.02, 0.6 wide, x = 412.66 to 419 |
+| `alc_en`, `a0` to `a6` | INPUT | SIGNAL | metal4 | Bottom edge, centred at x = 152.26, 155.02, 157.78, 161.46, 164.22, 167.90, 170.66 and 174.34, 0.4 wide, y = 0 to 6.04 |
+| `t3`, `t2`, `t1`, `t0` | INPUT | SIGNAL | metal4 | Bottom edge, centred at x = 228.62, 235.06, 237.82 and 240.58, 0.4 wide, y = 0 to 6.04 |
+| `test` | INPUT | SIGNAL | metal4 | Bottom edge, centred at x = 278.30, 0.4 wide, y = 0 to 6.04 |
+| `pad` | INOUT | ANALOG | metal4 | Bottom edge, centred at x = 283.82, 0.4 wide, y = 0 to 6.04 |
 
 Each pin is reached along its layer's routing direction on sky130hd (metal3 horizontal, metal4 vertical), and its centre lies on the platform's track of its layer measured from the macro's origin (metal3 at 0.34 um plus a multiple of 0.68 um, metal4 at 0.46 um plus a multiple of 0.92 um). The pins therefore stay on your tracks when you place the macro in R0 with its origin x a multiple of 0.92 um and its origin y a multiple of 0.68 um from the die's origin. The bottom pins are at least three metal4 tracks apart. Only R0 has been run.
 
@@ -232,6 +248,21 @@ The table has the header `code,vpad,ipad`, one record a line, the pad current in
 
 A rejected part must not ship, because its output resistance is negative or its current change is over the limit at some point of the output range. The `register` bench writes a code through the trim register as a tester does and checks that it arrives at the array's pins (`doc/verification.md`).
 
+## Ambient-light code rule
+
+The DAC `alc` sources current into `in`, so that the mirror carries the pulse and a small residual while the DAC carries the ambient light. Your controller sets the DAC's code once per pulse period from the output in the dark phase. Read `out` at the end of the dark phase, pass the reading and the present code to the rule, and write the code that it returns through the trim register at the start of the next period, so that the change settles during that period's dark phase. The rule is `lumen/ambient.py` (`ambient.next_code`), which the model's pulse record runs as well.
+
+| Dark-phase reading | Move of the code |
+|---|---|
+| Inside the band, 0.14 to 0.20 V | None |
+| Inside the window but outside the band | (reading - 0.17 V) / 43.75 mV, rounded, at least one code and at most 16 |
+| At or above 0.86 V | 16 codes up |
+| At or below 0.085 V | 16 codes down |
+
+The top of the band leaves a 1.0 uA pulse at 625 kohm 35 mV under the top of the output window. Its floor lies 23 mV above the highest dark output with 0.1 uA through the mirror (0.117 V at ff_hot, see Bring-up), so the mirror keeps at least 0.1 uA of residual. The rule divides by 43.75 mV a code, the largest step allowed at any corner (0.07 uA) at 625 kohm, so a move never carries the output past the far side of the band, and the band is wider than one step, so a code inside it always exists. A move of at most 16 codes (about 1 uA) settles within the dark phase. A clipped reading says only on which side the output lies, so the rule then takes the full 16 codes.
+
+At code 127 a reading still above the band means that the ambient light is more than the DAC can cancel, and the rule says so (`out_of_range`). At code 0 a reading below the band is the normal state in the dark, and the code stays at 0. The rule refuses a reading that is not a number or lies outside the supply, and a code that is not an integer from 0 to 127.
+
 ## Transimpedance over temperature
 
 The load is a res_xhigh_po resistor, and the transimpedance follows it. The kit's model gives its body a temperature coefficient (tc1 = -1.47e-3 - 5e-7 rs per C, tc2 = 2.7e-6 per C squared, about 25 C, with rs the sheet resistance of 2000 ohm per square at typical) that ngspice drops, so every bench of this macro scales the poly lengths itself. By that model the transimpedance moves with temperature as follows, at a fixed sheet resistance.
@@ -283,7 +314,27 @@ These come from the `model` runs of `.ci/run` on commit 243760c, with the transi
 
 `make record` runs the `model` bench at the three corners and then a 4 s record on the model, with 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. It keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.10% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.07% to 0.09%. The figures come from `make record` on commit ad120c8 (`doc/pulse_record.md`), from the model with its parameters taken from the extracted core.
 
+For large signals, such as a change of the DAC code, the model runs the input stage as a loop in time (`model.InputStage`). `in` drives `g` through the pole pair fitted to the response of `g`, M1's current follows `g` by a gate sweep of the mirror block, and `g` moves no faster than the slews measured on 2 uA input edges of the input-stage block. The loop saturates where `g` reaches its slew, so the excess current charges the photodiode's 20 pF and `in` moves. When the DAC sources more than the photodiode sinks, M1 turns off, `g` goes to the supply, `in` rises until the DAC's cascodes give way, and the output sits at the window's floor until the mirror recovers. The DAC enters with its current at every code, its full-code current against v(in) and its noise at full code, from `benches/model_alc.sp`, which holds `in` at the channel's voltage, takes `pb` from the bias block and puts a noise source beside each poly resistor. The chain from `g` to `out_i` and the follower are linear sections after the loop, and the output is clipped to the window of 0.085 to 0.86 V.
+
+The `model` bench prints these figures beside the others. `alc_settle_us` is the time for the output to settle within 0.5% of its step after the code goes from 111 to 127 with the ambient light that code 127 cancels. `model.code_change` returns the first 200 us of that output as well, so that a transistor run of the same event can be set beside it. The bench also runs the block's input edges on the loop and prints how far `g` and `in` stray from the transistors, and it prints the settling of the full-scale pulse's edges, which the `pulse` rows measure on transistors.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Slew of `g` up and down (V/us) | 0.052, 0.101 | 0.049, 0.091 | 0.066, 0.106 |
+| Largest difference of `g` and of `in` from the transistors over the input edges (mV) | 23, 31 | 126, 58 | 21, 20 |
+| Full-scale pulse, rising edge settled, model and transistors (us) | 7.1, 8.7 | 7.2, 11.1 | 7.8, 9.1 |
+| Full-scale pulse, falling edge settled, model and transistors (us) | 15.1, 12.7 | 14.8, 15.1 | 15.1, 12.8 |
+| `alc_settle_us`, 16 codes (us) | 13.2 | 13.7 | 12.8 |
+| DAC full scale (uA) | 4.76 | 4.15 | 5.52 |
+| DAC noise at full code, 1 Hz to 10 kHz, and its ratio to the shot noise of its current (pA) | 178, 1.44 | 155, 1.35 | 214, 1.61 |
+
+The model's figures come from `signoff sim signoff/receiver.toml model --corner CORNER --samples 0` on commit fa51bfa with the changes that added the DAC, and the transistors' from the specification table's run. At ss_cold the transistors' `g` overshoots its final value by 0.17 V after the falling 2 uA edge and the loop's by 0.06 V, which gives the 126 mV. The DAC's noise is the model's white and flicker fit, which lies 3.5% above the spectrum's own integral at tt (172 pA). It counts the thermal noise of the DAC's reference resistor, which the kit's res_xhigh_po does not make in a `.noise` run. Without that resistor the spectrum integrates to 146 pA at tt (1.18 times the shot noise). No row holds these figures.
+
 ![Long pulse record on the model](plot_pulse_record.png)
+
+The record then steps the ambient light from 0.1 to 4 uA and back, with the code set between pulses by the host's rule (see Ambient-light code rule). After the step up, 5 to 9 pulses are lost, the first ones because the output clips and the last ones while the code approaches the band, and after the step down 6 to 8, while the DAC still sources more than the photodiode sinks. The settled gain with 4 uA cancelled is within 0.06% of the gain without ambient light, and the pulse-to-pulse spread of the 1.0 uA pulses is 0.045% to 0.056% (`doc/pulse_record.md`).
+
+![Ambient-light steps on the model](plot_ambient_record.png)
 
 ## Full-scale settling
 

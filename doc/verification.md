@@ -17,6 +17,7 @@ Each block also has its own configuration of kind analog (`signoff/BLOCK.toml`).
 | `signoff/load.toml` | Resistance from `top` to vss, 375 to 625 kohm |
 | `signoff/follower.toml` | Phase margin with 5 pF and the divider, at least 55 degrees |
 | `signoff/trim_pad.toml` | On-resistance to the pad at 1.2 uA, at most 5 kohm |
+| `signoff/alc.toml` | Largest DNL of the DAC current into `in` at 0.84 V over its 127 steps, at most 0.5 LSB |
 | `signoff/rx.toml` | Pulse transimpedance at tt, 450 to 550 kohm, on the flat extraction of `rx` |
 
 Block testbenches with poly resistors run through `python3 -m lumen.block DECK`, which applies the same temperature scaling as the channel benches.
@@ -58,7 +59,7 @@ You run one bench at one corner with `make bench BENCH=step CORNER=ss_cold`, whi
 
 ## Unit tests
 
-`make test` makes `build/venv` from `requirements.txt`, draws the load and runs the unit tests in `tests/` with pytest. They cover the measurements, the benches' restarts, the netlist handling, the model, the register and flow readers, the plots and the trim procedure, on recorded cases in `tests/cases/`.
+`make test` makes `build/venv` from `requirements.txt`, draws the load and runs the unit tests in `tests/` with pytest. They cover the measurements, the benches' restarts, the netlist handling, the model with its large-signal loop and the DAC, the ambient-light code rule, the register and flow readers, the plots and the trim procedure, on recorded cases in `tests/cases/`.
 
 ## Trim through the register
 
