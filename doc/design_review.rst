@@ -392,3 +392,58 @@ The first integration run also found 10 items of the platform's KLayout
 deck in the macro, at narrow straps on the MIM plates of the follower and
 the bias (``doc/notes/huge-metal-joints.md``). The straps are now 3.2 um
 wide, and ``integration_klayout_drc`` holds the merged GDS at zero.
+
+Review of the ambient-light cancellation
+----------------------------------------
+
+E1, E2 and E4 come from the review of the plan's part on ambient-light
+cancellation, as hand estimates. The runs named below are those of
+``.ci/run`` on commit CICOMMIT, on one flat extraction of the whole macro
+with the DAC drawn into it, unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With 0.125 uA steps the dark output can only be placed to within 1.5
+       steps (117 mV at 623 kohm), wider than the 90 mV band that a 1.1 uA
+       pulse leaves in the output window at ss_cold.
+     - Serious
+     - 7 bits, with steps of 32.8 to 43.4 nA over the corners and at least
+       4 uA full scale, and a host rule that aims the dark output at a band
+       of 0.14 to 0.20 V for a pulse of 1.0 uA (``lumen/ambient.py``).
+     - ``alc_step`` and ``alc_full_scale`` (E1STEP), ``alc_window_low`` and
+       ``alc_window_high`` with 0, 2 and 4 uA cancelled by the rule
+       (E1WINDOW), at three corners
+   * - E2
+     - An ambient step of 3.9 uA clips the output, and the code change that
+       follows acts as a falling edge 3.5 times the full-scale pulse. A
+       model without slew or clipping shows a clean record.
+     - Serious
+     - The rule moves at most 16 codes a dark phase and takes the full 16
+       codes on a clipped reading. The model slews ``g`` on the fold source
+       and clips the output window, and the long record counts the pulses
+       lost after each ambient step.
+     - ``alc_settle`` on transistors, 111 to 127 and back (E2SETTLE), the
+       ``model`` bench's transistor run of the same change against the model
+       (E2MODEL), and ``make record`` (E2RECORD)
+   * - E4
+     - A DAC copied from a reference at ratio N brings about (1 + 2N) times
+       its units' noise, and meeting the shot noise of 4 uA would need more
+       standing current than the power row leaves.
+     - Serious
+     - An enable bit, off at reset, turns the DAC and its own reference off.
+       The reference is a Vgs over R of its own, biased from its own diode,
+       so the bias line's noise stays out. The units are switched in series
+       at their drains, because steering them to a dump node would make the
+       whole full scale standing current at code 0.
+     - ``alc_standing_code0`` and ``alc_standing_full`` (E4SUPPLY), the locked
+       ``power`` row with the DAC disabled, and ``alc_noise`` (E4NOISE),
+       which stays open in ``signoff/pending`` with three attempts in
+       ``doc/attempts/alc-noise.md``

@@ -248,6 +248,22 @@ The table has the header `code,vpad,ipad`, one record a line, the pad current in
 
 A rejected part must not ship, because its output resistance is negative or its current change is over the limit at some point of the output range. The `register` bench writes a code through the trim register as a tester does and checks that it arrives at the array's pins (`doc/verification.md`).
 
+## Ambient-light cancellation
+
+The DAC `alc` sources a current of 0 to 127 steps into `in`. Each bit's units feed a plain-pMOS series switch and an lvt cascode whose drain is `in`, and the switch opens the units' drains rather than their gates. The units copy a 32-unit reference diode, which carries the current of the DAC's own reference. That reference holds the Vgs of a weak-inversion nMOS across a poly resistor (1.3 uA at tt) and biases the nMOS from eight units of its own diode, so none of the bias line's noise reaches it. A 20 nA copy of `pb` starts it. With `alc_en` low the reference and every switch are off, whatever the code, and the DAC adds no current to `in`. The locked rows of the specification table are all judged with the DAC disabled, as after reset.
+
+The step is 32.8 to 43.4 nA over the corners, under the 0.07 uA that the host's band needs, and full scale is 4.15 to 5.52 uA, so 7 bits are needed for at least 4 uA at every corner. The poly resistor's fall with temperature offsets most of the fall of Vgs, which holds full scale to -13% and +16% of its typical value. The DAC's rows are in the full table under Specification, from the same run. Its current at every code comes from the `alc_dnl` bench, which holds the DAC on the channel's bias with `in` at 0.84 V, and its current through the whole channel from the `alc` bench, which holds the channel's output with a servo on the photodiode and builds every code from the bit currents.
+
+CODE_TABLE
+
+![DAC current and DNL at tt](plot_alc.png)
+
+The DAC costs noise. At full code its share of the input noise is over the 141 pA row at every corner, and that row stays open in `signoff/pending`, with three recorded attempts in `doc/attempts/alc-noise.md`. The reference diode's noise reaches the output multiplied by the copy ratio, and the reference resistor's thermal noise adds to it, while the 2 uA standing-current row holds the reference current down. Expect the input noise to rise with the ambient light that the DAC cancels, as below.
+
+NOISE_TABLE
+
+A code change disturbs the reference line through the units' gate charge, which the reference diode recovers in about 10 us, so the output after a 16-code change settles in under 30 us, against 12 to 15 us for a full-scale pulse edge. The DAC's standing current is 1.6 uA at tt and 1.9 uA at ff_hot, at code 0 and at full code alike. Enable the DAC once and leave it on, because its reference needs about 75 us to start from `alc_en`.
+
 ## Ambient-light code rule
 
 The DAC `alc` sources current into `in`, so that the mirror carries the pulse and a small residual while the DAC carries the ambient light. Your controller sets the DAC's code once per pulse period from the output in the dark phase. Read `out` at the end of the dark phase, pass the reading and the present code to the rule, and write the code that it returns through the trim register at the start of the next period, so that the change settles during that period's dark phase. The rule is `lumen/ambient.py` (`ambient.next_code`), which the model's pulse record runs as well.
@@ -364,7 +380,7 @@ The wiring slows the full-scale edges most. The capacitance that the top cell's 
 
 ## Layout and area
 
-Each block is drawn by a Magic script (`layout/BLOCK.tcl`) from the kit's device generators. `layout/rx.tcl` places the seven blocks in the top cell `rx` and joins them with straight wires placed by coordinates, vertical on metal3 and horizontal on metal4, inside a vss and a vdd ring on metal2. Full-height metal4 stripes over the sides of the rings are the macro's supply pins (see Integration). It reads each block's outline and labels from its GDS (`layout/pins.py`), so a wire lands wherever the block's label lies. `make layout` writes the GDS of every block, and the GDS and the LEF of `rx` (both written by Magic), into `build/layout/`.
+Each block is drawn by a Magic script (`layout/BLOCK.tcl`) from the kit's device generators. `layout/rx.tcl` places the eight blocks in the top cell `rx` and joins them with straight wires placed by coordinates, vertical on metal3 and horizontal on metal4, inside a vss and a vdd ring on metal2. Full-height metal4 stripes over the sides of the rings are the macro's supply pins (see Integration). It reads each block's outline and labels from its GDS (`layout/pins.py`), so a wire lands wherever the block's label lies. `make layout` writes the GDS of every block, and the GDS and the LEF of `rx` (both written by Magic), into `build/layout/`.
 
 | Cell | Area (um2) | Layout |
 |---|---|---|
@@ -375,9 +391,10 @@ Each block is drawn by a Magic script (`layout/BLOCK.tcl`) from the kit's device
 | `load` | 3257 | Eight segments in one row, the end ones dummies, the switch under the bottom end |
 | `follower` | 10119 | Input pair as a common centroid with dummies, bottom mirror side by side, Miller MIM in four units |
 | `trim_pad` | 121 | Transmission gate and inverter in one row |
-| `rx` | 44885 | 235 x 191 um, `in` on the left edge, `out` on the right, the digital pins and `pad` on the bottom, the supply stripes at both side edges |
+| `alc` | 29853 | 181 x 165 um. The 127 bit units, the 32 reference-diode units, the 8 bias units and 8 spares in one array of 5 by 35 cells with dummy cells at every edge, bit 0 at the centre and every other group in pairs mirrored through it, the reference beside the array, the switches and cascodes along the edge where `in` leaves |
+| `rx` | 80029 | 419 x 191 um, the DAC at the left beside `in`, `out` on the right, the digital pins and `pad` on the bottom, the supply stripes at both side edges |
 
-The areas are the `CELL.area_um2` figures of the specification table's run (`.ci/run` on commit f9b27cc), measured on the drawn layouts. The seven blocks cover 31,760 um2, and the supply rings and the wiring channels take the rest, inside the floorplan's budget of about 50,000 um2. The trim register took 21 standard cells before buffering in the OpenROAD flow on a 60 by 60 um die.
+The areas are the `CELL.area_um2` figures of the specification table's run, measured on the drawn layouts. The eight blocks cover 61,613 um2, and the supply rings and the wiring channels take the rest. The DAC is three times the 10,000 um2 that the plan gave it, because its 175 cells of three 0.5/20 devices each are drawn at the kit's spacing and the array's height sets the macro's, so the macro is 80,029 um2 against the plan's budget of about 60,000 um2. The trim register took 21 standard cells before buffering in the OpenROAD flow on a 60 by 60 um die.
 
 The top cell's wiring adds capacitance to the four sensitive nets beyond the blocks' own extractions. The `wiring` bench reads it from the flat extraction, and its rows hold it to the floorplan's budgets. The figures are that bench's in the specification table's run. Against the macro's first views (commit 243760c: 16.7, 6.3, 19.5 and 23.7 fF), the metal3 ends of `in` and `out` over the supply rings add 1.2 and 1.8 fF, and `g` gains 1.0 fF, most of it to vdd.
 
@@ -399,6 +416,7 @@ The pictures below show the blocks at their own scales, drawn by `make pictures`
 ![Layout of the load](layout_load.png)
 ![Layout of the follower](layout_follower.png)
 ![Layout of the trim pad](layout_trim_pad.png)
+![Layout of the DAC](layout_alc.png)
 
 ## Curves
 

@@ -51,6 +51,12 @@ In a flat extraction of `rx` an inner net of a block is named `xfvf_d` rather th
 | `model` | `flat_error_pp`, model against transistors on the signed pad current change from 0.1 to 0.7 V at the transistor trim's code, with `model_code`, both sides' gout and the model's other figures (datasheet, Model) |
 | `wiring` | `in_ff`, `g_ff`, `out_i_ff` and `out_ff`, the capacitance that the top cell's wiring adds to each net beyond the blocks' own extractions, and each net's whole capacitance, read from the extracted netlists by `python3 -m lumen.wiring` without a simulation |
 | `integration` | The macro beside its register through the stock flow at two positions (datasheet, Integration). For each position, `route_drc` (the router's remaining DRC violations), `antenna_nets`, `klayout_drc` (items of the platform's KLayout deck on the merged GDS), `unconnected_pins` (macro pins whose net's wiring does not reach the pin, a supply counted unless every one of its stripes gets a via from metal5), `analog_cell_pins` (standard-cell pins on a net that reaches an analog pin of the macro) and `lef_type_errors` (pins read back from the LEF with another use or direction than the datasheet's), each with the position's name, and then the worse of the two under the plain name |
+| `alc` | The DAC through the whole channel, with a servo on the photodiode that holds `out` within a few mV of 0.16 V, so that the photodiode takes what the DAC adds to `in`. One sweep sets code 0, each bit alone and full code, disabled and enabled, and every other code is built from the bit currents. `fs_ua`, `lsb_ua`, `step_max_ua`, `step_min_ua`, `dnl_lsb`, `monotonic`, `code0_na` (enabled at code 0 against disabled), `off_na` (disabled at full code against code 0), `standing_code0_ua` and `standing_full_ua` (supply current beyond the current delivered and beyond the disabled DAC's), and `superposition_na` (full code against the sum of its bits) |
+| `alc_dnl` | The DAC on the bias block with `in` held at 0.84 V by a source that only the DAC meets. Every code in one sweep, and each bit alone to print `superposition_na`. `fs_ua`, `step_max_ua`, `dnl_lsb`, `monotonic`, `off_na` (the disabled DAC's own current into `in` at code 0 and at full code) and the code table `alc_codes.csv`. A mismatch sample takes the bits only and builds every code from them |
+| `alc_window` | The host rule (`lumen/ambient.py`) on the whole channel at 0.1 uA of photodiode current plus 0, 2 and 4 uA of ambient light. It starts from the code that the DAC's own currents predict and moves as the rule says until the rule holds the code, reading each dark output with a 1.0 uA pulse on top. `code_*`, `phases_*`, `dark_*_v`, `pulse_*_v`, `gain_*_kohm`, `out_low_margin_v`, `out_high_margin_v` and `gain_change_pct` (4 uA cancelled against none) |
+| `alc_noise` | The `noise` deck with the DAC enabled at full code and the photodiode at full scale plus 1 uA, and again at code 0 and 1 uA. `dac_full_pa`, the DAC's devices and its reference resistor together, `shot_full_pa`, `dac_shot_ratio`, `total_full_pa` and `total_code0_pa` |
+| `alc_loop` | The `fvf_loop` deck with the DAC at full code and its full-scale current as ambient light, `pm_deg` |
+| `alc_settle` | Transients of a code change from 111 to 127 and back, 10 ns for all bits, with the photodiode at the full-scale current plus 0.2 uA. `fall_settle_us` and `rise_settle_us` to 0.5% of the step, `settle_us` the worse, and `excursion_v`, the distance outside the output window once settled |
 | `window` | Margins of the operating-point window at 0.1, 1 and 1.2 uA, go1 and go2 from a copy of the mirror block, thresholds and saturation voltages from kit devices, all held at the channel's node voltages |
 
 The rows `trim_yield` and `untrimmed_yield` run the trim on 40 fixed-seed mismatch samples at each corner, and `function_mismatch` runs the pulse on 40 samples at ss_cold and ff_hot.
@@ -143,6 +149,8 @@ Each fault is a patch in `tests/faults/`. The `faults` check of a configuration 
 | The bit-0 segment of M3 shorted, in the netlist and the layout alike, so codes 2k and 2k + 1 inject the same current | `tests/faults/m3_bit0_shorted.patch` | The trim array's row `trim_array_steps`. The smallest step falls from 2.6% to 0 at its three corners. The model's gm3 + gm4 per code moves with it (41.83 nS at codes 0 and 1, 44.20 nS at codes 2 and 3, at tt), from a `model` run of the patched circuit |
 | The two `vdd` stripes of the top cell given the use of a signal pin, as when the stripe list's use column is copied from the signal ports | `tests/faults/rx_vdd_use_signal.patch` | The `integration_lef_types` row: `lef_type_errors` is 1 at both positions, from an integration run of the patched copy. The grid still joins `vdd` by its name, so `unconnected_pins` stays 0 and only the types read back show the slip |
 | The trim register's outputs in reversed bit order, t0 with t3 and t1 with t2 | `tests/faults/trim_reg_bit_order.patch` | The `register_code` row. Code 11 arrives as 13 (`code_error` 2) at tt, ss_cold and ff_hot, from a `register` run of the patched copy. `pad_change_pct` is then -0.027, -0.140 and +0.038 %, the last a negative output resistance |
+| The DAC's code taken one place low in the trim register's word, so each DAC bit drives the next one up | `tests/faults/trim_reg_alc_bits.patch` | The `register_alc_code` row. Code 10 arrives as 20 at the pins (`alc_code_error` 10) at tt, from a `register` run of the patched copy, while the trim code and test mode still arrive |
+| Bit 6 of the DAC given 32 units instead of 64, in the netlist and the layout alike, as if its group had been given bit 5's size | `tests/faults/alc_msb_half.patch` | The DAC's row `alc_dnl` in `signoff/alc.toml`: 42.4 LSB at code 64 and a falling step at its three corners. The current per code that the model takes from its DAC block bench moves with it. In an `alc_dnl` run of the patched copy at tt, which holds the DAC on the bias block with `in` at 0.84 V as that block bench does, code 64 gives 1.201 uA instead of 2.400 uA and full code 3.565 uA instead of 4.762 uA, under the 4 uA of `alc_full_scale` |
 
 ## Continuous integration
 
