@@ -430,7 +430,7 @@ set m2_w 4
 set m2_l 1
 set cy_w 16
 set cy_l 16
-set resistor_length 50
+set resistor_length 48
 set m1_x -32.3
 set cy_x -33.0
 set m2_x -10.61

@@ -326,24 +326,18 @@ def noise_run(simulator, name, code, current):
                   count=1, flags=re.M)
     if f"alc_code={code}" not in body or f"iin={current:.6g}" not in body:
         raise SimulationError("the noise deck has no parameter line or harness include to set")
-    dac = [pair for pair in pairs if pair.name.startswith("rpoly_xalc_")]
-
-    def judge(folder):
-        results = figures.noise(folder, pairs)
-        try:
-            resistor = poly.share((folder / "noise.groups").read_text(), dac)
-        except poly.NetlistError as error:
-            raise figures.DataError(f"{folder}: {error}") from None
-        results["dac_pa"] = float(np.hypot(results.get("group_alc_pa", 0.0), resistor * 1e12))
-        if "group_alc_pa" not in results:
-            raise figures.DataError(f"{folder}: no noise totals of the DAC's devices")
-        return results
-
-    return solve(simulator, name, body, judge)
+    return solve(simulator, name, body, lambda folder: figures.noise(folder, pairs))
 
 
 def noise_bench():
-    """The DAC's share of the input noise at full code, and the channel's noise with the DAC enabled at code 0."""
+    """The DAC's share of the input noise at full code, and the channel's noise with the DAC enabled at code 0.
+
+    A flat extraction of the macro keeps no block names on its devices, so
+    the DAC's share is taken as the difference in power between the two
+    runs, both with 1 uA through the mirror. At code 0 every switch is open
+    and the DAC's own devices reach in through nothing but the cascodes'
+    leakage, 0.1 pA on the schematic.
+    """
     simulator = Simulator.from_environment()
     full = full_scale(simulator)
     print(f"full scale {full * 1e6:.4f} uA; noise at full code with the photodiode at {full * 1e6 + 1:.4f} uA",
@@ -353,14 +347,17 @@ def noise_bench():
     at_zero = noise_run(simulator, "alc_noise_zero", 0, NOISE_RESIDUAL)
     band = figures.NOISE_BAND[1] - figures.NOISE_BAND[0]
     shot = np.sqrt(2.0 * SHOT_CHARGE * full * band)
+    power = at_full["in_rms_pa"] ** 2 - at_zero["in_rms_pa"] ** 2
+    if power <= 0.0:
+        raise figures.DataError("the channel's noise at full code is not above its noise at code 0")
+    dac = float(np.sqrt(power))
     return {
         "full_scale_ua": full * 1e6,
-        "dac_full_pa": at_full["dac_pa"],
+        "dac_full_pa": dac,
         "shot_full_pa": shot * 1e12,
-        "dac_shot_ratio": at_full["dac_pa"] / (shot * 1e12),
+        "dac_shot_ratio": dac / (shot * 1e12),
         "total_full_pa": at_full["in_rms_pa"],
         "total_code0_pa": at_zero["in_rms_pa"],
-        "dac_code0_pa": at_zero["dac_pa"],
     }
 
 

@@ -38,7 +38,7 @@ XMie enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 XMne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Reference, Vgs of M1 across R
-* I(R) = Vgs1/R, 1.3 uA at tt; the poly resistor's fall with temperature
+* I(R) = Vgs1/R, 1.36 uA at tt; the poly resistor's fall with temperature
 * offsets most of the fall of Vgs1, so full scale moves by -13% to +16%
 * over the corners rather than the -30% to +40% of a copy of pb
 * M1 80/8 in weak inversion, where Vgs1 depends least on its bias and its
@@ -46,8 +46,9 @@ XMne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 XM1 y x vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * M2 follows y into x and carries I(R) from the reference diode
 XM2 pr y x vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 50 um of xhigh_po, 367 kohm
-XR x vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={50*rtc}
+* 48 um of xhigh_po, 352 kohm, which keeps full scale above 4 uA at ff with the
+* poly at its high corner and 70 C
+XR x vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={48*rtc}
 * 2 pF at y sets the loop's dominant pole under the pole at x
 XCy vss y vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -54,7 +54,7 @@ In a flat extraction of `rx` an inner net of a block is named `xfvf_d` rather th
 | `alc` | The DAC through the whole channel, with a servo on the photodiode that holds `out` within a few mV of 0.16 V, so that the photodiode takes what the DAC adds to `in`. One sweep sets code 0, each bit alone and full code, disabled and enabled, and every other code is built from the bit currents. `fs_ua`, `lsb_ua`, `step_max_ua`, `step_min_ua`, `dnl_lsb`, `monotonic`, `code0_na` (enabled at code 0 against disabled), `off_na` (disabled at full code against code 0), `standing_code0_ua` and `standing_full_ua` (supply current beyond the current delivered and beyond the disabled DAC's), and `superposition_na` (full code against the sum of its bits) |
 | `alc_dnl` | The DAC on the bias block with `in` held at 0.84 V by a source that only the DAC meets. Every code in one sweep, and each bit alone to print `superposition_na`. `fs_ua`, `step_max_ua`, `dnl_lsb`, `monotonic`, `off_na` (the disabled DAC's own current into `in` at code 0 and at full code) and the code table `alc_codes.csv`. A mismatch sample takes the bits only and builds every code from them |
 | `alc_window` | The host rule (`lumen/ambient.py`) on the whole channel at 0.1 uA of photodiode current plus 0, 2 and 4 uA of ambient light. It starts from the code that the DAC's own currents predict and moves as the rule says until the rule holds the code, reading each dark output with a 1.0 uA pulse on top. `code_*`, `phases_*`, `dark_*_v`, `pulse_*_v`, `gain_*_kohm`, `out_low_margin_v`, `out_high_margin_v` and `gain_change_pct` (4 uA cancelled against none) |
-| `alc_noise` | The `noise` deck with the DAC enabled at full code and the photodiode at full scale plus 1 uA, and again at code 0 and 1 uA. `dac_full_pa`, the DAC's devices and its reference resistor together, `shot_full_pa`, `dac_shot_ratio`, `total_full_pa` and `total_code0_pa` |
+| `alc_noise` | The `noise` deck with the DAC enabled at full code and the photodiode at full scale plus 1 uA, and again at code 0 and 1 uA. `dac_full_pa`, the DAC's share as the difference in noise power between the two runs, because a flat extraction keeps no block names on its devices, `shot_full_pa`, `dac_shot_ratio`, `total_full_pa` and `total_code0_pa` |
 | `alc_loop` | The `fvf_loop` deck with the DAC at full code and its full-scale current as ambient light, `pm_deg` |
 | `alc_settle` | Transients of a code change from 111 to 127 and back, 10 ns for all bits, with the photodiode at the full-scale current plus 0.2 uA. `fall_settle_us` and `rise_settle_us` to 0.5% of the step, `settle_us` the worse, and `excursion_v`, the distance outside the output window once settled |
 | `window` | Margins of the operating-point window at 0.1, 1 and 1.2 uA, go1 and go2 from a copy of the mirror block, thresholds and saturation voltages from kit devices, all held at the channel's node voltages |
