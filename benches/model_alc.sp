@@ -9,7 +9,10 @@ Hsense sense 0 Vin 1
 * enable and code pins through 1 kohm, the code as a voltage swept over 0 to 127
 Ven end 0 dc {vdd}
 Ren end en 1k
-Vcode code 0 dc 127
+Vcode code change dc 127
+
+* code 111 to 127 at 5 us and back at 105 us, all bits within 10 ns
+Vchange change 0 dc 0 pwl(0 0 5u 0 5.01u 16 105u 16 105.01u 0)
 Ba0 a0d 0 v={vdd}*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
 Ba1 a1d 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
 Ba2 a2d 0 v={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
@@ -52,4 +55,12 @@ wrdata alc_codes.dc v(sense)
 * full-code current against the voltage of in
 dc vin @from@ @to@ 10m
 wrdata alc_output.dc v(sense)
+
+* current into in over the code change and back, after every full-code run
+* Integrate with Gear, because the trapezoidal rule leaves the current of the
+* held in ringing from step to step once a code change has moved its charge.
+option method=gear
+alter vcode dc=111
+tran 25n 205u
+wrdata alc_change.tran v(sense)
 .endc

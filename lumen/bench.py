@@ -259,6 +259,7 @@ def alc_figures(parameters, code, corner):
 
     Both sides take the same 16-code change with the ambient light that the
     new code cancels and the same residual through the mirror, for 200 us.
+    The DAC's own settling is that of its current alone, from its block bench.
     """
     from lumen import alc
 
@@ -267,6 +268,7 @@ def alc_figures(parameters, code, corner):
     shot = model.shot_noise_rms(parameters.alc_current[full], *figures.NOISE_BAND)
     change = model.code_change(parameters, code, *model.SETTLE_CODES)
     rise, fall = model.pulse_settling(parameters, code)
+    dac_up, dac_down = model.alc_change_settling(parameters)
 
     # Code change on the model and on the whole channel
     low, high = alc.SETTLE_CODES
@@ -289,6 +291,8 @@ def alc_figures(parameters, code, corner):
         "gate_slew_up_v_per_us": parameters.gate_slew_up * 1e-6,
         "gate_slew_down_v_per_us": parameters.gate_slew_down * 1e-6,
         "alc_settle_us": change["settle_s"] * 1e6,
+        "alc_dac_settle_up_us": dac_up * 1e6,
+        "alc_dac_settle_down_us": dac_down * 1e6,
         "rise_settle_model_us": rise * 1e6,
         "fall_settle_model_us": fall * 1e6,
     }

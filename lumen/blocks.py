@@ -33,6 +33,15 @@ ALC_SWEEP_FROM = 0.6
 ALC_DECK = (("Xbias", "bias", ("vdd", "0", "pb", "pc", "nb", "nc", "vf", "vfr")),
             ("Xdut", "alc", ("vdd", "0", "in", "en", "a0", "a1", "a2", "a3", "a4", "a5", "a6", "pb")))
 
+# Code change of the DAC's transient as benches/model_alc.sp sets it, at 5 us,
+# with a 10 ns edge and 100 us at each code
+ALC_CHANGE_AT = 5e-6
+ALC_CHANGE_EDGE = 10e-9
+ALC_CHANGE_HOLD = 100e-6
+# Interval edges of the model's table, every 25 ns for 2 us and every 250 ns after
+ALC_CHANGE_TIME = tuple(float(value) for value in np.round(np.concatenate(
+    [np.arange(0.0, 2e-6, 25e-9), np.arange(2e-6, ALC_CHANGE_HOLD + 1e-9, 250e-9)]), 12))
+
 
 def block_problem(name, values):
     """Reason why a block bench's operating point is not the block's own state, or None."""
@@ -89,7 +98,8 @@ def characterise(simulator, code, report=None):
 
     The mirror and the array are held at the channel's own node voltages in
     test mode at v_ref and the given code. The other blocks run in normal
-    mode at 1 uA, and the DAC at full code. report, a dict, receives how far
+    mode at 1 uA, and the DAC at full code and over a code change up and
+    back. report, a dict, receives how far
     the model's large-signal loop lies from the input stage's own run of the
     same input edges.
     """
@@ -186,13 +196,16 @@ def characterise(simulator, code, report=None):
     response = outputs["follower_response.ac"]
     follower_f = model.fit_single_pole(response["frequency"], response["v(out)"])
 
-    # Ambient-light DAC at v(in), every code, its output curve and its noise
-    print("ambient-light DAC block, 128 codes", file=sys.stderr)
+    # Ambient-light DAC at v(in), every code, its output curve, its noise and a code change
+    low, high = model.ALC_CHANGE_CODES
+    print(f"ambient-light DAC block, 128 codes and code {low} to {high} and back", file=sys.stderr)
     values = {"vin": state["in"], "from": ALC_SWEEP_FROM, "to": vdd + 0.001}
     values["poly_elements"], values["poly_control"] = poly.deck_parts(poly.block_pairs(ALC_DECK))
     outputs = simulator.run(f"model_alc_{conditions}", deck("model_alc", values),
-                            ["alc.op", "alc_codes.dc", "alc_output.dc", "alc_noise.spec"], sweep_tolerance=True)
+                            ["alc.op", "alc_codes.dc", "alc_output.dc", "alc_noise.spec", "alc_change.tran"],
+                            sweep_tolerance=True)
     alc_current = _alc_codes(outputs["alc_codes.dc"])
+    alc_change_up, alc_change_down = alc_change_record(outputs["alc_change.tran"], alc_current)
     data = outputs["alc_output.dc"]
     alc_out_voltage, alc_out_current = tuple(float(v) for v in _scale(data)), tuple(float(i) for i in data["v(sense)"])
     spectrum = outputs["alc_noise.spec"]
@@ -213,7 +226,13 @@ def characterise(simulator, code, report=None):
         gate_slew_up=gate_slew_up, gate_slew_down=gate_slew_down,
         alc_current=alc_current, alc_out_voltage=alc_out_voltage, alc_out_current=alc_out_current,
         alc_noise_white=alc_noise_white, alc_noise_flicker=alc_noise_flicker,
+        alc_change_time=ALC_CHANGE_TIME, alc_change_up=alc_change_up, alc_change_down=alc_change_down,
     )
+
+    up, down = model.alc_change_settling(parameters)
+    print(f"ambient-light DAC: its current settles within {100 * model.SETTLE_BAND:g}% of the step "
+          f"{up * 1e6:.3g} us after code {low} to {high} and {down * 1e6:.3g} us after the change back",
+          file=sys.stderr)
 
     # Run the same input edges on the model's loop
     gate_error, in_error = slew_error(parameters, code, slew)
@@ -259,6 +278,52 @@ def _alc_codes(data):
     if codes.size != model.ALC_CODES or np.any(np.abs(codes - np.arange(model.ALC_CODES)) > 1e-6):
         raise SimulationError(f"DAC code sweep holds {codes.size} points, not codes 0 to {model.ALC_CODES - 1}")
     return tuple(float(i) for i in data["v(sense)"])
+
+
+def alc_change_record(data, alc_current):
+    """The DAC's current less its final value after the code change up and back down, in A.
+
+    Each is the mean over every interval of ALC_CHANGE_TIME from the start of
+    its change, so that the table keeps the charge of the first fast edge.
+    The record must hold the change's first code until the change and reach
+    the end of each hold within model.ALC_CHANGE_SETTLED of the step.
+    """
+    time = np.asarray(data.get("time", ()), dtype=float)
+    current = np.asarray(data.get("v(sense)", ()), dtype=float)
+    stop = ALC_CHANGE_AT + 2.0 * ALC_CHANGE_HOLD
+    if time.size < 8 or current.shape != time.shape:
+        raise SimulationError("DAC code change: the record holds no current against time")
+    # wrdata's nine digits repeat the time of the shortest steps at an edge
+    if np.any(np.diff(time) < 0.0) or time[0] > 0.0 or time[-1] < stop * (1.0 - 1e-6):
+        raise SimulationError(f"DAC code change: the record runs from {time[0]:.4g} to {time[-1]:.4g} s, "
+                              f"not forward from 0 to {stop:g} s")
+    low, high = model.ALC_CHANGE_CODES
+    step = alc_current[high] - alc_current[low]
+    band = model.ALC_CHANGE_SETTLED * abs(step)
+
+    # Check the rest before the change and the end of each hold
+    starts = (ALC_CHANGE_AT, ALC_CHANGE_AT + ALC_CHANGE_HOLD)
+    checks = ((0.0, starts[0], low), (starts[1] - 0.1 * ALC_CHANGE_HOLD, starts[1], high),
+              (stop - 0.1 * ALC_CHANGE_HOLD, stop, low))
+    for first, last, code in checks:
+        inside = (time >= first) & (time <= last - ALC_CHANGE_EDGE)
+        if not inside.any():
+            raise SimulationError(f"DAC code change: the record holds no point from {first * 1e6:g} to "
+                                  f"{last * 1e6:g} us")
+        error = np.max(np.abs(current[inside] - alc_current[code]))
+        if error > band:
+            raise SimulationError(f"DAC code change: the current lies {error * 1e9:.3g} nA from its value at "
+                                  f"code {code} from {first * 1e6:g} to {last * 1e6:g} us")
+
+    # Average the excess over each interval of the table
+    edges = np.asarray(ALC_CHANGE_TIME)
+    records = []
+    for start, code in zip(starts, (high, low)):
+        excess = current - alc_current[code]
+        charge = np.concatenate([[0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))])
+        at_edges = np.interp(start + edges, time, charge)
+        records.append(tuple(float(value) for value in np.diff(at_edges) / np.diff(edges)))
+    return records[0], records[1]
 
 
 def _state(simulator, code):

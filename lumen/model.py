@@ -19,9 +19,14 @@ ELECTRON = 1.602176634e-19
 ALC_CODES = 128
 ALC_LEAKAGE = 1e-9
 
+# Code change of the DAC's transient record, up and back down, and how near
+# its final current the record must end, as a share of the step
+ALC_CHANGE_CODES = (111, 127)
+ALC_CHANGE_SETTLED = 0.002
+
 # Parameters held as lists, and the length of those that have one per code
 LISTS = ("inject_ref", "gm", "gm_bend", "rail_conductance", "mirror_gate", "mirror_current", "alc_current",
-         "alc_out_voltage", "alc_out_current")
+         "alc_out_voltage", "alc_out_current", "alc_change_time", "alc_change_up", "alc_change_down")
 TABLES = {"inject_ref": len(trim.CODES), "gm": len(trim.CODES), "gm_bend": len(trim.CODES),
           "rail_conductance": len(trim.CODES), "alc_current": ALC_CODES}
 
@@ -99,6 +104,13 @@ class Parameters:
     alc_noise_white: float
     alc_noise_flicker: float
 
+    # the DAC's current less its final value after the recorded code change
+    # up and after the change back, each the mean over an interval of
+    # alc_change_time from the change
+    alc_change_time: tuple
+    alc_change_up: tuple
+    alc_change_down: tuple
+
     def __post_init__(self):
         for item in fields(self):
             value = getattr(self, item.name)
@@ -131,6 +143,22 @@ class Parameters:
             raise ParameterError(f"alc_current holds {low:.4g} A, out of in by more than {ALC_LEAKAGE:g} A")
         if not self.alc_current[-1] > ALC_LEAKAGE:
             raise ParameterError(f"alc_current at full code is {self.alc_current[-1]:.4g} A")
+        self._check_change()
+
+    def _check_change(self):
+        edges = self.alc_change_time
+        if len(edges) < 2 or edges[0] != 0.0 or np.any(np.diff(edges) <= 0.0):
+            raise ParameterError("alc_change_time does not rise from 0 from point to point")
+        low, high = (self.alc_current[code] for code in ALC_CHANGE_CODES)
+        if not high > low > 0.0:
+            raise ParameterError(f"alc_current at codes {ALC_CHANGE_CODES} is {low:.4g} and {high:.4g} A")
+        for name in ("alc_change_up", "alc_change_down"):
+            record = getattr(self, name)
+            if len(record) != len(edges) - 1:
+                raise ParameterError(f"{name} holds {len(record)} intervals, not the {len(edges) - 1} of "
+                                     "alc_change_time")
+            if abs(record[-1]) > ALC_CHANGE_SETTLED * (high - low):
+                raise ParameterError(f"{name} ends {record[-1]:.4g} A from its final current, before the DAC settles")
 
     def _check_curve(self, x_name, y_name, point):
         x, y = getattr(self, x_name), getattr(self, y_name)
@@ -634,6 +662,48 @@ def alc_steps(parameters):
     return np.diff(np.asarray(parameters.alc_current, dtype=float))
 
 
+def alc_change_current(parameters, alc_from, alc_to, time_step, count):
+    """DAC current over each of count time steps from a code change, in A.
+
+    A code change moves the gate charge of the units whose switches change
+    onto pr, and every unit that is on then carries pr's error until the
+    reference diode recovers it. The excess of the recorded change up is
+    therefore taken per unit switched on and that of the change back per
+    unit switched off, and each scales with the new code's current. Each
+    step gets the mean of the table over its span, which keeps the charge of
+    the fast edge at the change whatever the time step.
+    """
+    p = parameters
+    low, high = ALC_CHANGE_CODES
+    edges = np.asarray(p.alc_change_time, dtype=float)
+    ends = np.arange(count + 1) * time_step
+    current = np.full(count, float(p.alc_current[alc_to]))
+    for switched, record, code in ((alc_to & ~alc_from, p.alc_change_up, high),
+                                   (alc_from & ~alc_to, p.alc_change_down, low)):
+        if switched == 0:
+            continue
+        charge = np.concatenate([[0.0], np.cumsum(np.asarray(record) * np.diff(edges))])
+        scale = switched / (high & ~low) * p.alc_current[alc_to] / p.alc_current[code]
+        current += scale * np.diff(np.interp(ends, edges, charge)) / time_step
+    return current
+
+
+def alc_change_settling(parameters):
+    """Times for the DAC's current to settle within SETTLE_BAND of the step, in s.
+
+    The first is after the recorded code change up and the second after the
+    change back.
+    """
+    p = parameters
+    low, high = ALC_CHANGE_CODES
+    band = SETTLE_BAND * (p.alc_current[high] - p.alc_current[low])
+    times = []
+    for record in (p.alc_change_up, p.alc_change_down):
+        outside = np.nonzero(np.abs(np.asarray(record)) > band)[0]
+        times.append(float(p.alc_change_time[outside[-1] + 1]) if outside.size else 0.0)
+    return tuple(times)
+
+
 # Large-signal input stage
 
 # Photodiode at in, which sets how far in moves while g slews
@@ -815,10 +885,11 @@ def code_change(parameters, code, alc_from, alc_to, residual=None, duration_s=20
 
     The ambient photocurrent is the DAC's current at alc_to plus a residual,
     by default the one that puts the output at the middle of the host's
-    band. The channel rests at alc_from before the change. Returns the time
-    from the change, the output, and the time for the output to settle
-    within 0.5% of its step (measure.settling_time, with the final value
-    taken over the last 10% of the record).
+    band. The channel rests at alc_from before the change, and the DAC's
+    current then follows its recorded transient (alc_change_current).
+    Returns the time from the change, the output, and the time for the
+    output to settle within 0.5% of its step (measure.settling_time, with
+    the final value taken over the last 10% of the record).
     """
     p = parameters
     for alc_code in (alc_from, alc_to):
@@ -836,7 +907,8 @@ def code_change(parameters, code, alc_from, alc_to, residual=None, duration_s=20
     count = lead + int(round(duration_s / time_step)) + 1
     time = (np.arange(count) - lead) * time_step
     after = np.arange(count) >= lead
-    alc = np.where(after, p.alc_current[alc_to], p.alc_current[alc_from])
+    alc = np.full(count, float(p.alc_current[alc_from]))
+    alc[after] = alc_change_current(p, alc_from, alc_to, time_step, count - lead)
     current, moves = stage.run(np.full(count, photo), alc, stage.steady(photo, p.alc_current[alc_from]))
     output = stage.output(current)
 
@@ -902,13 +974,14 @@ def _period(stage, record, photo, alc_before, alc_after, sample):
     """Equivalent input current of one period at the record's samples, from rest with the old code.
 
     The host writes the new code at the start of the dark phase, so that
-    the change settles through the dark phase before the reading.
+    the change settles through the dark phase before the reading. The DAC's
+    current follows its recorded transient from there.
     """
     p = stage.parameters
     count = int(round((record.dark_s + record.width_s + record.tail_s) / stage.time_step))
     time = np.arange(count) * stage.time_step
     light = photo + np.where((time >= record.dark_s) & (time < record.dark_s + record.width_s), record.pulse_a, 0.0)
-    current, _ = stage.run(light, np.full(count, p.alc_current[alc_after]),
+    current, _ = stage.run(light, alc_change_current(p, alc_before, alc_after, stage.time_step, count),
                            stage.steady(photo, p.alc_current[alc_before]))
     filtered = _filter(_chain_sections(p), current, stage.time_step)
     return filtered[::sample]

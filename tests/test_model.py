@@ -19,7 +19,7 @@ def mirror_law(gate):
 
 
 # M1's law from 0.65 V to the supply, and a DAC of 45 nA steps that falls
-# from v(in) = 1.19 to 1.34 V
+# from v(in) = 1.19 to 1.34 V and has no transient of its own
 GATE = tuple(float(value) for value in np.round(np.arange(0.65, 1.8001, 0.002), 6))
 IN_SWEEP = tuple(float(value) for value in np.round(np.arange(0.6, 1.8001, 0.01), 6))
 DAC = dict(
@@ -28,6 +28,7 @@ DAC = dict(
     alc_current=tuple(45e-9 * code for code in range(128)), alc_out_voltage=IN_SWEEP,
     alc_out_current=tuple(5.715e-6 * min(1.0, max(0.0, (1.34 - volts) / 0.15)) for volts in IN_SWEEP),
     alc_noise_white=2e-26, alc_noise_flicker=1e-23,
+    alc_change_time=(0.0, 1e-6), alc_change_up=(0.0,), alc_change_down=(0.0,),
 )
 
 # A part worked by hand: gm(code) = 45 + 2 code nS, g_vr = 100 nS, R_vr = 100 kohm

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from lumen import ambient, measure, model
+from lumen import ambient, blocks, figures, measure, model
+from lumen.sim import SimulationError
 from test_model import HAND, mirror_law
 
 # The hand part with a 500 kohm channel, a loop near 150 kHz and no noise
@@ -301,6 +302,240 @@ def test_full_scale_pulse_falls_slower_than_it_rises():
     slow_rise, slow_fall = model.pulse_settling(replace(PART, gate_slew_up=PART.gate_slew_up / 2.0), CODE)
     assert slow_rise == pytest.approx(rise, rel=1e-9)
     assert slow_fall > 1.8 * fall
+
+
+# DAC transient after a code change
+
+# The part's DAC with an overshoot of 60% of the step that decays at 5 us
+# after the change up, and an undershoot of 40% at 4 us after the change back
+OVERSHOOT = ((0.6, 5e-6), (0.4, 4e-6))
+STEP = PART.alc_current[127] - PART.alc_current[111]
+
+
+def _bin_means(share, tau):
+    edges = np.asarray(blocks.ALC_CHANGE_TIME)
+    return share * tau * (np.exp(-edges[:-1] / tau) - np.exp(-edges[1:] / tau)) / np.diff(edges)
+
+
+SWINGING = replace(PART, alc_change_time=blocks.ALC_CHANGE_TIME,
+                   alc_change_up=tuple(STEP * _bin_means(*OVERSHOOT[0])),
+                   alc_change_down=tuple(-STEP * _bin_means(*OVERSHOOT[1])))
+
+
+def test_dac_without_a_transient_steps_at_once():
+    current = model.alc_change_current(PART, 111, 127, 25e-9, 400)
+    assert np.all(current == PART.alc_current[127])
+
+
+def test_recorded_change_up_comes_back_as_recorded():
+    current = model.alc_change_current(SWINGING, 111, 127, 25e-9, 80)
+    assert current - PART.alc_current[127] == pytest.approx(np.array(SWINGING.alc_change_up[:80]), rel=1e-9)
+    time = 1e-6 + 25e-9 * np.arange(40)
+    expected = STEP * 0.6 * np.exp(-time / 5e-6)
+    current = model.alc_change_current(SWINGING, 111, 127, 25e-9, 80)[40:]
+    assert current - PART.alc_current[127] == pytest.approx(expected, rel=0.01)
+
+
+def test_recorded_change_back_comes_back_as_recorded():
+    current = model.alc_change_current(SWINGING, 127, 111, 25e-9, 80)
+    assert current - PART.alc_current[111] == pytest.approx(np.array(SWINGING.alc_change_down[:80]), rel=1e-9)
+
+
+@pytest.mark.parametrize("time_step", [10e-9, 40e-9, 1e-6])
+def test_transient_keeps_its_charge_at_any_time_step(time_step):
+    count = int(round(120e-6 / time_step))
+    excess = model.alc_change_current(SWINGING, 111, 127, time_step, count) - PART.alc_current[127]
+    charge = float(np.sum(np.array(SWINGING.alc_change_up) * np.diff(blocks.ALC_CHANGE_TIME)))
+    assert np.sum(excess) * time_step == pytest.approx(charge, rel=1e-9)
+    assert charge == pytest.approx(STEP * 0.6 * 5e-6, rel=1e-6)
+
+
+def test_carry_switches_units_both_ways():
+    # 63 to 64 switches 64 units on and 63 off, and the 64 units on carry pr's error
+    count = 80
+    current = model.alc_change_current(SWINGING, 63, 64, 25e-9, count)
+    up = np.array(SWINGING.alc_change_up[:count]) * 64 / 16 * PART.alc_current[64] / PART.alc_current[127]
+    down = np.array(SWINGING.alc_change_down[:count]) * 63 / 16 * PART.alc_current[64] / PART.alc_current[111]
+    assert current - PART.alc_current[64] == pytest.approx(up + down, rel=1e-9)
+
+
+def test_change_within_the_low_bits_scales_with_the_units_switched():
+    # 100 to 101 switches one unit on with 101 units on
+    current = model.alc_change_current(SWINGING, 100, 101, 25e-9, 80) - PART.alc_current[101]
+    expected = np.array(SWINGING.alc_change_up[:80]) / 16 * PART.alc_current[101] / PART.alc_current[127]
+    assert current == pytest.approx(expected, rel=1e-9)
+
+
+def test_dac_settling_of_an_exponential():
+    # 0.6 exp(-t / 5 us) falls to 0.5% at 23.9 us, and 0.4 exp(-t / 4 us) at 17.5 us
+    up, down = model.alc_change_settling(SWINGING)
+    assert up == pytest.approx(5e-6 * math.log(0.6 / 0.005), abs=0.3e-6)
+    assert down == pytest.approx(4e-6 * math.log(0.4 / 0.005), abs=0.3e-6)
+    assert model.alc_change_settling(PART) == (0.0, 0.0)
+
+
+def test_dac_transient_delays_the_settling_of_the_output():
+    ideal = model.code_change(PART, CODE, 111, 127)
+    swinging = model.code_change(SWINGING, CODE, 111, 127)
+    assert swinging["settle_s"] > ideal["settle_s"] + 5e-6
+    assert swinging["settle_s"] > model.alc_change_settling(SWINGING)[0]
+    assert swinging["final_v"] == pytest.approx(ideal["final_v"], abs=1e-5)
+    # the overshoot carries the output further below its final value
+    assert swinging["output"].min() < ideal["output"].min() - 0.01
+
+
+def test_ambient_record_with_a_dac_transient_that_settles_before_the_reading():
+    record = model.AmbientRecord(level_s=0.3)
+    ideal = model.run_ambient_record(PART, CODE, record, noise=False)
+    swinging = model.run_ambient_record(SWINGING, CODE, record, noise=False)
+    assert [step["lost"] for step in swinging["steps"]] == [step["lost"] for step in ideal["steps"]]
+    assert np.max(np.abs(swinging["dark_v"] - ideal["dark_v"])) < 1e-3
+    assert np.any(swinging["dark_v"] != ideal["dark_v"])
+
+
+# Garbled DAC transients
+
+@pytest.mark.parametrize("change", [
+    {"alc_change_time": (1e-9, 1e-6)},
+    {"alc_change_time": (0.0,), "alc_change_up": (), "alc_change_down": ()},
+    {"alc_change_time": (0.0, 1e-6, 1e-6), "alc_change_up": (0.0, 0.0), "alc_change_down": (0.0, 0.0)},
+    {"alc_change_time": (0.0, 2e-6, 1e-6), "alc_change_up": (0.0, 0.0), "alc_change_down": (0.0, 0.0)},
+    {"alc_change_up": (0.0, 0.0)},
+    {"alc_change_down": ()},
+    {"alc_change_up": (math.nan,)},
+    {"alc_change_down": ("0",)},
+    # a record that ends while the DAC is still 10% of its step away
+    {"alc_change_up": (0.1 * STEP,)},
+    {"alc_change_down": (-0.1 * STEP,)},
+    {"alc_current": tuple(45e-9 * min(code, 111) for code in range(128))},
+])
+def test_garbled_dac_transient_fails(change):
+    with pytest.raises(model.ParameterError):
+        replace(PART, **change)
+
+
+@pytest.mark.parametrize("name", ["alc_change_time", "alc_change_up", "alc_change_down"])
+def test_parameter_file_without_a_dac_transient_fails(tmp_path, name):
+    values = asdict(SWINGING)
+    del values[name]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(model.ParameterError, match=name):
+        model.load(path)
+
+
+def test_parameter_file_with_a_dac_transient_reads_back(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.save(SWINGING, path)
+    assert model.load(path) == SWINGING
+
+
+def test_parameter_file_with_a_single_value_for_a_transient_fails(tmp_path):
+    values = asdict(SWINGING)
+    values["alc_change_up"] = 0.0
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(model.ParameterError, match="alc_change_up"):
+        model.load(path)
+
+
+# DAC transient record of the block bench
+
+def test_dac_deck_steps_the_codes_of_the_record():
+    low, high = model.ALC_CHANGE_CODES
+    body = blocks.deck("model_alc", {"vin": 0.84, "from": blocks.ALC_SWEEP_FROM, "to": 1.801,
+                                     "poly_elements": "", "poly_control": ""})
+    at, edge, hold = (f"{value * 1e6:g}u" for value in
+                      (blocks.ALC_CHANGE_AT, blocks.ALC_CHANGE_AT + blocks.ALC_CHANGE_EDGE,
+                       blocks.ALC_CHANGE_AT + blocks.ALC_CHANGE_HOLD))
+    back = f"{(blocks.ALC_CHANGE_AT + blocks.ALC_CHANGE_HOLD + blocks.ALC_CHANGE_EDGE) * 1e6:g}u"
+    assert f"pwl(0 0 {at} 0 {edge} {high - low} {hold} {high - low} {back} 0)" in body
+    assert f"alter vcode dc={low}\n" in body
+    assert f"tran 25n {(blocks.ALC_CHANGE_AT + 2 * blocks.ALC_CHANGE_HOLD) * 1e6:g}u\n" in body
+    # the transient comes last, so that the noise and the output sweep keep full code
+    assert body.index("alter vcode") > max(body.index("noise v(sense)"), body.index("dc vin 0.6 1.801 10m"))
+    assert body.index("option method=gear") < body.index("tran 25n")
+    assert "wrdata alc_change.tran v(sense)" in body
+
+
+def _dac_record(change=None):
+    """The part's DAC over the bench's code change and back, at 10 ns and finer at the edges."""
+    at, hold = blocks.ALC_CHANGE_AT, blocks.ALC_CHANGE_HOLD
+    back = at + hold
+    time = np.union1d(np.linspace(0.0, at + 2 * hold, 20501),
+                      np.concatenate([edge + np.linspace(0.0, 50e-9, 501) for edge in (at, back)]))
+    current = np.where(time <= at, PART.alc_current[111], PART.alc_current[127])
+    current = np.where(time > at, current + STEP * 0.6 * np.exp(-(time - at) / 5e-6), current)
+    current = np.where(time > back, PART.alc_current[111] - STEP * 0.4 * np.exp(-(time - back) / 4e-6), current)
+    if change == "short":
+        keep = time < at + 1.5 * hold
+        time, current = time[keep], current[keep]
+    elif change == "backwards":
+        time = time.copy()
+        time[5000], time[5001] = time[5001], time[5000]
+    elif change == "unsettled":
+        current = np.where(time >= back, current + 0.01 * STEP, current)
+    elif change == "wrong code":
+        current = np.where(time < at, PART.alc_current[110], current)
+    elif change == "slow":
+        current = np.where((time >= at) & (time < back), current + STEP * 0.6 * np.exp(-(time - at) / 30e-6), current)
+    elif change == "no current":
+        return {"time": time, "v(in)": current}
+    return {"time": time, "v(sense)": current}
+
+
+def test_dac_record_gives_the_mean_of_every_interval():
+    up, down = blocks.alc_change_record(_dac_record(), PART.alc_current)
+    assert len(up) == len(down) == len(blocks.ALC_CHANGE_TIME) - 1
+    assert up == pytest.approx(STEP * _bin_means(*OVERSHOOT[0]), rel=1e-3, abs=1e-4 * STEP)
+    assert down == pytest.approx(-STEP * _bin_means(*OVERSHOOT[1]), rel=1e-3, abs=1e-4 * STEP)
+    part = replace(PART, alc_change_time=blocks.ALC_CHANGE_TIME, alc_change_up=up, alc_change_down=down)
+    assert model.alc_change_settling(part)[0] == pytest.approx(model.alc_change_settling(SWINGING)[0], abs=0.3e-6)
+
+
+@pytest.mark.parametrize("change", ["short", "backwards", "unsettled", "wrong code", "slow", "no current"])
+def test_garbled_dac_record_fails(change):
+    with pytest.raises(SimulationError, match="DAC code change"):
+        blocks.alc_change_record(_dac_record(change), PART.alc_current)
+
+
+def test_dac_record_with_repeated_times_reads():
+    # wrdata's nine digits can print two steps at an edge at one time
+    data = _dac_record()
+    data["time"][20600] = data["time"][20599]
+    up, _ = blocks.alc_change_record(data, PART.alc_current)
+    assert up == pytest.approx(blocks.alc_change_record(_dac_record(), PART.alc_current)[0], rel=1e-3, abs=1e-4 * STEP)
+
+
+def _write_record(path, data):
+    rows = "".join(f" {time:.9e} {current:.9e}\n" for time, current in zip(data["time"], data["v(sense)"]))
+    path.write_text(" time v(sense)\n" + rows)
+
+
+def test_dac_record_file_reads(tmp_path):
+    path = tmp_path / "alc_change.tran"
+    _write_record(path, _dac_record())
+    up, down = blocks.alc_change_record(figures.read_wrdata(path), PART.alc_current)
+    assert up == pytest.approx(STEP * _bin_means(*OVERSHOOT[0]), rel=1e-3, abs=1e-4 * STEP)
+
+
+@pytest.mark.parametrize("change", ["missing", "empty", "garbled", "nan", "ragged"])
+def test_missing_or_garbled_dac_record_file_fails(tmp_path, change):
+    path = tmp_path / "alc_change.tran"
+    if change != "missing":
+        _write_record(path, _dac_record())
+        lines = path.read_text().splitlines()
+        if change == "empty":
+            lines = lines[:1]
+        elif change == "garbled":
+            lines[300] = " 2.99e-06 4.99500000e-06x"
+        elif change == "nan":
+            lines[300] = " 2.99e-06 nan"
+        elif change == "ragged":
+            lines[300] = " 2.99e-06"
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((figures.DataError, SimulationError)):
+        blocks.alc_change_record(figures.read_wrdata(path), PART.alc_current)
 
 
 # Pole pair at g
