@@ -54,6 +54,26 @@ def flat_top(text):
     return True
 
 
+def drop_inert_devices(text):
+    """The netlist without the MOSFETs whose four terminals lie on one net, and their count.
+
+    An extraction keeps every dummy of the arrays, about 250 devices with
+    gate, drain, source and well on vdd in the DAC alone. Such a device
+    carries no current and puts no charge on any other node, but ngspice
+    still evaluates it at every iteration, where it took a quarter of the
+    load time of the whole macro.
+    """
+    lines, dropped = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        positional = [field for field in fields[1:] if "=" not in field]
+        if fields and fields[0][0] in "xX" and _fet(fields[1:]) and len(set(positional[:4])) == 1:
+            dropped += 1
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n", dropped
+
+
 def scale_poly_resistors(text):
     """The netlist with every plain res_xhigh_po length multiplied by rtc.
 
@@ -204,7 +224,9 @@ class Simulator:
             self.defines_top = _subckt_body(text, "rx") is not None
             self.folder.mkdir(parents=True, exist_ok=True)
             self._cells = self.folder / "cells_scaled.spice"
-            self._cells.write_text(scale_poly_resistors(text))
+            text, dropped = drop_inert_devices(scale_poly_resistors(text))
+            print(f"netlist: {dropped} devices with every terminal on one net left out", file=sys.stderr)
+            self._cells.write_text(text)
         return self._cells
 
     def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):

@@ -139,3 +139,20 @@ def test_decks_include_schematics_before_the_corner():
         corner = includes.index(".include benches/corner.inc")
         late = [line for line in includes[corner:] if line.startswith(".include spice/") and "rx.spice" not in line]
         assert not late, f"{deck.name} includes {late} after benches/corner.inc"
+
+
+def test_inert_devices_are_left_out():
+    print("dropping devices with every terminal on one net")
+    text = "\n".join([
+        ".subckt rx vdd vss in",
+        "X0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.145 pd=1.58 as=259.5 ps=2262 w=0.5 l=20",
+        "X1 in g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20",
+        "X2 tail tail tail tail sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "X3 vdd vdd vdd vdd sky130_fd_pr__res_xhigh_po w=0.35 l=10",
+        "C0 vdd vss 1f",
+        ".ends",
+    ])
+    lean, dropped = sim.drop_inert_devices(text)
+    assert dropped == 2
+    assert "X1 in g" in lean and "X3 vdd" in lean and "C0 vdd" in lean
+    assert "X0 " not in lean and "X2 " not in lean

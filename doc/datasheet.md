@@ -330,7 +330,7 @@ These come from the `model` runs of `.ci/run` on commit 243760c, with the transi
 
 `make record` runs the `model` bench at the three corners and then a 4 s record on the model, with 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. It keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.10% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.07% to 0.09%. The figures come from `make record` on commit ad120c8 (`doc/pulse_record.md`), from the model with its parameters taken from the extracted core.
 
-For large signals, such as a change of the DAC code, the model runs the input stage as a loop in time (`model.InputStage`). `in` drives `g` through the pole pair fitted to the response of `g`, M1's current follows `g` by a gate sweep of the mirror block, and `g` moves no faster than the slews measured on 2 uA input edges of the input-stage block. The loop saturates where `g` reaches its slew, so the excess current charges the photodiode's 20 pF and `in` moves. When the DAC sources more than the photodiode sinks, M1 turns off, `g` goes to the supply, `in` rises until the DAC's cascodes give way, and the output sits at the window's floor until the mirror recovers. The DAC enters with its current at every code, its full-code current against v(in) and its noise at full code, from `benches/model_alc.sp`, which holds `in` at the channel's voltage, takes `pb` from the bias block and puts a noise source beside each poly resistor. The chain from `g` to `out_i` and the follower are linear sections after the loop, and the output is clipped to the window of 0.085 to 0.86 V.
+For large signals, such as a change of the DAC code, the model runs the input stage as a loop in time (`model.InputStage`). `in` drives `g` through the pole pair fitted to the response of `g`, M1's current follows `g` by a gate sweep of the mirror block, and `g` moves no faster than the slews measured on 2 uA input edges of the input-stage block. The loop saturates where `g` reaches its slew, so the excess current charges the photodiode's 20 pF and `in` moves. When the DAC sources more than the photodiode sinks, M1 turns off, `g` goes to the supply, `in` rises until the DAC's cascodes give way, and the output sits at the window's floor until the mirror recovers. The DAC enters with its current at every code, its full-code current against v(in) and its noise at full code, from `benches/model_alc.sp`, which holds `in` at the channel's voltage, takes `pb` from the bias block and puts a noise source beside each poly resistor. A code change moves the gate charge of the units whose switches change onto the reference line `pr`, and every unit that is on then carries the line's error until the reference diode recovers it, in about 10 us. The model takes that transient from the same block bench, which records the DAC's current over a change from code 111 to 127 and back, and scales it by the units switched and by the new code's current (`model.alc_change_current`). The chain from `g` to `out_i` and the follower are linear sections after the loop, and the output is clipped to the window of 0.085 to 0.86 V.
 
 The `model` bench prints these figures beside the others. `alc_settle_us` is the time for the output to settle within 0.5% of its step after the code goes from 111 to 127 with the ambient light that code 127 cancels. `model.code_change` returns the first 200 us of that output as well, so that a transistor run of the same event can be set beside it. The bench also runs the block's input edges on the loop and prints how far `g` and `in` stray from the transistors, and it prints the settling of the full-scale pulse's edges, which the `pulse` rows measure on transistors.
 
