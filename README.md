@@ -7,13 +7,13 @@ Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel 
  (20 pF)       ^ ^                                        +--> load 500 kohm (off in test mode)
                | |                                        +<-> trim_pad <-> pad
                | +--- trim_array M3, M4 <-- out * 2/9 <---------------------- out
-               +----- alc, ambient-light DAC, 7 bits, 4.1 to 5.5 uA full scale
+               +----- alc, ambient-light DAC, 7 bits, 4.3 to 5.8 uA full scale
  bias --> pb, pc, nb, nc, vf, vfr to the blocks    t[3:0], test, alc_en, a[6:0] from the register
 ```
 
 ## Results
 
-The table holds the rows of the specification (`signoff/receiver.limits.toml`) from `.ci/run` on a clean clone of commit f9b27cc with an empty HOME, on 2026-12-26, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and ff_hot (1.98 V, 70 C, low passives). The Source column says what made each figure, and "transistors, macro extracted" is the whole channel in ngspice on one flat extraction of the drawn macro. The yield rows used 40 fixed-seed mismatch samples at each of their corners. Every configuration of that run ended in SIGNOFF PASS. The project's own rows are in the full table of `doc/datasheet.md`. Among them, the integration run takes the macro's LEF and GDS beside its trim register through the stock OpenROAD flow at two positions, and finds no routing, antenna or KLayout fault, no unconnected macro pin and no standard-cell pin on an analog net at either (datasheet, Integration). The ambient-light DAC's rows hold with 0, 2 and 4 uA cancelled by the host's rule, except its noise at full code, which stays open in `signoff/pending` (datasheet, Ambient-light cancellation).
+The table holds the rows of the specification (`signoff/receiver.limits.toml`) from `.ci/run` on a clean clone of commit f9b27cc with an empty HOME, on 2026-12-26, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and ff_hot (1.98 V, 70 C, low passives). The Source column says what made each figure, and "transistors, macro extracted" is the whole channel in ngspice on one flat extraction of the drawn macro. The yield rows used 40 fixed-seed mismatch samples at each of their corners. Every configuration of that run ended in SIGNOFF PASS. The project's own rows are in the full table of `doc/datasheet.md`. Among them, the integration run takes the macro's LEF and GDS beside its trim register through the stock OpenROAD flow at two positions, and finds no routing, antenna or KLayout fault, no unconnected macro pin and no standard-cell pin on an analog net at either (datasheet, Integration). That run predates the ambient-light DAC. With the DAC drawn into the macro, the whole CI run no longer fits its time, and the DAC's figures so far come from bench runs named in the datasheet (Ambient-light cancellation, and `doc/notes/alc-simulation-cost.md`).
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Source | Least | Greatest | Status |

@@ -9,7 +9,7 @@ The transimpedance element is a PMOS current mirror. A flipped voltage follower 
  (20 pF)       ^ ^                                        +--> load 500 kohm (off in test mode)
                | |                                        +<-> trim_pad <-> pad
                | +--- trim_array M3, M4 <-- out * 2/9 <---------------------- out
-               +----- alc, ambient-light DAC, 7 bits, 4.1 to 5.5 uA full scale
+               +----- alc, ambient-light DAC, 7 bits, 4.3 to 5.8 uA full scale
  bias --> pb, pc, nb, nc, vf, vfr to the blocks    t[3:0], test, alc_en, a[6:0] from the register
 ```
 
@@ -250,19 +250,52 @@ A rejected part must not ship, because its output resistance is negative or its 
 
 ## Ambient-light cancellation
 
-The DAC `alc` sources a current of 0 to 127 steps into `in`. Each bit's units feed a plain-pMOS series switch and an lvt cascode whose drain is `in`, and the switch opens the units' drains rather than their gates. The units copy a 32-unit reference diode, which carries the current of the DAC's own reference. That reference holds the Vgs of a weak-inversion nMOS across a poly resistor (1.3 uA at tt) and biases the nMOS from eight units of its own diode, so none of the bias line's noise reaches it. A 20 nA copy of `pb` starts it. With `alc_en` low the reference and every switch are off, whatever the code, and the DAC adds no current to `in`. The locked rows of the specification table are all judged with the DAC disabled, as after reset.
+The DAC `alc` sources a current of 0 to 127 steps into `in`. Each bit's units feed a plain-pMOS series switch and an lvt cascode whose drain is `in`, and the switch opens the units' drains rather than their gates. The units copy a 32-unit reference diode, which carries the current of the DAC's own reference. That reference holds the Vgs of a weak-inversion nMOS across a poly resistor (1.36 uA at tt) and biases the nMOS from eight units of its own diode, so none of the bias line's noise reaches it. A 20 nA copy of `pb` starts it. With `alc_en` low the reference and every switch are off, whatever the code, and the DAC adds no current to `in`. The locked rows of the specification table are all judged with the DAC disabled, as after reset.
 
-The step is 32.8 to 43.4 nA over the corners, under the 0.07 uA that the host's band needs, and full scale is 4.15 to 5.52 uA, so 7 bits are needed for at least 4 uA at every corner. The poly resistor's fall with temperature offsets most of the fall of Vgs, which holds full scale to -13% and +16% of its typical value. The DAC's rows are in the full table under Specification, from the same run. Its current at every code comes from the `alc_dnl` bench, which holds the DAC on the channel's bias with `in` at 0.84 V, and its current through the whole channel from the `alc` bench, which holds the channel's output with a servo on the photodiode and builds every code from the bit currents.
+The step is 34.3 to 45.5 nA over the corners, under the 0.07 uA that the host's band needs, and full scale is 4.34 to 5.78 uA, so 7 bits are needed for at least 4 uA at every corner. The poly resistor's fall with temperature offsets most of the fall of Vgs, which holds full scale to -13% and +16% of its typical value. The specification table below comes from an earlier CI run and holds none of the DAC's rows yet. Its current at every code comes from the `alc_dnl` bench, which holds the DAC on the channel's bias with `in` at 0.84 V, and its current through the whole channel from the `alc` bench, which holds the channel's output with a servo on the photodiode and builds every code from the bit currents.
 
-CODE_TABLE
+The table gives the DAC's current into `in` at code 0, at each bit alone and at full code, from the `alc_dnl` bench on the extracted DAC and bias block with `in` held at 0.84 V (`signoff sim signoff/receiver.toml alc alc_dnl alc_window alc_noise alc_loop alc_settle --corner CORNER --samples 0` on commit 04722cb, the runs that every figure of this section comes from unless it names another).
+
+| Code | tt (uA) | ss_cold (uA) | ff_hot (uA) |
+|---|---|---|---|
+| 0 | 0.0000 | 0.0000 | 0.0000 |
+| 1 | 0.0393 | 0.0343 | 0.0456 |
+| 2 | 0.0785 | 0.0686 | 0.0911 |
+| 4 | 0.1570 | 0.1371 | 0.1822 |
+| 8 | 0.3140 | 0.2740 | 0.3643 |
+| 16 | 0.6278 | 0.5476 | 0.7285 |
+| 32 | 1.2554 | 1.0940 | 1.4569 |
+| 64 | 2.5105 | 2.1860 | 2.9135 |
+| 127 | 4.9825 | 4.3415 | 5.7819 |
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest step (uA), `alc_dnl` | 0.0393 | 0.0343 | 0.0455 |
+| Largest DNL (LSB), monotonic, `alc_dnl` | 0.019, yes | 0.110, yes | 0.008, yes |
+| Current into `in` disabled, at code 0 and full code (nA), `alc_dnl` | 0.014 | 0.010 | 0.021 |
+| Full scale through the whole macro (uA), `alc` | 4.983 | not measured | 5.781 |
+| Added at code 0 against disabled (nA), `alc` | 0.001 | not measured | 0.015 |
+| Standing current at code 0 and at full code (uA), `alc` | 1.684, 1.677 | not measured | 1.970, 1.960 |
+| Code held by the host rule at 2 and 4 uA of ambient light, `alc_window` | 48, 99 | 55, 114 | 41, 85 |
+| Dark output and output under the pulse, worst over 0, 2 and 4 uA (V), `alc_window` | 0.112, 0.668 | 0.115, 0.802 | 0.117, 0.549 |
+| Transimpedance change, 4 uA cancelled against none (%), `alc_window` | 0.14 | 0.21 | 0.13 |
+| FVF loop phase margin at full code (deg), `alc_loop` | 77.7 | not measured | 81.7 |
+| Settling after a 16-code change, down and up (us), `alc_settle` | not measured | 27.3, 27.1 | not measured |
+
+The whole macro's `alc` run at ss_cold, `alc_loop` at ss_cold and `alc_settle` at tt and ff_hot gave no value: every start of their operating point landed on a false root of the poly resistor model with `out` at -0.96 V, which the benches refuse. An earlier run of `alc_settle` on the schematic of `rx` over the extracted blocks, with the reference resistor at 50 um, settled in 26.5 us at tt and 28.1 us at ff_hot.
 
 ![DAC current and DNL at tt](plot_alc.png)
 
 The DAC costs noise. At full code its share of the input noise is over the 141 pA row at every corner, and that row stays open in `signoff/pending`, with three recorded attempts in `doc/attempts/alc-noise.md`. The reference diode's noise reaches the output multiplied by the copy ratio, and the reference resistor's thermal noise adds to it, while the 2 uA standing-current row holds the reference current down. Expect the input noise to rise with the ambient light that the DAC cancels, as below.
 
-NOISE_TABLE
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Input noise at 1 uA, DAC enabled at code 0 (pA) | 167.4 | 152.0 | 191.2 |
+| Input noise at 1 uA above full scale, DAC at full code (pA) | 241.3 | 214.9 | 282.8 |
+| The DAC's share at full code (pA) | 173.9 | 151.9 | 208.3 |
+| Shot noise of the full-scale current (pA), and the ratio | 126.3, 1.38 | 117.9, 1.29 | 136.1, 1.53 |
 
-A code change disturbs the reference line through the units' gate charge, which the reference diode recovers in about 10 us, so the output after a 16-code change settles in under 30 us, against 12 to 15 us for a full-scale pulse edge. The DAC's standing current is 1.6 uA at tt and 1.9 uA at ff_hot, at code 0 and at full code alike. Enable the DAC once and leave it on, because its reference needs about 75 us to start from `alc_en`.
+A code change disturbs the reference line through the units' gate charge, which the reference diode recovers in about 10 us, so the output after a 16-code change settles in about 27 us, against 12 to 15 us for a full-scale pulse edge. Enable the DAC once and leave it on, because its reference needs about 75 us to start from `alc_en` (a transient of the DAC alone on the bias block, at tt and ss_cold).
 
 ## Ambient-light code rule
 
