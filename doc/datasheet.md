@@ -431,12 +431,14 @@ The areas are the `CELL.area_um2` figures of the specification table's run, meas
 
 The top cell's wiring adds capacitance to the four sensitive nets beyond the blocks' own extractions. The `wiring` bench reads it from the flat extraction, and its rows hold it to the floorplan's budgets. The figures are that bench's in the specification table's run. Against the macro's first views (commit 243760c: 16.7, 6.3, 19.5 and 23.7 fF), the metal3 ends of `in` and `out` over the supply rings add 1.2 and 1.8 fF, and `g` gains 1.0 fF, most of it to vdd.
 
-| Net | Top-cell wiring (fF) | Whole net (fF) | Budget (fF) |
-|---|---|---|---|
-| `in` | 17.9 | 71.9 | 100 |
-| `g` | 7.3 | 60.7 | 50 |
-| `out_i` | 19.6 | 65.1 | 50 |
-| `out` | 25.5 | 435.1 | 100 |
+| Net | Top-cell wiring (fF) | Whole net (fF) | With the DAC: top-cell wiring, whole net (fF) | Budget (fF) |
+|---|---|---|---|---|
+| `in` | 17.9 | 71.9 | 33.4, 100.6 | 100 |
+| `g` | 7.3 | 60.7 | 6.8, 60.2 | 50 |
+| `out_i` | 19.6 | 65.1 | 19.7, 65.2 | 50 |
+| `out` | 25.5 | 435.1 | 25.5, 435.1 | 100 |
+
+The column with the DAC comes from `signoff sim signoff/receiver.toml wiring --corner tt --samples 0` on commit ae3c312. `in` now runs as one straight metal4 line across the DAC to its cascodes, which adds 15.5 fF, and the DAC's own bus and cascode drains bring the whole net to 100.6 fF beside the photodiode's 20 pF.
 
 The whole-net figures add the blocks' own wiring, among it the mirror's gate line on `g` and the Miller capacitor's bottom plate on `out`. The budgets are for the top cell's wiring only.
 
