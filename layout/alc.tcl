@@ -8,18 +8,6 @@ proc stub {x1 x2 y} {
     rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
 }
 
-# Place a kit device turned a quarter clockwise with its lower-left corner at x y
-proc turned {name type x y args} {
-    device $name sky130_fd_pr__$type $x $y {*}$args
-    select cell $name
-    clockwise 90
-    select cell $name
-    set placed [box values]
-    move e [um [expr {$x - [lindex $placed 0]}]]um
-    move n [um [expr {$y - [lindex $placed 1]}]]um
-    select clear
-}
-
 # Unit groups, the units of each and the inner grid
 # Bit 0's one unit takes the centre, so every other group comes in pairs of
 # units mirrored through the centre. Cells that no group fills are spares.

@@ -308,16 +308,6 @@ via1 $nring_right $top_vss
 stub [expr {$kick_x + 4.32}] $nring_right $kick_middle
 
 # Place the nc and nb references turned upright, sharing their gate strips
-proc turned {name type x y args} {
-    device $name sky130_fd_pr__$type $x $y {*}$args
-    select cell $name
-    clockwise 90
-    select cell $name
-    set placed [box values]
-    move e [um [expr {$x - [lindex $placed 0]}]]um
-    move n [um [expr {$y - [lindex $placed 1]}]]um
-    select clear
-}
 set fold_x 54.8
 set fold_pitch 1.05
 set ref_x 60.5

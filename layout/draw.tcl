@@ -136,3 +136,15 @@ proc tap_ring {kind x1 y1 x2 y2} {
     tap $kind $x1 $y1 $x1 $y2
     tap $kind $x2 $y1 $x2 $y2
 }
+
+# Place a kit device turned a quarter clockwise with its lower-left corner at x y
+proc turned {name type x y args} {
+    device $name sky130_fd_pr__$type $x $y {*}$args
+    select cell $name
+    clockwise 90
+    select cell $name
+    set placed [box values]
+    move e [um [expr {$x - [lindex $placed 0]}]]um
+    move n [um [expr {$y - [lindex $placed 1]}]]um
+    select clear
+}

@@ -8,7 +8,7 @@ import numpy as np
 
 from lumen import ambient as ambient_rule
 from lumen import figures, measure, poly
-from lumen.bench import deck_body, mismatch_sample, solve
+from lumen.bench import deck_body, mismatch_sample, run_command, solve
 from lumen.sim import SimulationError, Simulator, open_top
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -441,17 +441,7 @@ BENCHES = {"current": current_bench, "loop": loop_bench, "dnl": dnl_bench, "wind
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m lumen.alc {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        results = BENCHES[argv[0]]()
-    except (SimulationError, ValueError) as error:
-        print(f"alc: error: {error}", file=sys.stderr)
-        return 1
-    figures.print_figures(results)
-    return 0
+    return run_command(BENCHES, "alc", sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

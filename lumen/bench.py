@@ -312,18 +312,22 @@ BENCHES.update({name: (lambda name=name: deck_bench(name)) for name in DECKS})
 BENCHES.update({name: (lambda name=name: loop_bench(name)) for name in LOOPS})
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m lumen.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+def run_command(benches, program, argv):
+    """Run the one bench that argv names and print its figures, as a command bench's main."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m lumen.{program} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        results = BENCHES[argv[0]]()
+        results = benches[argv[0]]()
     except (SimulationError, ValueError) as error:
-        print(f"bench: error: {error}", file=sys.stderr)
+        print(f"{program}: error: {error}", file=sys.stderr)
         return 1
     figures.print_figures(results)
     return 0
+
+
+def main(argv=None):
+    return run_command(BENCHES, "bench", sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":
