@@ -69,7 +69,7 @@ You run one bench at one corner with `make bench BENCH=step CORNER=ss_cold`, whi
 
 ## Trim through the register
 
-The `register` bench writes the code the way a tester does, through the trim register, so that no source drives the array's pins. It compiles `rtl/trim_reg.sv` with Icarus into the run's folder, and ngspice runs it through d_cosim (`simulation="ivlng"`). A kit buffer (`sky130_fd_sc_hd__buf_2` from the kit's transistor netlist) drives each of t0 to t3 and `test`. The tester's clk, sdi, latch and rst_n come through 1 kohm with 3 ns edges, the clock runs at 10 MHz in bursts of six cycles, and sdi moves at the falling edges.
+The `register` bench writes the code the way a tester does, through the trim register, so that no source drives the array's pins. It compiles `rtl/trim_reg.sv` with Icarus into the run's folder, and ngspice runs it through d_cosim (`simulation="ivlng"`). A kit buffer (`sky130_fd_sc_hd__buf_2` from the kit's transistor netlist) drives each of t0 to t3, `test`, `alc_en` and a0 to a6. The tester's clk, sdi, latch and rst_n come through 1 kohm with 3 ns edges, the clock runs at 10 MHz in bursts of 14 cycles, one 13-bit word and its latch, and sdi moves at the falling edges. Besides trim code 11 and the test mode, the bench writes DAC code 10 with `alc_en` high and then disables the DAC, and reads `alc_en` and a0 to a6 at the pins (`alc_code_error`, `alc_enable_error`).
 
 After a reset pulse the bench writes code 11 with `test` high, and forces the pad through the probe's 1 kohm at 0.1 V and then 0.7 V with 1 uA of input. It then writes code 11 with `test` low and opens the tester's relay, so the pad floats. The transient lasts 200 us. Code 11 is written because a reversed bit order turns it into 13.
 
@@ -101,7 +101,7 @@ At tt the two pad currents lie within 12 pA of a DC pad sweep of code 11 in test
 
 ## Trim register logic and flow
 
-The testbench `benches/logic/trim_reg_tb.sv` writes every code with `test` low and high and reads each word back through `sdo`. On every falling edge it checks that the outputs hold the latched word while the next one shifts in, and it compares them with a reference model that keeps the last five bits written. It then asserts reset between clock edges three bits into a word, and checks the reset word on the outputs, on `sdo` and when read back. It prints `failures = N`, and it also counts a run that stops early or checks nothing as a failure.
+The testbench `benches/logic/trim_reg_tb.sv` writes every trim code with `test` low and high and every DAC code with `alc_en` low and high, walks a one and a zero through the 13 bits, and reads each word back through `sdo`. On every falling edge it checks that the outputs hold the latched word while the next one shifts in, and it compares them with a reference model that keeps the last 13 bits written. It then asserts reset between clock edges three bits into a word, and checks the reset word on the outputs, on `sdo` and when read back. It prints `failures = N`, and it also counts a run that stops early or checks nothing as a failure.
 
 The reset test `benches/logic/trim_reg_reset_tb.sv` powers up with every input unknown, asserts reset, runs the clock with `sdi` and `latch` unknown, releases reset with the clock idle, and prints `x_outputs = N`, the unknown output bits it saw. `python3 -m lumen.logic` compiles and runs both with Icarus Verilog.
 
@@ -109,7 +109,7 @@ The reset test `benches/logic/trim_reg_reset_tb.sv` powers up with every input u
 
 | Row | Figure | Result | Limit |
 |---|---|---|---|
-| `logic_bench` | `logic.failures` (696 checks) | 0 | at most 0 |
+| `logic_bench` | `logic.failures` (13,920 checks, from the `logic` run of the grown register) | 0 | at most 0 |
 | `logic_reset` | `logic.x_outputs` | 0 | at most 0 |
 | `flow_violations` | `flow.violations` | 0 | at most 0 |
 | `setup_slow` | `flow.setup_slack_slow_ns` | 41.953 ns | at least 0 |
