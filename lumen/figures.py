@@ -221,7 +221,8 @@ def noise(folder, pairs):
     for line in groups_text.splitlines():
         name, _, value = line.partition("=")
         name = name.strip()
-        if not name.startswith("inoise_total.") or not name.split(".")[-1].startswith("msky130"):
+        # a kit MOSFET is msky130_... inside its kit subcircuit, or mfet_... as lumen.kitfets writes it
+        if not name.startswith("inoise_total.") or not name.split(".")[-1].startswith(("msky130", "mfet_")):
             continue
         try:
             device_total = float(value.split()[0])

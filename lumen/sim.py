@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lumen import figures, trim
+from lumen import figures, kitfets, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PAD_SWEEP = (0.1, 0.7, 0.05)
@@ -23,6 +23,15 @@ BLOCK_INSTANCES = ("xbias", "xfvf", "xmirror", "xtrim", "xload", "xfollower", "x
 BLOCKS = ("bias", "fvf", "mirror", "trim_array", "load", "follower", "trim_pad", "alc")
 SWEEP_TOLERANCE = """* a sweep step moves the pad current by 0.1 nA, far under the default tolerance
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 itl2=20"""
+
+
+# The last valid state of a sweep in this process. A new Simulator starts its
+# first sweep from it, because the same part at another supply, temperature
+# or code lies far nearer its solution than the harness's few nodesets, and
+# a plain Newton solve from it takes a few iterations where gmin stepping
+# from the harness's nodesets takes hundreds. Every point still passes the
+# state check, and a start that fails falls through the same strategies.
+_last_state = {}
 
 
 class SimulationError(RuntimeError):
@@ -198,8 +207,11 @@ class Simulator:
         self.vdd = float(found.group(1))
         self.header = text
         self.runs = 0
-        self.guess = {}
+        self.guess = dict(_last_state)
         self._cells = None
+        self._fast_cells = None
+        kit = kitfets.kit_path(text)
+        self.hoister = kitfets.Hoister(kit) if kit is not None else None
         self.flat = False
         self.defines_top = False
         self.top = top
@@ -229,6 +241,34 @@ class Simulator:
             self._cells.write_text(text)
         return self._cells
 
+    def fast_cells(self):
+        """Path of the copy of cells() that ngspice reads, its kit MOSFETs on shared cards (lumen.kitfets)."""
+        if self._fast_cells is None:
+            text = self.cells().read_text()
+            if self.hoister is not None:
+                try:
+                    text, used, _ = self.hoister.rewrite(text)
+                    text = "* Written by lumen.kitfets from cells_scaled.spice\n" + self.hoister.cards(used) + text
+                except kitfets.KitError as error:
+                    raise SimulationError(f"{self.netlist}: {error}") from None
+                self._cells_families = set(used)
+            else:
+                self._cells_families = set()
+            self._fast_cells = self.folder / "cells_fast.spice"
+            self._fast_cells.write_text(text)
+        return self._fast_cells
+
+    def _fast_body(self, body):
+        """A deck body with the kit MOSFETs of its own subcircuits rewritten as in fast_cells()."""
+        if self.hoister is None:
+            return body
+        try:
+            body, used, _ = self.hoister.rewrite(body)
+            missing = [key for key in used if key not in self._cells_families]
+            return (self.hoister.cards(missing) if missing else "") + body
+        except kitfets.KitError as error:
+            raise SimulationError(f"deck body: {error}") from None
+
     def run(self, name, body, outputs, stepping=False, sweep_tolerance=True, temperature_scale=True):
         """Run one deck and return the wrdata tables it wrote, by file name.
 
@@ -243,9 +283,10 @@ class Simulator:
         folder.mkdir(parents=True, exist_ok=True)
 
         # Write the deck, with rx from spice/ only where the netlist lacks it
-        cells = self.cells()
+        cells = self.fast_cells()
         if self.flat:
             body = extracted_names(inline_benches(body))
+        body = self._fast_body(body)
         header = re.sub(r"^(\.option.*?)\s+noopiter\b", r"\1", self.header, flags=re.M)
         if stepping:
             header += "\n.options noopiter"
@@ -425,6 +466,8 @@ def checked_sweep(simulator, name, body, sweep):
             if state and figures.state_problem(simulator.vdd, state.get("out", -1.0), state.get("xrx.xtrim.sense", -1.0),
                                                state.get("in", -1.0)) is None:
                 simulator.guess = state
+                _last_state.clear()
+                _last_state.update(state)
             return data
         failures.append(f"{strategy}: {bad[0]}")
     raise SimulationError(f"{name}: no valid sweep ({'; '.join(failures)})")
