@@ -9,7 +9,7 @@ import numpy as np
 from lumen import ambient as ambient_rule
 from lumen import figures, measure, poly
 from lumen.bench import deck_body, mismatch_sample, run_command, solve
-from lumen.sim import SimulationError, Simulator, open_top
+from lumen.sim import DC_ORDER, SimulationError, Simulator, open_top
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 7
@@ -59,7 +59,7 @@ def run_sweeps(simulator, name):
     for label, enable in (("off", False), ("on", True)):
         lines += [f"alter valc_en dc={simulator.vdd if enable else 0.0:g}",
                   f"dc valc_select 0 {BITS + 1} 1", f"wrdata {label}.dc v(alc_select) {VECTORS}"]
-    body = deck_body("alc").replace("SWEEPS", "\n".join(lines))
+    body = deck_body("alc").replace("SWEEPS", "\n".join(lines)) + DC_ORDER
 
     def judge(folder):
         return read_sweep(folder / "off.dc"), read_sweep(folder / "on.dc")
@@ -147,7 +147,7 @@ def dnl_bench():
     if not sample:
         lines += [f"dc valc_code 0 {FULL_CODE} 1", "wrdata alc_codes.dc v(alc_code_v) i(vin)"]
     lines += ["alter valc_en dc=0", f"dc valc_code 0 {FULL_CODE} {FULL_CODE}", "wrdata alc_off.dc v(alc_code_v) i(vin)"]
-    body = deck_body("alc_dnl").replace("SWEEPS", "\n".join(lines))
+    body = deck_body("alc_dnl").replace("SWEEPS", "\n".join(lines)) + DC_ORDER
 
     def table(folder, name, scale, expected):
         path = folder / f"{name}.dc"
@@ -197,7 +197,7 @@ TYPICAL_OFFSET = 0.06
 
 def window_point(simulator, dark, code, currents):
     """Dark and pulse outputs of the whole channel with the DAC enabled at a code, in V."""
-    body = deck_body("alc_window")
+    body = deck_body("alc_window") + DC_ORDER
     body = re.sub(r"^\.param alc_en=1 alc_code=0$", f".param alc_en=1 alc_code={code}", body, count=1, flags=re.M)
     body = body.replace("$&pulse_value $&dark_value", f"{dark + PULSE_CURRENT:.6g} {dark:.6g}")
     # Start the search from the channel's state at the residual that the DAC's own current leaves
@@ -223,7 +223,7 @@ def dac_currents(simulator):
     """The DAC's current at every code on the channel's bias, built from its bit currents, in A."""
     lines = [f"alter valc_en dc={simulator.vdd:g}", f"dc valc_select 0 {BITS + 1} 1",
              "wrdata alc_bits.dc v(alc_select) i(vin)", "alter valc_en dc=0", "op", "wrdata alc_off.dc i(vin)"]
-    body = deck_body("alc_dnl").replace("SWEEPS", "\n".join(lines))
+    body = deck_body("alc_dnl").replace("SWEEPS", "\n".join(lines)) + DC_ORDER
 
     def judge(folder):
         path = folder / "alc_bits.dc"
@@ -302,7 +302,7 @@ def full_scale(simulator):
     """The DAC's full-scale current on the channel's bias, with in held at 0.84 V, in A."""
     lines = [f"alter valc_en dc={simulator.vdd:g}", f"dc valc_code {FULL_CODE} {FULL_CODE} 1",
              "wrdata alc_full.dc i(vin)", "alter valc_en dc=0", "op", "wrdata alc_off.dc i(vin)"]
-    body = deck_body("alc_dnl").replace("SWEEPS", "\n".join(lines))
+    body = deck_body("alc_dnl").replace("SWEEPS", "\n".join(lines)) + DC_ORDER
 
     def judge(folder):
         values = []

@@ -21,6 +21,13 @@ TIMEOUT_S = 600
 # INSTANCE_NET rather than INSTANCE.NET
 BLOCK_INSTANCES = ("xbias", "xfvf", "xmirror", "xtrim", "xload", "xfollower", "xpad", "xalc")
 BLOCKS = ("bias", "fvf", "mirror", "trim_array", "load", "follower", "trim_pad", "alc")
+# A dc sweep of the channel fails its plain Newton solve at every point that
+# takes a state vector that no point has written yet, the second and third
+# with ngspice's default maxord of 2, and each such point then costs about a
+# hundred iterations of a fresh operating point. maxord bears only on a
+# transient's integration, so a sweep deck without one sets it to 1 and
+# loses one such point instead of two (doc/notes/alc-simulation-cost.md).
+DC_ORDER = "\n.options maxord=1"
 SWEEP_TOLERANCE = """* a sweep step moves the pad current by 0.1 nA, far under the default tolerance
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 itl2=20"""
 
@@ -428,6 +435,8 @@ def checked_sweep(simulator, name, body, sweep):
         if strategy == "power-up":
             supply, power_up = "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})", "tran 100n 200u uic"
         options = "\n.options gmin=1e-15" if strategy == "small-gmin" else ""
+        if strategy != "power-up":
+            options += DC_ORDER
         template = body.replace("SUPPLY", supply).replace("POWER_UP", power_up)
 
         def run(tag, first, last, increment, state, strategy=strategy, options=options, template=template):

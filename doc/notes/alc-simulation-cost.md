@@ -1,11 +1,29 @@
 # Simulation cost of the macro with the DAC drawn in
 
-With the DAC drawn into `rx`, every channel bench simulates a flat extraction of 1,136 MOSFETs and 2,913 capacitors, against about 550 MOSFETs before. The benches slowed far more than the device count. `make channel` took 723 s in `.ci/run` on commit 04722cb, against 130 s on commit f9b27cc, and the trim's mismatch samples in the receiver's configuration finished at about 1.9 a minute on 8 cores, against 20 a minute before. At that rate the 120 samples alone take an hour, and the run was stopped there, so that commit has no completed CI run.
+With the DAC drawn into `rx`, every channel bench simulates a flat extraction of 1,136 MOSFETs and 2,913 capacitors, against about 550 MOSFETs before. The benches slowed far more than the device count. `make channel` took 723 s in `.ci/run` on commit 04722cb, against 130 s on commit f9b27cc, and the trim's mismatch samples in the receiver's configuration finished at about 1.9 a minute on 8 cores, against 20 a minute before. The receiver's configuration then took 6,134 s, and the CI did not finish within its two hours.
 
-One pad sweep of the trim (13 points, code 8, tt, the deck of that run) shows where the time goes. ngspice took 156 Newton iterations and 14.2 s of device load time on the whole netlist. Without the DAC's elements it took the same 156 iterations and 1.5 s, and without any capacitor of the top cell 9.1 s. The DAC alone, extracted, disabled and swept with the same options, loads in 1.8 ms an iteration, so its devices cost about 25 times more an iteration inside the macro than on their own. The reason is not known yet. Looser tolerances (abstol 1e-12, vntol 1e-6) and a shunt on every node (`rshunt`) changed neither the iteration count nor the load time.
+## Causes
 
-The same pad sweep with `.options klu` took 3.7 s in all, parse included, with the same currents to 6e-16 A, so most of the load time belongs to the default sparse solver's handling of the macro's matrix rather than to the devices. KLU cannot simply replace it. In a trim at tt with KLU tried first and the default solver after it, KLU's sweeps of codes 0, 8 and 15 landed on the false root of the poly model with `out` at -0.95 V that the state check refuses, the default solver then repeated them, and the trim took about half its former time, not a tenth. KLU also breaks `.noise`. Neither change is kept.
+Three causes were found, each by running one deck of the trim bench (a pad sweep of 13 points) by hand with `rusage all`.
 
-`lumen/sim.py` now leaves out every MOSFET whose four terminals lie on one net (256 in the macro, the arrays' dummies), which ngspice would evaluate for nothing. The pad sweep then took 15.1 s instead of 17.6 s standalone, with the same currents to 6e-16 A. That is far from enough.
+**The kit's MOSFET subcircuits.** Each kit MOSFET is a subcircuit that holds all its binned model cards, and one card parameter, `swx_nrds`, depends on the instance's width. ngspice copies every card for every instance and then looks the copies up again, so its parse grows with the square of the device count: 250, 500 and 1,000 copies of one pfet took 2.1, 7.0 and 27.6 s. One pad sweep of the macro spent 15 s of its 31 s in "subckt and param expansion", 29 s of 44 s with mismatch on.
 
-Until the cause is found and the cost is cut by about ten times, the receiver's configuration cannot finish within the CI's budget.
+Fix: `lumen/kitfets.py` writes every kit MOSFET inside a subcircuit as an M line on a family of cards, one family for each device type and `swx_nrds` value, with only the bins that its instances use. The instance line keeps the kit's own threshold expression with the sizes put in, mismatch draw included. The parse fell to 0.2 to 0.3 s. On the pad sweep at tt the pad currents agree with the kit's subcircuits to 1e-14 A at every point, and the trim at tt on the extracted macro gave the same code and figures to six digits. Only the order of the mismatch draws changes, so a mismatch sample is another sample of the same distribution.
+
+**HSPICE compatibility mode.** signoff's start-up file sets `ngbehavior=hsa`, and in that mode ngspice solves every point of a dc sweep as a fresh operating point from the nodesets. The channel needs a full set of nodesets to reach its operating point without gmin stepping, and ngspice holds nodesets at about 70 ms an iteration on the macro's 5,089 equations (the kit's MOSFETs carry three inner body nodes each). The same pad sweep took 13.6 s in that mode and 4.7 s without it, 156 and 265 iterations. With fewer nodesets the fresh solves fall back to gmin stepping at every point (84 nodesets: 11,429 iterations). The receiver's configuration therefore adds `unset ngbehavior` to the start-up file (`[spice] init`). The pulse bench at tt gave the same figures to every printed digit in both modes, and the trim at ss_cold the same code and figures to four digits.
+
+**The first points of a sweep.** Outside that mode a sweep continues each point from the last, yet the channel's plain Newton solve fails at every point that takes a state vector that no point has written yet: with ngspice's default maxord of 2 the second and third points, each of which then costs about a hundred iterations of a fresh operating point. With `maxord=1`, which bears only on a transient's integration, only the second point fails (the count follows maxord: 121, 227 and 439 iterations for a 5-point sweep at maxord 1, 2 and 6). The cause inside ngspice was not found. Sweep decks without a transient set `maxord=1` (`lumen.sim.DC_ORDER`), which took the pad sweep from 265 to 155 iterations with the same currents.
+
+Also, a new Simulator starts its first sweep from the last valid state of its process rather than from the harness's thirteen nodesets: the judging of a trimmed part at the corner and the drift runs then start near their solution.
+
+## What did not help
+
+Looser tolerances (abstol 1e-12, vntol 1e-6), a shunt on every node (`rshunt`), device bypass, tighter pivoting and more iterations a point (`itl2` up to 1,000) changed neither the failing points nor the load time. `.options klu` fails at the same points as the default solver and breaks `.noise`. `lumen/sim.py` leaves out every MOSFET whose four terminals lie on one net (512 in the macro, the arrays' dummies).
+
+## Measured
+
+| Run | Before | After |
+|---|---|---|
+| pad sweep at tt, one deck (hand run, no compatibility mode) | 30.8 s, 1,976 iterations | 3.8 s, 155 iterations |
+| pad sweep at tt with mismatch, sample 5 (hand run, no compatibility mode) | 43.9 s | 14.3 s (kit MOSFETs rewritten only) |
+| `make channel` in `.ci/run` | 723 s (commit 04722cb) | 327 s (kit MOSFETs rewritten, still in compatibility mode) |
