@@ -15,7 +15,7 @@ Valc_change alc_step 0 pwl(0 0 5u 0 5.01u {alc_change})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25n 205u
+tran 25n 205u 0 100n
 wrdata alc_settle.tran v(out) v(in) v(xrx.g) v(vdd) v(xrx.xtrim.sense)
 .endc
 .end

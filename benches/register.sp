@@ -77,7 +77,7 @@ Srelay probe pad relay 0 relay
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xrx.xtrim.sense) v(in) v(vdd) v(pad) v(t0) v(t1) v(t2) v(t3) v(test) i(vforce) v(alc_en) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6)
-tran 20n 220u
+tran 20n 220u 0 200n
 wrdata register.tran v(out) v(xrx.xtrim.sense) v(in) v(vdd) v(pad) v(t0) v(t1) v(t2) v(t3) v(test) i(vforce) v(alc_en) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6)
 .endc
 .end

@@ -21,7 +21,7 @@ if outside
   echo "error: false operating point before the transient, out at $&v(out) V"
   quit
 end
-tran 20n 120u
+tran 20n 120u 0 100n
 wrdata step.tran v(out) i(vpd) v(xrx.xtrim.sense) v(in) v(vdd)
 .endc
 .end

@@ -128,10 +128,25 @@ def step_bench():
 
 
 def trim_part():
-    """Trim at the tester's conditions and return the result."""
+    """Trim at the tester's conditions and return the result and the tester's backend."""
     tester = Simulator.from_environment(vdd=TRIM_VDD, temp=TRIM_TEMP)
     print(f"trimming at {TRIM_VDD} V and {TRIM_TEMP:g} C", file=sys.stderr)
-    return trim.trim(PadBackend(tester), reset_sweep=False)
+    backend = PadBackend(tester)
+    return trim.trim(backend, reset_sweep=False), backend
+
+
+def corner_backend(tester):
+    """A backend at the corner, the tester's own where the corner runs the very decks of the tester.
+
+    At a corner whose supply and temperature are the tester's the corner's
+    header is the tester's, so its pad sweeps would repeat the tester's to
+    the last digit; the tester's backend keeps them.
+    """
+    corner = Simulator.from_environment()
+    same = Simulator.from_environment(vdd=corner.vdd, temp=corner.temp)
+    if same.header == tester.simulator.header:
+        return tester
+    return PadBackend(corner)
 
 
 def judge(result, corner):
@@ -171,10 +186,10 @@ def drift(result, backends):
 
 
 def trim_bench():
-    result = trim_part()
+    result, tester = trim_part()
     if not result.flat_ok:
         print(f"tester rejects the part: {trim.reject_reason(result)}", file=sys.stderr)
-    figures = judge(result, PadBackend(Simulator.from_environment()))
+    figures = judge(result, corner_backend(tester))
 
     # Drift costs four pad sweeps, so take it in the tt run without mismatch only
     if os.environ.get("SIGNOFF_CORNER") == DRIFT_CORNER and not mismatch_sample():
@@ -187,7 +202,7 @@ def trim_bench():
 
 
 def linearity_bench():
-    result = trim_part()
+    result, _ = trim_part()
     simulator = Simulator.from_environment()
     current, voltage = transfer(simulator, result.code, LINEARITY_SWEEP)
     return {
@@ -205,7 +220,7 @@ def model_bench():
     0.1 to 0.7 V, and only their difference is taken as a magnitude. The
     model's own trim at the tester's conditions is printed apart.
     """
-    result = trim_part()
+    result, _ = trim_part()
     corner = Simulator.from_environment()
 
     # Transistors at the corner

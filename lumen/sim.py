@@ -15,6 +15,10 @@ PAD_SWEEP = (0.1, 0.7, 0.05)
 STRATEGIES = ("continuation", "stepping", "small-gmin", "power-up")
 APPROACH_STEPS = (0.01, 0.001)
 RECOVERED = re.compile(r"^Error: \S+, \S+ out of range for \^$")
+# Outside HSPICE compatibility mode the same overflow can end in another
+# operator of the poly body's expression, which ngspice names on the next line
+OVERFLOW = re.compile(r"^Error: \S+, \S+ out of range for [-+*/^]$")
+POLY_BODY = re.compile(r"^\s+in line b\.\S*\.brbody$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TIMEOUT_S = 600
 # Block instances of rx, whose inner nets a flat extraction of rx names
@@ -39,6 +43,11 @@ SWEEP_TOLERANCE = """* a sweep step moves the pad current by 0.1 nA, far under t
 # from the harness's nodesets takes hundreds. Every point still passes the
 # state check, and a start that fails falls through the same strategies.
 _last_state = {}
+
+
+def recovered(line, after):
+    """True for an overflow of the poly resistor model's expression that ngspice abandons and retries."""
+    return bool(RECOVERED.search(line) or (OVERFLOW.match(line) and POLY_BODY.match(after)))
 
 
 class SimulationError(RuntimeError):
@@ -325,8 +334,8 @@ class Simulator:
         # check on every point decides whether the retry found the circuit's
         # own state, so only that message is let through here.
         errors = [
-            line for line in log.splitlines()
-            if "error" in line.lower() and not RECOVERED.search(line) and not FIGURE.match(line)
+            line for line, after in zip(log.splitlines(), log.splitlines()[1:] + [""])
+            if "error" in line.lower() and not recovered(line, after) and not FIGURE.match(line)
         ]
         if completed.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit {completed.returncode}"

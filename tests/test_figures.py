@@ -206,3 +206,20 @@ def test_simulator_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(variable, raising=False)
     with pytest.raises(sim.SimulationError, match="SIGNOFF_HEADER"):
         sim.Simulator.from_environment()
+
+
+# Overflows of the poly resistor model that ngspice retries
+
+def test_overflow_of_the_power_is_recovered_wherever_it_lies():
+    assert sim.recovered("Error: 1.5857e+158, 2 out of range for ^", "")
+
+
+def test_overflow_of_another_operator_is_recovered_in_a_poly_body():
+    line = "Error: 0, -inf out of range for -"
+    assert sim.recovered(line, "    in line b.xrx.x999.x0.brbody")
+    assert not sim.recovered(line, "    in line b.xrx.bsense")
+    assert not sim.recovered(line, "")
+
+
+def test_other_errors_are_not_recovered():
+    assert not sim.recovered("Error: no such vector v(out)", "    in line b.xrx.x999.x0.brbody")

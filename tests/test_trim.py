@@ -634,23 +634,34 @@ def test_case_files_current(tmp_path):
 # Trim bench figures
 
 class FakeSimulator:
+    """A simulator at the conditions it was asked for; the corner's own is 1.8 V and 27 C."""
+
+    def __init__(self, conditions):
+        self.conditions = conditions
+        self.vdd = conditions.get("vdd", 1.8)
+        self.temp = conditions.get("temp", 27.0)
+        self.header = f"vdd {self.vdd:g}, temp {self.temp:g}"
+
     @classmethod
     def from_environment(cls, **conditions):
-        return conditions
+        return cls(conditions)
 
 
-def bench_backends(monkeypatch, result, tables):
+def bench_backends(monkeypatch, result, tables, tester_header="the tester's own"):
     """Stand the bench's simulators in with tables, one by supply and temperature."""
     built = []
 
-    def backend(conditions):
-        key = (conditions.get("vdd"), conditions.get("temp"))
+    def backend(simulator):
+        key = (simulator.conditions.get("vdd"), simulator.conditions.get("temp"))
         built.append(key)
         return trim.TableBackend(tables[key])
 
+    tester = trim.TableBackend(tables[(None, None)])
+    tester.simulator = FakeSimulator({})
+    tester.simulator.header = tester_header
     monkeypatch.setattr(bench, "Simulator", FakeSimulator)
     monkeypatch.setattr(bench, "PadBackend", backend)
-    monkeypatch.setattr(bench, "trim_part", lambda: result)
+    monkeypatch.setattr(bench, "trim_part", lambda: (result, tester))
     return built
 
 
@@ -838,3 +849,16 @@ def test_pad_forced_through_probe(monkeypatch):
     assert seen["name"] == "pad_1.62V_0C_code7"
     assert seen["sweep"][0] == "Vpad"
     assert currents[0] == pytest.approx(1.1e-6 - 1e-10)
+
+
+def test_bench_judges_with_the_tester_where_the_corner_is_the_tester(monkeypatch):
+    # At a corner with the tester's header the tester's backend, with its sweeps, judges the part
+    result = trim.trim(trim.TableBackend(table(a_ns=21.0)), reset_sweep=False)
+    tables = {(None, None): table(a_ns=21.0)}
+    built = bench_backends(monkeypatch, result, tables, tester_header="vdd 1.8, temp 27")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    figures = bench.trim_bench()
+    assert (None, None) not in built
+    assert figures["flat_ok"] == 1 and figures["code"] == 7
+

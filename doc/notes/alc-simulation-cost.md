@@ -14,7 +14,11 @@ Fix: `lumen/kitfets.py` writes every kit MOSFET inside a subcircuit as an M line
 
 **The first points of a sweep.** Outside that mode a sweep continues each point from the last, yet the channel's plain Newton solve fails at every point that takes a state vector that no point has written yet: with ngspice's default maxord of 2 the second and third points, each of which then costs about a hundred iterations of a fresh operating point. With `maxord=1`, which bears only on a transient's integration, only the second point fails (the count follows maxord: 121, 227 and 439 iterations for a 5-point sweep at maxord 1, 2 and 6). The cause inside ngspice was not found. Sweep decks without a transient set `maxord=1` (`lumen.sim.DC_ORDER`), which took the pad sweep from 265 to 155 iterations with the same currents.
 
-Also, a new Simulator starts its first sweep from the last valid state of its process rather than from the harness's thirteen nodesets: the judging of a trimmed part at the corner and the drift runs then start near their solution.
+Also, a new Simulator starts its first sweep from the last valid state of its process rather than from the harness's thirteen nodesets: the judging of a trimmed part at the corner and the drift runs then start near their solution. At tt, whose supply and temperature are the tester's, the judging takes the tester's own sweeps instead of running them again (`lumen.bench.corner_backend`).
+
+**Transient steps.** The step, pulse, register and DAC-settling benches ran with the longest time step at their print step, 20 to 50 ns, which put 6,000 to 11,000 points on records that are flat for most of their length. Each now caps the step at 100 ns (200 ns for the register's record, whose logic edges are breakpoints), and ngspice's truncation-error control still shortens it at every edge. The figures of the runs before and after agree: pulse at tt (`signoff sim ... pulse --corner tt`) 498.09 kohm both, rise settling 8.640 and 8.619 us, fall settling 12.640 and 12.650 us, floor margin 26.91 and 26.94 mV; step at ss_cold, worst overshoot 0.000576 and 0.000574%; DAC settling at ff_hot 29.788 us both; the register bench at tt gave the same codes and pad currents. The four runs took a third of their former time or less.
+
+**A failing mismatch sample.** Outside the compatibility mode, an overflow of the poly body's expression can end in another operator than the power (`Error: 0, -inf out of range for -`), which `lumen.sim` refused as an ngspice failure, so two trim samples at ss_cold failed in CI. Such a message is now let through like the power's when ngspice names a poly body (`brbody`) on the next line, and the state check still judges every point.
 
 ## What did not help
 
@@ -26,4 +30,5 @@ Looser tolerances (abstol 1e-12, vntol 1e-6), a shunt on every node (`rshunt`), 
 |---|---|---|
 | pad sweep at tt, one deck (hand run, no compatibility mode) | 30.8 s, 1,976 iterations | 3.8 s, 155 iterations |
 | pad sweep at tt with mismatch, sample 5 (hand run, no compatibility mode) | 43.9 s | 14.3 s (kit MOSFETs rewritten only) |
-| `make channel` in `.ci/run` | 723 s (commit 04722cb) | 327 s (kit MOSFETs rewritten, still in compatibility mode) |
+| `make channel` in `.ci/run` | 723 s (commit 04722cb) | 305 s (commit 0888e3a) |
+| `.ci/run`, CPU time | run stopped past two hours (commit 04722cb) | 331 min (commit 0888e3a, before the transient steps, the tester's sweeps reused at tt and the poly overflow let through) |
