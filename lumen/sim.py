@@ -1,5 +1,6 @@
 """Channel simulation through ngspice."""
 
+import copy
 import os
 import re
 import subprocess
@@ -12,7 +13,10 @@ from lumen import figures, kitfets, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PAD_SWEEP = (0.1, 0.7, 0.05)
-STRATEGIES = ("continuation", "stepping", "small-gmin", "power-up")
+STRATEGIES = ("continuation", "conditions", "stepping", "small-gmin", "power-up")
+# Steps of supply and temperature from the start state's conditions to the
+# deck's own, for the conditions strategy
+CONDITION_STEPS = 4
 APPROACH_STEPS = (0.01, 0.001)
 RECOVERED = re.compile(r"^Error: \S+, \S+ out of range for \^$")
 # Outside HSPICE compatibility mode the same overflow can end in another
@@ -43,6 +47,7 @@ SWEEP_TOLERANCE = """* a sweep step moves the pad current by 0.1 nA, far under t
 # from the harness's nodesets takes hundreds. Every point still passes the
 # state check, and a start that fails falls through the same strategies.
 _last_state = {}
+_last_conditions = []
 
 
 def recovered(line, after):
@@ -224,6 +229,8 @@ class Simulator:
         self.header = text
         self.runs = 0
         self.guess = dict(_last_state)
+        # Supply and temperature of the guess, or None
+        self.guess_conditions = _last_conditions[0] if _last_conditions and self.guess else None
         self._cells = None
         self._fast_cells = None
         kit = kitfets.kit_path(text)
@@ -256,6 +263,15 @@ class Simulator:
             print(f"netlist: {dropped} devices with every terminal on one net left out", file=sys.stderr)
             self._cells.write_text(text)
         return self._cells
+
+    def at(self, vdd, temp):
+        """This simulator at another supply and temperature, with the same netlist and folder and no guess."""
+        other = copy.copy(self)
+        other.header = _replace_line(self.header, r"^\.param vdd=.*$", f".param vdd={vdd:.6g}", "supply")
+        other.header = _replace_line(other.header, r"^\.temp .*$", f".temp {temp:.6g}", "temperature")
+        other.vdd, other.temp = float(f"{vdd:.6g}"), float(f"{temp:.6g}")
+        other.guess, other.guess_conditions = {}, None
+        return other
 
     def fast_cells(self):
         """Path of the copy of cells() that ngspice reads, its kit MOSFETs on shared cards (lumen.kitfets)."""
@@ -429,9 +445,10 @@ def checked_sweep(simulator, name, body, sweep):
 
     The kit's poly resistor has false roots hundreds of volts away. The deck
     starts from the last valid state of this part where there is one, as a
-    full set of nodesets, and then tries plain continuation, stepping at
-    every point, a smaller gmin, and a supply ramp that reaches the operating
-    point through time. A point that still lands on a false root is solved
+    full set of nodesets, and then tries plain continuation, a walk of the
+    first point from that state's supply and temperature to the deck's
+    (see _walk_conditions), stepping at every point, a smaller gmin, and a
+    supply ramp that reaches the operating point through time. A point that still lands on a false root is solved
     again from its valid neighbour (see _approach). The body carries SUPPLY,
     GUESS, POWER_UP and SWEEP, which each run fills in. sweep is (source,
     start, stop, step).
@@ -448,14 +465,17 @@ def checked_sweep(simulator, name, body, sweep):
             options += DC_ORDER
         template = body.replace("SUPPLY", supply).replace("POWER_UP", power_up)
 
-        def run(tag, first, last, increment, state, strategy=strategy, options=options, template=template):
+        def run(tag, first, last, increment, state, strategy=strategy, options=options, template=template,
+                at=simulator):
             line = f"dc {source} {first:.9g} {last + increment / 2:.9g} {increment:.9g}"
             deck = template.replace("GUESS", _nodesets(state) + options).replace("SWEEP", line)
-            return simulator.run(f"{name}_{strategy}{tag}", deck, ["sweep.dc", "state.dc"],
-                                 stepping=strategy == "stepping")
+            return at.run(f"{name}_{strategy}{tag}", deck, ["sweep.dc", "state.dc"], stepping=strategy == "stepping")
 
         try:
-            outputs = run("", start, stop, step, simulator.guess)
+            start_state = simulator.guess
+            if strategy == "conditions":
+                start_state = _walk_conditions(simulator, run, start, step)
+            outputs = run("", start, stop, step, start_state)
         except (SimulationError, figures.DataError) as error:
             failures.append(f"{strategy}: {error}")
             continue
@@ -484,11 +504,42 @@ def checked_sweep(simulator, name, body, sweep):
             if state and figures.state_problem(simulator.vdd, state.get("out", -1.0), state.get("xrx.xtrim.sense", -1.0),
                                                state.get("in", -1.0)) is None:
                 simulator.guess = state
+                simulator.guess_conditions = (simulator.vdd, simulator.temp)
                 _last_state.clear()
                 _last_state.update(state)
+                _last_conditions[:] = [simulator.guess_conditions]
             return data
         failures.append(f"{strategy}: {bad[0]}")
     raise SimulationError(f"{name}: no valid sweep ({'; '.join(failures)})")
+
+
+def _walk_conditions(simulator, run, start, step):
+    """A valid state at the sweep's first point, reached from the guess's supply and temperature.
+
+    A part's state at the tester's 1.8 V and 27 C can lie too far from its
+    state at a corner's supply and temperature for a plain Newton solve from
+    it, and gmin stepping from it can land on the poly model's false root at
+    every point. The first point is then solved alone at conditions that
+    step from the guess's to the deck's, each from the state before.
+    """
+    if not simulator.guess or simulator.guess_conditions is None:
+        raise SimulationError("no start state at other conditions")
+    vdd_from, temp_from = simulator.guess_conditions
+    if (vdd_from, temp_from) == (simulator.vdd, simulator.temp):
+        raise SimulationError("the start state is at the deck's own conditions")
+    state = simulator.guess
+    for index in range(1, CONDITION_STEPS):
+        share = index / CONDITION_STEPS
+        vdd = vdd_from + (simulator.vdd - vdd_from) * share
+        temp = temp_from + (simulator.temp - temp_from) * share
+        print(f"first point at {vdd:.4g} V and {temp:.4g} C on the way to the deck's conditions", file=sys.stderr)
+        outputs = run(f"_step{index}", start, start, step, state, at=simulator.at(vdd, temp))
+        data = outputs["sweep.dc"]
+        problem = _problems(simulator.at(vdd, temp), data)[-1]
+        if problem is not None:
+            raise SimulationError(f"at {vdd:.4g} V and {temp:.4g} C: {problem}")
+        state = _read_state(outputs["state.dc"])
+    return state
 
 
 def _approach(simulator, run, tag, origin, target, state, unit):

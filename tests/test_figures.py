@@ -223,3 +223,35 @@ def test_overflow_of_another_operator_is_recovered_in_a_poly_body():
 
 def test_other_errors_are_not_recovered():
     assert not sim.recovered("Error: no such vector v(out)", "    in line b.xrx.x999.x0.brbody")
+
+
+# Start states walked from the guess's supply and temperature to the deck's
+
+class WalkingSimulator:
+    def __init__(self, vdd, temp, guess, conditions):
+        self.vdd, self.temp, self.guess, self.guess_conditions = vdd, temp, guess, conditions
+
+    def at(self, vdd, temp):
+        return WalkingSimulator(vdd, temp, {}, None)
+
+
+def test_conditions_walk_steps_from_the_guess_to_the_deck():
+    visited = []
+
+    def run(tag, first, last, increment, state, at):
+        visited.append((tag, round(at.vdd, 4), round(at.temp, 4), state["n"]))
+        row = {"v-sweep": np.array([first]), "v(out)": np.array([0.1]), "v(xrx.xtrim.sense)": np.array([0.1 * 2 / 9]),
+               "v(in)": np.array([0.84])}
+        return {"sweep.dc": row, "state.dc": {"n": np.array([state["n"] + 1]), "out": np.array([0.1])}}
+
+    simulator = WalkingSimulator(1.62, 0.0, {"n": 0}, (1.8, 27.0))
+    state = sim._walk_conditions(simulator, run, 0.1, 0.05)
+    assert visited == [("_step1", 1.755, 20.25, 0), ("_step2", 1.71, 13.5, 1), ("_step3", 1.665, 6.75, 2)]
+    assert state["n"] == 3
+
+
+def test_conditions_walk_needs_a_guess_at_other_conditions():
+    with pytest.raises(sim.SimulationError, match="no start state"):
+        sim._walk_conditions(WalkingSimulator(1.62, 0.0, {}, None), None, 0.1, 0.05)
+    with pytest.raises(sim.SimulationError, match="own conditions"):
+        sim._walk_conditions(WalkingSimulator(1.8, 27.0, {"n": 0}, (1.8, 27.0)), None, 0.1, 0.05)

@@ -769,7 +769,9 @@ class ScriptedSimulator:
 
     def __init__(self, answers):
         self.vdd = 1.8
+        self.temp = 27.0
         self.guess = {}
+        self.guess_conditions = None
         self.answers = answers
         self.decks = {}
 

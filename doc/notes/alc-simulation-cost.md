@@ -20,6 +20,8 @@ Also, a new Simulator starts its first sweep from the last valid state of its pr
 
 **A failing mismatch sample.** Outside the compatibility mode, an overflow of the poly body's expression can end in another operator than the power (`Error: 0, -inf out of range for -`), which `lumen.sim` refused as an ngspice failure, so two trim samples at ss_cold failed in CI. Such a message is now let through like the power's when ngspice names a poly body (`brbody`) on the next line, and the state check still judges every point.
 
+**A part that no start reached at ss_cold.** In the next CI run one trim sample at ss_cold (sample 34 of the mismatch draws after the kit MOSFETs were rewritten) still failed: its sweeps at the corner's 1.62 V and 0 C, started from its state at the tester's 1.8 V and 27 C, landed on the poly model's false root with `out` at -0.97 V at every point, by plain Newton, gmin stepping and the supply ramp alike. `lumen.sim.checked_sweep` now tries, after plain continuation, a walk of the first point from the start state's supply and temperature to the deck's in four steps, each solved from the state before. That sample then trimmed to code 7 and judged 0.313% at the corner, in 34 s.
+
 ## What did not help
 
 Looser tolerances (abstol 1e-12, vntol 1e-6), a shunt on every node (`rshunt`), device bypass, tighter pivoting and more iterations a point (`itl2` up to 1,000) changed neither the failing points nor the load time. `.options klu` fails at the same points as the default solver and breaks `.noise`. `lumen/sim.py` leaves out every MOSFET whose four terminals lie on one net (512 in the macro, the arrays' dummies).
