@@ -16,7 +16,7 @@ Fix: `lumen/kitfets.py` writes every kit MOSFET inside a subcircuit as an M line
 
 Also, a new Simulator starts its first sweep from the last valid state of its process rather than from the harness's thirteen nodesets: the judging of a trimmed part at the corner and the drift runs then start near their solution. At tt, whose supply and temperature are the tester's, the judging takes the tester's own sweeps instead of running them again (`lumen.bench.corner_backend`).
 
-**Transient steps.** The step, pulse, register and DAC-settling benches ran with the longest time step at their print step, 20 to 50 ns, which put 6,000 to 11,000 points on records that are flat for most of their length. Each now caps the step at 100 ns (200 ns for the register's record, whose logic edges are breakpoints), and ngspice's truncation-error control still shortens it at every edge. The figures of the runs before and after agree: pulse at tt (`signoff sim ... pulse --corner tt`) 498.09 kohm both, rise settling 8.640 and 8.619 us, fall settling 12.640 and 12.650 us, floor margin 26.91 and 26.94 mV; step at ss_cold, worst overshoot 0.000576 and 0.000574%; DAC settling at ff_hot 29.788 us both; the register bench at tt gave the same codes and pad currents. The four runs took a third of their former time or less.
+**Transient steps.** The step, pulse, register and DAC-settling benches ran with the longest time step at their print step, 20 to 50 ns, which put 2,600 to 11,000 points on records that are flat for most of their length. The step bench now caps the step at 100 ns, the DAC-settling bench at 100 ns and the register bench at 200 ns (its logic edges are breakpoints), and ngspice's truncation-error control still shortens the step at every edge. A uniform cap of 100 ns read the undershoot of the pulse's falling edge at ss_cold 7% low (0.908% against 0.976%), because the trough fell between points, so the pulse bench keeps 50 ns for 20 us after each edge, through a grid of breakpoints from two pulse sources that drive only a resistor each, and takes up to 200 ns elsewhere. The figures before and after, from the same decks: pulse at ss_cold, undershoot 0.976% and 0.978%, rise settling 11.073 and 11.079 us, fall settling 15.140 and 15.144 us, floor margin 22.98 and 22.96 mV, in 21.4 s and 9.3 s; pulse at tt 498.09 kohm both, rise settling 8.640 and 8.611 us; step at ss_cold, worst overshoot 0.000576% and 0.000574%; DAC settling at ff_hot 29.788 us both; the register bench at tt, the same codes and pad currents.
 
 **A failing mismatch sample.** Outside the compatibility mode, an overflow of the poly body's expression can end in another operator than the power (`Error: 0, -inf out of range for -`), which `lumen.sim` refused as an ngspice failure, so two trim samples at ss_cold failed in CI. Such a message is now let through like the power's when ngspice names a poly body (`brbody`) on the next line, and the state check still judges every point.
 
