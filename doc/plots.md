@@ -6,7 +6,8 @@ Each plot was drawn by `make plots` from a run that it started itself, and the r
 
 | Plot | Figure | Command | Corner | Commit | Date | Blocks |
 |---|---|---|---|---|---|---|
-| `plot_transfer.png` | code 5, largest deviation 0.110 % of full scale | `signoff sim signoff/receiver.toml linearity --corner tt --samples 0 -j 1 --out build/plots/linearity` | tt (1.8 V, 27 C) | fc4273c plus uncommitted changes | 2026-12-26 | 8 extracted (bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
-| `plot_pad_current.png` | trimmed code 5, 0.233 % over 0.1 to 0.7 V | `signoff sim signoff/receiver.toml trim --corner tt --samples 0 -j 1 --out build/plots/trim`, then pad sweeps of codes 0, 4, 12, 15 from its header and netlist in `build/plots/trim/extra` | tt (1.8 V, 27 C) | fc4273c plus uncommitted changes | 2026-12-26 | 8 extracted (bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
-| `plot_noise.png` | 167.4 pA rms from 1 Hz to 10 kHz, load 495 kohm | `signoff sim signoff/receiver.toml noise --corner tt --samples 0 -j 1 --out build/plots/noise` | tt (1.8 V, 27 C) | fc4273c plus uncommitted changes | 2026-12-26 | 8 extracted (bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
-| `plot_step.png` | worst overshoot 0.000131 % (code 15 of 16) | `signoff sim signoff/receiver.toml step --corner tt --samples 0 -j 1 --out build/plots/step` | tt (1.8 V, 27 C) | fc4273c plus uncommitted changes | 2026-12-26 | 8 extracted (bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
+| `plot_transfer.png` | code 5, largest deviation 0.110 % of full scale | `signoff sim signoff/receiver.toml linearity --corner tt --samples 0 -j 1 --out build/plots/linearity` | tt (1.8 V, 27 C) | a690e31 | 2026-12-26 | 9 extracted (alc, bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
+| `plot_pad_current.png` | trimmed code 5, 0.233 % over 0.1 to 0.7 V | `signoff sim signoff/receiver.toml trim --corner tt --samples 0 -j 1 --out build/plots/trim`, then pad sweeps of codes 0, 4, 12, 15 from its header and netlist in `build/plots/trim/extra` | tt (1.8 V, 27 C) | a690e31 | 2026-12-26 | 9 extracted (alc, bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
+| `plot_noise.png` | 167.3 pA rms from 1 Hz to 10 kHz, load 495 kohm | `signoff sim signoff/receiver.toml noise --corner tt --samples 0 -j 1 --out build/plots/noise` | tt (1.8 V, 27 C) | a690e31 | 2026-12-26 | 9 extracted (alc, bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
+| `plot_step.png` | worst overshoot 0.000124 % (code 15 of 16) | `signoff sim signoff/receiver.toml step --corner tt --samples 0 -j 1 --out build/plots/step` | tt (1.8 V, 27 C) | a690e31 | 2026-12-26 | 9 extracted (alc, bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
+| `plot_alc.png` | DAC step 39.23 nA, largest DNL 0.031 LSB | `signoff sim signoff/receiver.toml alc_dnl --corner tt --samples 0 -j 1 --out build/plots/alc_dnl` | tt (1.8 V, 27 C) | a690e31 | 2026-12-26 | 9 extracted (alc, bias, follower, fvf, load, mirror, rx, trim_array, trim_pad) |
