@@ -397,12 +397,10 @@ Review of the ambient-light cancellation
 ----------------------------------------
 
 E1, E2 and E4 come from the review of the plan's part on ambient-light
-cancellation, as hand estimates. The runs named below are bench runs at
-the three corners on commit 04722cb, on one flat extraction of the whole
-macro with the DAC drawn into it (datasheet, Ambient-light cancellation),
-unless the row names another. No complete ``.ci/run`` has covered them,
-because the whole run no longer fits its time with the DAC in the macro
-(``doc/notes/alc-simulation-cost.md``).
+cancellation, as hand estimates. The runs named below are those of
+``.ci/run`` on commit dda1691, on one flat extraction of the whole macro
+with the DAC drawn into it, at the three corners, unless the row names
+another.
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +419,7 @@ because the whole run no longer fits its time with the DAC in the macro
      - 7 bits, with steps of 32.8 to 43.4 nA over the corners and at least
        4 uA full scale, and a host rule that aims the dark output at a band
        of 0.14 to 0.20 V for a pulse of 1.0 uA (``lumen/ambient.py``).
-     - ``alc_step`` and ``alc_full_scale`` (steps of 34.3 to 45.5 nA, full scale 4.34 to 5.78 uA on the DAC and bias block; 4.98 and 5.78 uA through the whole macro at tt and ff_hot, not measured at ss_cold), ``alc_window_low`` and
+     - ``alc_step`` and ``alc_full_scale`` (largest steps of 34.3 to 45.5 nA and full scale 4.34 to 5.78 uA through the whole macro), ``alc_window_low`` and
        ``alc_window_high`` with 0, 2 and 4 uA cancelled by the rule
        (dark outputs at least 0.112 V and pulse outputs at most 0.802 V, 27 and 58 mV inside the window), at three corners
    * - E2
@@ -433,9 +431,9 @@ because the whole run no longer fits its time with the DAC in the macro
        codes on a clipped reading. The model slews ``g`` on the fold source
        and clips the output window, and the long record counts the pulses
        lost after each ambient step.
-     - ``alc_settle`` on transistors, 111 to 127 and back (27.3 and 27.1 us at ss_cold; not measured at tt and ff_hot, where every start landed on a false root), the
+     - ``alc_settle`` on transistors, 111 to 127 and back (27.1 to 29.8 us), the
        ``model`` bench's transistor run of the same change against the model
-       (the model within 1.3 to 2.1 us of the transistors at the three corners once it carries the DAC's own transient, from model runs of the working tree before commit 04722cb), and ``make record`` (5 to 9 pulses lost after the step up and 6 to 8 after the step down, from a record run before the model carried the DAC's own transient)
+       (``model_alc_settle``: the model within 1.1 to 1.9 us of the transistors), and ``make record`` (5 to 9 pulses lost after the step from 0.1 to 4 uA and 5 to 8 after the step back, on commit dda1691, in ``doc/pulse_record.md``)
    * - E4
      - A DAC copied from a reference at ratio N brings about (1 + 2N) times
        its units' noise, and meeting the shot noise of 4 uA would need more
@@ -446,7 +444,7 @@ because the whole run no longer fits its time with the DAC in the macro
        so the bias line's noise stays out. The units are switched in series
        at their drains, because steering them to a dump node would make the
        whole full scale standing current at code 0.
-     - ``alc_standing_code0`` and ``alc_standing_full`` (1.68 uA at tt and 1.97 uA at ff_hot, not measured at ss_cold), the locked
+     - ``alc_standing_code0`` and ``alc_standing_full`` (1.45 to 1.97 uA; 2.05 uA at the fs_cold crossing with low passives, listed in ``doc/crossings.md``), the locked
        ``power`` row with the DAC disabled, and ``alc_noise`` (173.9, 151.9 and 208.3 pA at tt, ss_cold and ff_hot),
        which stays open in ``signoff/pending`` with three attempts in
        ``doc/attempts/alc-noise.md``

@@ -189,7 +189,7 @@ def main(argv=None):
         f"without noise gives the change that the bend of the output conductance alone makes.",
         "",
         f"The parameters come from `{args.command}` on commit {commit()}, {datetime.date.today().isoformat()}, "
-        "with every block of the channel from its own extraction and the DAC from its schematic. "
+        "with every block of the channel, the DAC included, from its own extraction. "
         "The code is the one that the transistor trim chose in the same run.",
         "",
         "| Corner | Code | Model transimpedance (kohm) | Gain before the step (kohm) | Gain after (kohm) | "

@@ -13,38 +13,38 @@ Athwart-Lumen is a photodiode receiver hard macro for the optical pulse channel 
 
 ## Results
 
-The table holds the rows of the specification (`signoff/receiver.limits.toml`) from `.ci/run` on a clean clone of commit f9b27cc with an empty HOME, on 2026-12-26, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and ff_hot (1.98 V, 70 C, low passives). The Source column says what made each figure, and "transistors, macro extracted" is the whole channel in ngspice on one flat extraction of the drawn macro. The yield rows used 40 fixed-seed mismatch samples at each of their corners. Every configuration of that run ended in SIGNOFF PASS. The project's own rows are in the full table of `doc/datasheet.md`. Among them, the integration run takes the macro's LEF and GDS beside its trim register through the stock OpenROAD flow at two positions, and finds no routing, antenna or KLayout fault, no unconnected macro pin and no standard-cell pin on an analog net at either (datasheet, Integration). That run predates the ambient-light DAC. With the DAC drawn into the macro, the whole CI run no longer fits its time, and the DAC's figures so far come from bench runs named in the datasheet (Ambient-light cancellation, and `doc/notes/alc-simulation-cost.md`).
+The table holds the rows of the specification (`signoff/receiver.limits.toml`) from `.ci/run` on a clean clone of commit dda1691 with an empty HOME, on 2026-12-26, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives) and ff_hot (1.98 V, 70 C, low passives). The Source column says what made each figure, and "transistors, macro extracted" is the whole channel in ngspice on one flat extraction of the drawn macro, the ambient-light DAC included and disabled. The yield rows used 40 fixed-seed mismatch samples at each of their corners. In that run the receiver's configuration ended in SIGNOFF OPEN, with one open item of the project's own, the DAC's noise share at full code (`signoff/pending`), and every other configuration in SIGNOFF PASS except the follower block's, whose loop deck reached a false root of the poly model at tt; the commit after it runs the block benches outside ngspice's HSPICE compatibility mode, and every block configuration then ended in SIGNOFF PASS when run alone. The run took 44 minutes on 8 cores and 229.6 minutes of CPU time, over its budget of 30 minutes and 180 minutes (`doc/notes/alc-simulation-cost.md`). Only a run whose last line is SIGNOFF PASS is signed off. The project's own rows, the DAC's among them, are in the full table of `doc/datasheet.md`.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Source | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.09 | kohm | tt | transistors, macro extracted | 498.09 | 498.09 | met |
-| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.2 | kohm | ff_hot | transistors, macro extracted | 381.2 | 614.6 | met |
-| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17883 | % | ss_cold | transistors, macro extracted | 0.10979 | 0.17883 | met |
-| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33226 | % | ss_cold | transistors, macro extracted | 0.15088 | 0.33226 | met |
-| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.1781 | nS | ff_hot | transistors, macro extracted | 2.1781 | 4.926 | met |
-| Output current change at the reset code, printed only | no limit | 0.17231 | % | tt | transistors, macro extracted | 0.095199 | 0.28939 | measured (stretch) |
-| Output conductance at the reset code, printed only | no limit | 2.2041 | nS | tt | transistors, macro extracted | 0.97817 | 4.084 | measured (stretch) |
+| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.19 | kohm | ff_hot | transistors, macro extracted | 381.19 | 614.63 | met |
+| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17894 | % | ss_cold | transistors, macro extracted | 0.10979 | 0.17894 | met |
+| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.32966 | % | ss_cold | transistors, macro extracted | 0.15369 | 0.32966 | met |
+| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.2466 | nS | ff_hot | transistors, macro extracted | 2.2466 | 4.8807 | met |
+| Output current change at the reset code, printed only | no limit | 0.1723 | % | tt | transistors, macro extracted | 0.098336 | 0.28661 | measured (stretch) |
+| Output conductance at the reset code, printed only | no limit | 2.204 | nS | tt | transistors, macro extracted | 1.0539 | 4.0357 | measured (stretch) |
 | Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | transistors, macro extracted | 1 | 1 | met |
-| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.4259 | nS | tt | transistors, macro extracted | 3.4259 | 3.4259 | missed (stretch) |
-| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 191.21 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.21 | met |
-| Input-referred noise goal | at most 150 | 191.21 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.21 | missed (stretch) |
-| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.2 | kHz | ff_hot | transistors, macro extracted | 112.2 | 128.63 | met |
-| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00057296 | % | ss_cold | transistors, macro extracted | 0.00013005 | 0.00057296 | met |
-| Swing back past the final value after the first peak, worst code | at most 1 | 0.00016231 | % | tt | transistors, macro extracted | 0 | 0.00016231 | met |
-| Follower phase margin with its 5 pF load | at least 55 | 68.315 | deg | ff_hot | transistors, macro extracted | 68.315 | 82.454 | met |
-| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.943 | deg | ss_cold | transistors, macro extracted | 72.943 | 81.767 | met |
-| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.35 | % | ss_cold | transistors, macro extracted | 98.35 | 99.302 | met |
-| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 48.324 | dB | ss_cold | transistors, macro extracted | 48.324 | 49.17 | met |
+| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.4257 | nS | tt | transistors, macro extracted | 3.4257 | 3.4257 | missed (stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 191.2 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.2 | met |
+| Input-referred noise goal | at most 150 | 191.2 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.2 | missed (stretch) |
+| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.44 | kHz | ff_hot | transistors, macro extracted | 112.44 | 128.27 | met |
+| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00057446 | % | ss_cold | transistors, macro extracted | 0.00012354 | 0.00057446 | met |
+| Swing back past the final value after the first peak, worst code | at most 1 | 0.00015657 | % | tt | transistors, macro extracted | 0 | 0.00015657 | met |
+| Follower phase margin with its 5 pF load | at least 55 | 68.137 | deg | ff_hot | transistors, macro extracted | 68.137 | 82.732 | met |
+| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.936 | deg | ss_cold | transistors, macro extracted | 72.936 | 81.701 | met |
+| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.323 | % | ss_cold | transistors, macro extracted | 98.323 | 99.291 | met |
+| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 48.444 | dB | ss_cold | transistors, macro extracted | 48.444 | 49.175 | met |
 | Supply current at 1 uA of input | at most 12 | 10.22 | uA | tt | transistors, macro extracted | 10.22 | 10.22 | met |
-| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041554 | pp | ss_cold | model and transistors | 0.001661 | 0.0041554 | met |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0044489 | pp | ss_cold | model and transistors | 0.0014632 | 0.0044489 | met |
 | Self-checking bench mismatches | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | routed register | 0 | 0 | met |
-| Setup slack, slow corner, 5% derate | at least 0 | 41.953 | ns | tt | routed register | 41.953 | 41.953 | met |
-| Hold slack, slow corner, 5% derate | at least 0 | 1.6566 | ns | tt | routed register | 1.6566 | 1.6566 | met |
-| Setup slack, fast corner, 5% derate | at least 0 | 43.963 | ns | tt | routed register | 43.963 | 43.963 | met |
-| Hold slack, fast corner, 5% derate | at least 0 | 0.3926 | ns | tt | routed register | 0.3926 | 0.3926 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 41.575 | ns | tt | routed register | 41.575 | 41.575 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 1.7052 | ns | tt | routed register | 1.7052 | 1.7052 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 43.882 | ns | tt | routed register | 43.882 | 43.882 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.4107 | ns | tt | routed register | 0.4107 | 0.4107 | met |
 <!-- end of results table -->
 
 ## Using it

@@ -145,60 +145,82 @@ Each analog net is one straight wire from its die pin to its macro pin (`in` and
 
 ## Specification
 
-Every row below holds at the three corners of the specification unless the row names its own: tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The source column says what made each figure. "Transistors, macro extracted" means the whole channel in ngspice from one flat extraction of the drawn macro, wiring capacitance included. Rows marked as stretch are goals that are printed and gate nothing.
+Every row below is judged at the three corners of the specification unless the row names its own, and its Status column says whether it holds: tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives). The source column says what made each figure. "Transistors, macro extracted" means the whole channel in ngspice from one flat extraction of the drawn macro, wiring capacitance included. Rows marked as stretch are goals that are printed and gate nothing.
 
-The table is the `spec/table.md` of `.ci/run` on a clean clone of commit f9b27cc with an empty HOME, on 2026-12-26. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
+The table is the `spec/table.md` of `.ci/run` on a clean clone of commit dda1691 with an empty HOME, on 2026-12-26, the last whole CI run, in which the receiver's configuration ended in SIGNOFF OPEN with the DAC's noise row its only open item. The yield and mismatch rows used 40 fixed-seed mismatch samples at each of their corners.
 
 <!-- results table: written by python3 -m lumen.results -->
 | Row | Limit | Worst | Unit | Where | Source | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | Settled pulse transimpedance, 0.1 to 1.2 uA, typical | at least 450, at most 550 | 498.09 | kohm | tt | transistors, macro extracted | 498.09 | 498.09 | met |
-| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.2 | kohm | ff_hot | transistors, macro extracted | 381.2 | 614.6 | met |
-| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17883 | % | ss_cold | transistors, macro extracted | 0.10979 | 0.17883 | met |
-| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.33226 | % | ss_cold | transistors, macro extracted | 0.15088 | 0.33226 | met |
-| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.1781 | nS | ff_hot | transistors, macro extracted | 2.1781 | 4.926 | met |
-| Output current change at the reset code, printed only | no limit | 0.17231 | % | tt | transistors, macro extracted | 0.095199 | 0.28939 | measured (stretch) |
-| Output conductance at the reset code, printed only | no limit | 2.2041 | nS | tt | transistors, macro extracted | 0.97817 | 4.084 | measured (stretch) |
+| Settled pulse transimpedance, 0.1 to 1.2 uA | at least 375, at most 625 | 381.19 | kohm | ff_hot | transistors, macro extracted | 381.19 | 614.63 | met |
+| Deviation from the best-fit line, 0.1 to 1.2 uA, after trim (% of full scale) | at most 0.3 | 0.17894 | % | ss_cold | transistors, macro extracted | 0.10979 | 0.17894 | met |
+| Output current change, pad forced 0.1 to 0.7 V, 1 uA, after trim | at most 0.5 | 0.32966 | % | ss_cold | transistors, macro extracted | 0.15369 | 0.32966 | met |
+| Output conductance at the trimmed code (positive output resistance) | at least 0 | 2.2466 | nS | ff_hot | transistors, macro extracted | 2.2466 | 4.8807 | met |
+| Output current change at the reset code, printed only | no limit | 0.1723 | % | tt | transistors, macro extracted | 0.098336 | 0.28661 | measured (stretch) |
+| Output conductance at the reset code, printed only | no limit | 2.204 | nS | tt | transistors, macro extracted | 1.0539 | 4.0357 | measured (stretch) |
 | Share of 40 mismatch samples that meet the flat row after the trim procedure | at least 0.95 | 1 |  | tt, mean of 40 samples | transistors, macro extracted | 1 | 1 | met |
-| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.4259 | nS | tt | transistors, macro extracted | 3.4259 | 3.4259 | missed (stretch) |
-| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 191.21 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.21 | met |
-| Input-referred noise goal | at most 150 | 191.21 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.21 | missed (stretch) |
-| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.2 | kHz | ff_hot | transistors, macro extracted | 112.2 | 128.63 | met |
-| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00057296 | % | ss_cold | transistors, macro extracted | 0.00013005 | 0.00057296 | met |
-| Swing back past the final value after the first peak, worst code | at most 1 | 0.00016231 | % | tt | transistors, macro extracted | 0 | 0.00016231 | met |
-| Follower phase margin with its 5 pF load | at least 55 | 68.315 | deg | ff_hot | transistors, macro extracted | 68.315 | 82.454 | met |
-| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.943 | deg | ss_cold | transistors, macro extracted | 72.943 | 81.767 | met |
-| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.35 | % | ss_cold | transistors, macro extracted | 98.35 | 99.302 | met |
-| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 48.324 | dB | ss_cold | transistors, macro extracted | 48.324 | 49.17 | met |
+| Output resistance of at least 1 Gohm after trim | at least 0, at most 1 | 3.4257 | nS | tt | transistors, macro extracted | 3.4257 | 3.4257 | missed (stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 1 uA, photodiode shot noise excluded | at most 200 | 191.2 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.2 | met |
+| Input-referred noise goal | at most 150 | 191.2 | pA | ff_hot | transistors, macro extracted | 151.94 | 191.2 | missed (stretch) |
+| -3 dB bandwidth at 1 uA with 20 pF | at least 100 | 112.44 | kHz | ff_hot | transistors, macro extracted | 112.44 | 128.27 | met |
+| Overshoot of a 20% input step with 20 pF, worst code | at most 5 | 0.00057446 | % | ss_cold | transistors, macro extracted | 0.00012354 | 0.00057446 | met |
+| Swing back past the final value after the first peak, worst code | at most 1 | 0.00015657 | % | tt | transistors, macro extracted | 0 | 0.00015657 | met |
+| Follower phase margin with its 5 pF load | at least 55 | 68.137 | deg | ff_hot | transistors, macro extracted | 68.137 | 82.732 | met |
+| Input-stage loop phase margin with 20 pF, 0.1 and 1.2 uA | at least 55 | 72.936 | deg | ss_cold | transistors, macro extracted | 72.936 | 81.701 | met |
+| Bias current after a supply ramp from zero, as a share of its running value | at least 95 | 98.323 | % | ss_cold | transistors, macro extracted | 98.323 | 99.291 | met |
+| Supply rejection at 1 kHz, 1 uA, with 20 pF | at least 40 | 48.444 | dB | ss_cold | transistors, macro extracted | 48.444 | 49.175 | met |
 | Supply current at 1 uA of input | at most 12 | 10.22 | uA | tt | transistors, macro extracted | 10.22 | 10.22 | met |
-| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0041554 | pp | ss_cold | model and transistors | 0.001661 | 0.0041554 | met |
+| Model against transistors on the post-trim current change (percentage points) | at most 0.1 | 0.0044489 | pp | ss_cold | model and transistors | 0.0014632 | 0.0044489 | met |
 | Self-checking bench mismatches | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | RTL in Icarus | 0 | 0 | met |
 | Routing and DRC violations of the trim register | at most 0 | 0 |  | tt | routed register | 0 | 0 | met |
-| Setup slack, slow corner, 5% derate | at least 0 | 41.953 | ns | tt | routed register | 41.953 | 41.953 | met |
-| Hold slack, slow corner, 5% derate | at least 0 | 1.6566 | ns | tt | routed register | 1.6566 | 1.6566 | met |
-| Setup slack, fast corner, 5% derate | at least 0 | 43.963 | ns | tt | routed register | 43.963 | 43.963 | met |
-| Hold slack, fast corner, 5% derate | at least 0 | 0.3926 | ns | tt | routed register | 0.3926 | 0.3926 | met |
-| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00041396 | % | ss_cold | transistors, macro extracted | 2.4831e-05 | 0.00041396 | met |
-| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 0.98638 | % | ss_cold | transistors, macro extracted | 3.6192e-06 | 0.98638 | met |
-| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.022982 | V | ss_cold | transistors, macro extracted | 0.022982 | 0.031852 | met |
-| Time for the output to settle within 0.5% of the rising full-scale step, 0.1 to 1.2 uA with 20 pF | at most 20 | 11.053 | us | ss_cold | transistors, macro extracted | 8.6569 | 11.053 | met |
-| Time for the output to settle within 0.5% of the falling full-scale step, 1.2 to 0.1 uA with 20 pF, the slew-limited edge | at most 20 | 15.134 | us | ss_cold | transistors, macro extracted | 12.652 | 15.134 | met |
-| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 622.03 | kohm | ss_cold sample 15 | transistors, macro extracted | 378.45 | 622.03 | met |
-| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | transistors, macro extracted | 0.95 | 1 | measured (stretch) |
-| Top-cell wiring on in beyond the blocks' own extractions, beside the photodiode's 20 pF | at most 100 | 17.872 | fF | tt | extracted layout | 17.872 | 17.872 | met |
-| Top-cell wiring on g beyond the blocks' own extractions, part of the input stage's compensation | at most 50 | 7.2872 | fF | tt | extracted layout | 7.2872 | 7.2872 | met |
-| Top-cell wiring on out_i beyond the blocks' own extractions, which sets the pole at the load | at most 50 | 19.584 | fF | tt | extracted layout | 19.584 | 19.584 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 41.575 | ns | tt | routed register | 41.575 | 41.575 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 1.7052 | ns | tt | routed register | 1.7052 | 1.7052 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 43.882 | ns | tt | routed register | 43.882 | 43.882 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.4107 | ns | tt | routed register | 0.4107 | 0.4107 | met |
+| Overshoot of the rising full-scale edge, 0.1 to 1.2 uA with 20 pF, as a share of the step | at most 5 | 0.00041247 | % | ss_cold | transistors, macro extracted | 2.1498e-05 | 0.00041247 | met |
+| Undershoot of the falling full-scale edge, 1.2 to 0.1 uA with 20 pF, as a share of the step | at most 5 | 0.97829 | % | ss_cold | transistors, macro extracted | 3.6268e-06 | 0.97829 | met |
+| Lowest output over the full-scale pulse above the 85 mV floor of the follower window | at least 0 | 0.022957 | V | ss_cold | transistors, macro extracted | 0.022957 | 0.031965 | met |
+| Time for the output to settle within 0.5% of the rising full-scale step, 0.1 to 1.2 uA with 20 pF | at most 20 | 11.079 | us | ss_cold | transistors, macro extracted | 8.6109 | 11.079 | met |
+| Time for the output to settle within 0.5% of the falling full-scale step, 1.2 to 0.1 uA with 20 pF, the slew-limited edge | at most 20 | 15.144 | us | ss_cold | transistors, macro extracted | 12.651 | 15.144 | met |
+| Settled pulse transimpedance, 0.1 to 1.2 uA, every one of 40 mismatch samples | at least 375, at most 625 | 379.23 | kohm | ff_hot sample 31 | transistors, macro extracted | 379.23 | 620.73 | met |
+| Share of 40 mismatch samples whose reset code already meets the flat row, printed only | no limit | 1 |  | tt, mean of 40 samples | transistors, macro extracted | 0.975 | 1 | measured (stretch) |
+| Top-cell wiring on in beyond the blocks' own extractions, beside the photodiode's 20 pF | at most 100 | 33.385 | fF | tt | extracted layout | 33.385 | 33.385 | met |
+| Top-cell wiring on g beyond the blocks' own extractions, part of the input stage's compensation | at most 50 | 6.8068 | fF | tt | extracted layout | 6.8068 | 6.8068 | met |
+| Top-cell wiring on out_i beyond the blocks' own extractions, which sets the pole at the load | at most 50 | 19.745 | fF | tt | extracted layout | 19.745 | 19.745 | met |
 | Top-cell wiring on out beyond the blocks' own extractions, beside the 5 pF ADC load | at most 100 | 25.457 | fF | tt | extracted layout | 25.457 | 25.457 | met |
-| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027091 | V | tt | transistors, macro extracted | 0.027091 | 0.032302 | met |
-| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.06928 | V | ss_cold | transistors, macro extracted | 0.06928 | 0.3234 | met |
-| Follower error at both ends of the output range | at most 0.5 | 0.13182 | mV | ff_hot | transistors, macro extracted | 0.039599 | 0.13182 | met |
-| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.050869 | V | ss_cold | transistors, macro extracted | 0.050869 | 0.33597 | met |
-| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4604 | nS | ss_cold | transistors, macro extracted | 0.26456 | 1.4604 | met |
-| Sink above saturation at 1.2 uA | at least 0 | 0.13236 | V | ss_cold | transistors, macro extracted | 0.13236 | 0.14985 | met |
-| Fold device above saturation at 1.2 uA | at least 0 | 0.38179 | V | ss_cold | transistors, macro extracted | 0.38179 | 0.78268 | met |
+| Output at 0.1 uA above the 85 mV floor of the follower window | at least 0 | 0.027083 | V | tt | transistors, macro extracted | 0.027083 | 0.032363 | met |
+| Output at 1.2 uA below the 0.86 V top of the follower window | at least 0 | 0.069325 | V | ss_cold | transistors, macro extracted | 0.069325 | 0.32336 | met |
+| Follower error at both ends of the output range | at most 0.5 | 0.13166 | mV | ff_hot | transistors, macro extracted | 0.039606 | 0.13166 | met |
+| M3 and M4 in triode at 1.2 uA with 70 mV to spare | at least 0 | 0.052248 | V | ss_cold | transistors, macro extracted | 0.052248 | 0.33548 | met |
+| Output conductance of M1 against M2 at 1 uA | at most 4 | 1.4773 | nS | ss_cold | transistors, macro extracted | 0.26365 | 1.4773 | met |
+| Sink above saturation at 1.2 uA | at least 0 | 0.13229 | V | ss_cold | transistors, macro extracted | 0.13229 | 0.15003 | met |
+| Fold device above saturation at 1.2 uA | at least 0 | 0.38181 | V | ss_cold | transistors, macro extracted | 0.38181 | 0.78257 | met |
 | Code at the array's pins after writing code 11 through the trim register, difference from 11 | at most 0 | 0 |  | tt | transistors, macro extracted, with the RTL in Icarus | 0 | 0 | met |
 | Test mode entered and left through the trim register, count of the two that failed | at most 0 | 0 |  | tt | transistors, macro extracted, with the RTL in Icarus | 0 | 0 | met |
+| DAC code at the macro's pins a0 to a6 after writing code 10 through the trim register, largest difference from the code written | at most 0 | 0 |  | tt | transistors, macro extracted, with the RTL in Icarus | 0 | 0 | met |
+| DAC enabled and disabled through the trim register, count of the two that failed at the alc_en pin | at most 0 | 0 |  | tt | transistors, macro extracted, with the RTL in Icarus | 0 | 0 | met |
+| DAC current into in at full code, through the whole channel held at its output by a servo | at least 4 | 4.3419 | uA | ss_cold | transistors, macro extracted | 4.3419 | 5.7808 | met |
+| Largest step of the DAC's current between neighbouring codes, through the whole channel, every code built from the bit currents | at most 0.07 | 0.045535 | uA | ff_hot | transistors, macro extracted | 0.034296 | 0.045535 | met |
+| Largest DNL over every code, the DAC on the channel's bias with in held at 0.84 V | at most 0.5 | 0.1129 | LSB | ss_cold | transistors, DAC and bias extracted | 0.0079632 | 0.1129 | met |
+| Every step of the DAC's current rises, 1 when monotonic | at least 1 | 1 |  | tt | transistors, DAC and bias extracted | 1 | 1 | met |
+| Largest DNL over every code, built from the bit currents of each of 40 mismatch samples | at most 0.5 | 0.28558 | LSB | ss_cold sample 27 | transistors, DAC and bias extracted | 0.022546 | 0.28558 | met |
+| Every step of the DAC's current rises in each of 40 mismatch samples | at least 1 | 1 |  | ss_cold sample 1 | transistors, DAC and bias extracted | 1 | 1 | met |
+| Current into in from the disabled DAC at code 0 and at full code, read at a source that only the DAC's output meets | at most 1 | 0.020545 | nA | ff_hot | transistors, DAC and bias extracted | 0.0097885 | 0.020545 | met |
+| Current that the enabled DAC at code 0 adds to in against the disabled DAC, through the whole channel | at most 1 | 0.015149 | nA | ff_hot | transistors, macro extracted | 0.011618 | 0.015149 | met |
+| Supply current that the enabled DAC draws at code 0 beyond what it delivers into in | at most 2 | 1.97 | uA | ff_hot | transistors, macro extracted | 1.4583 | 1.97 | met |
+| Supply current that the enabled DAC draws at full code beyond what it delivers into in | at most 2 | 1.9603 | uA | ff_hot | transistors, macro extracted | 1.4528 | 1.9603 | met |
+| Lowest dark output above the 85 mV floor, with 0, 2 and 4 uA of ambient light cancelled by the host rule | at least 0 | 0.02702 | V | tt | transistors, macro extracted | 0.02702 | 0.032224 | met |
+| Highest output under a 1.0 uA pulse below the 0.86 V top, with 0, 2 and 4 uA of ambient light cancelled by the host rule | at least 0 | 0.058085 | V | ss_cold | transistors, macro extracted | 0.058085 | 0.31078 | met |
+| Change of the transimpedance of a 1.0 uA pulse with 4 uA of ambient light cancelled, against none | at most 0.5 | 0.20527 | % | ss_cold | transistors, macro extracted | 0.13249 | 0.20527 | met |
+| The DAC's share of the input noise at full code, 1 Hz to 10 kHz, its reference resistor counted, 1.25 times the shot noise of 4 uA | at most 141 | 208.28 | pA | ff_hot | transistors, macro extracted | 151.91 | 208.28 | missed |
+| The DAC's noise at full code against the shot noise of its full-scale current, printed only | at most 1 | 1.5302 |  | ff_hot | transistors, macro extracted | 1.288 | 1.5302 | missed (stretch) |
+| Input-referred noise at 1 uA with the DAC enabled at code 0, held to the specification's noise row | at most 200 | 191.22 | pA | ff_hot | transistors, macro extracted | 152.02 | 191.22 | met |
+| FVF loop phase margin with the DAC at full code and the ambient light that it cancels | at least 55 | 72.876 | deg | ss_cold | transistors, macro extracted | 72.876 | 81.699 | met |
+| Time for the output to settle within 0.5% of its step after a 16-code change of the DAC, both ways, with the ambient light that the new code cancels | at most 50 | 29.788 | us | ff_hot | transistors, macro extracted | 27.32 | 29.788 | met |
+| Distance of the output outside the 0.085 to 0.86 V window once settled after the code change | at most 0 | 0 | V | tt | transistors, macro extracted | 0 | 0 | met |
+| Code change of the DAC, model against transistors: difference of the times to settle within 0.5% of the step after a change from code 111 to 127 with the ambient light that code 127 cancels | at most 5 | 1.8579 | us | ss_cold | model and transistors | 1.1261 | 1.8579 | met |
 | Integration run, router DRC violations at the worse of two macro positions | at most 0 | 0 |  | tt | stock flow with the macro's LEF and GDS | 0 | 0 | met |
 | Integration run, nets that break the antenna rule at the worse of two macro positions | at most 0 | 0 |  | tt | stock flow with the macro's LEF and GDS | 0 | 0 | met |
 | Integration run, KLayout DRC items of the merged GDS at the worse of two macro positions | at most 0 | 0 |  | tt | stock flow with the macro's LEF and GDS | 0 | 0 | met |
@@ -252,37 +274,37 @@ A rejected part must not ship, because its output resistance is negative or its 
 
 The DAC `alc` sources a current of 0 to 127 steps into `in`. Each bit's units feed a plain-pMOS series switch and an lvt cascode whose drain is `in`, and the switch opens the units' drains rather than their gates. The units copy a 32-unit reference diode, which carries the current of the DAC's own reference. That reference holds the Vgs of a weak-inversion nMOS across a poly resistor (1.36 uA at tt) and biases the nMOS from eight units of its own diode, so none of the bias line's noise reaches it. A 20 nA copy of `pb` starts it. With `alc_en` low the reference and every switch are off, whatever the code, and the DAC adds no current to `in`. The locked rows of the specification table are all judged with the DAC disabled, as after reset.
 
-The step is 34.3 to 45.5 nA over the corners, under the 0.07 uA that the host's band needs, and full scale is 4.34 to 5.78 uA, so 7 bits are needed for at least 4 uA at every corner. The poly resistor's fall with temperature offsets most of the fall of Vgs, which holds full scale to -13% and +16% of its typical value. The specification table below comes from an earlier CI run and holds none of the DAC's rows yet. Its current at every code comes from the `alc_dnl` bench, which holds the DAC on the channel's bias with `in` at 0.84 V, and its current through the whole channel from the `alc` bench, which holds the channel's output with a servo on the photodiode and builds every code from the bit currents.
+The average step is 34.2 to 45.5 nA over the corners and the largest 34.5 to 45.6 nA, under the 0.07 uA that the host's band needs, and full scale is 4.34 to 5.78 uA, so 7 bits are needed for at least 4 uA at every corner. The poly resistor's fall with temperature offsets most of the fall of Vgs, which holds full scale to -13% and +16% of its typical value. Its current at every code comes from the `alc_dnl` bench, which holds the DAC on the channel's bias with `in` at 0.84 V, and its current through the whole channel from the `alc` bench, which holds the channel's output with a servo on the photodiode and builds every code from the bit currents. The DAC's rows are in the full table of Specification, from the CI run that it names, and every figure of this section comes from the nominal runs of that CI run at the three corners unless it names another.
 
-The table gives the DAC's current into `in` at code 0, at each bit alone and at full code, from the `alc_dnl` bench on the extracted DAC and bias block with `in` held at 0.84 V (`signoff sim signoff/receiver.toml alc alc_dnl alc_window alc_noise alc_loop alc_settle --corner CORNER --samples 0` on commit 04722cb, the runs that every figure of this section comes from unless it names another).
+The table gives the DAC's current into `in` at code 0, at each bit alone and at full code, from the `alc_dnl` bench on the extracted DAC and bias blocks with `in` held at 0.84 V.
 
 | Code | tt (uA) | ss_cold (uA) | ff_hot (uA) |
 |---|---|---|---|
 | 0 | 0.0000 | 0.0000 | 0.0000 |
 | 1 | 0.0393 | 0.0343 | 0.0456 |
 | 2 | 0.0785 | 0.0686 | 0.0911 |
-| 4 | 0.1570 | 0.1371 | 0.1822 |
+| 4 | 0.1570 | 0.1371 | 0.1821 |
 | 8 | 0.3140 | 0.2740 | 0.3643 |
-| 16 | 0.6278 | 0.5476 | 0.7285 |
-| 32 | 1.2554 | 1.0940 | 1.4569 |
-| 64 | 2.5105 | 2.1860 | 2.9135 |
-| 127 | 4.9825 | 4.3415 | 5.7819 |
+| 16 | 0.6273 | 0.5475 | 0.7285 |
+| 32 | 1.2552 | 1.0939 | 1.4569 |
+| 64 | 2.5100 | 2.1859 | 2.9136 |
+| 127 | 4.9825 | 4.3415 | 5.7821 |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest step (uA), `alc_dnl` | 0.0393 | 0.0343 | 0.0455 |
-| Largest DNL (LSB), monotonic, `alc_dnl` | 0.019, yes | 0.110, yes | 0.008, yes |
+| Largest step (uA), `alc_dnl` | 0.0398 | 0.0345 | 0.0456 |
+| Largest DNL (LSB), monotonic, `alc_dnl` | 0.031, yes | 0.113, yes | 0.008, yes |
 | Current into `in` disabled, at code 0 and full code (nA), `alc_dnl` | 0.014 | 0.010 | 0.021 |
-| Full scale through the whole macro (uA), `alc` | 4.983 | not measured | 5.781 |
-| Added at code 0 against disabled (nA), `alc` | 0.001 | not measured | 0.015 |
-| Standing current at code 0 and at full code (uA), `alc` | 1.684, 1.677 | not measured | 1.970, 1.960 |
+| Full scale through the whole macro (uA), `alc` | 4.983 | 4.342 | 5.781 |
+| Added at code 0 against disabled (nA), `alc` | 0.014 | 0.012 | 0.015 |
+| Standing current at code 0 and at full code (uA), `alc` | 1.684, 1.677 | 1.458, 1.453 | 1.970, 1.960 |
 | Code held by the host rule at 2 and 4 uA of ambient light, `alc_window` | 48, 99 | 55, 114 | 41, 85 |
-| Dark output and output under the pulse, worst over 0, 2 and 4 uA (V), `alc_window` | 0.112, 0.668 | 0.115, 0.802 | 0.117, 0.549 |
+| Lowest dark output and highest output under the pulse over 0, 2 and 4 uA (V), `alc_window` | 0.112, 0.668 | 0.115, 0.802 | 0.117, 0.549 |
 | Transimpedance change, 4 uA cancelled against none (%), `alc_window` | 0.14 | 0.21 | 0.13 |
-| FVF loop phase margin at full code (deg), `alc_loop` | 77.7 | not measured | 81.7 |
-| Settling after a 16-code change, down and up (us), `alc_settle` | not measured | 27.3, 27.1 | not measured |
+| FVF loop phase margin at full code (deg), `alc_loop` | 77.7 | 72.9 | 81.7 |
+| Settling after a 16-code change, down and up (us), `alc_settle` | 28.3, 27.9 | 27.3, 27.1 | 29.8, 29.5 |
 
-The whole macro's `alc` run at ss_cold, `alc_loop` at ss_cold and `alc_settle` at tt and ff_hot gave no value: every start of their operating point landed on a false root of the poly resistor model with `out` at -0.96 V, which the benches refuse. An earlier run of `alc_settle` on the schematic of `rx` over the extracted blocks, with the reference resistor at 50 um, settled in 26.5 us at tt and 28.1 us at ff_hot.
+At the crossings of the ranges (`doc/crossings.md`), the `alc` bench gave no value at ss_cold_rlow and sf_cold, where every start of its servoed sweep landed on a false root of the poly model, and at fs_cold, with low passives, the DAC's standing current is 2.05 uA at code 0 and 2.04 uA at full code, 2.5% over its 2 uA row. Those crossings stay listed there.
 
 ![DAC current and DNL at tt](plot_alc.png)
 
@@ -291,11 +313,11 @@ The DAC costs noise. At full code its share of the input noise is over the 141 p
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Input noise at 1 uA, DAC enabled at code 0 (pA) | 167.4 | 152.0 | 191.2 |
-| Input noise at 1 uA above full scale, DAC at full code (pA) | 241.3 | 214.9 | 282.8 |
+| Input noise at 1 uA above full scale, DAC at full code (pA) | 241.3 | 214.9 | 282.7 |
 | The DAC's share at full code (pA) | 173.9 | 151.9 | 208.3 |
 | Shot noise of the full-scale current (pA), and the ratio | 126.3, 1.38 | 117.9, 1.29 | 136.1, 1.53 |
 
-A code change disturbs the reference line through the units' gate charge, which the reference diode recovers in about 10 us, so the output after a 16-code change settles in about 27 us, against 12 to 15 us for a full-scale pulse edge. Enable the DAC once and leave it on, because its reference needs about 75 us to start from `alc_en` (a transient of the DAC alone on the bias block, at tt and ss_cold).
+A code change disturbs the reference line through the units' gate charge, which the reference diode recovers in about 10 us, so the output after a 16-code change settles in 27 to 30 us, against 9 to 15 us for a full-scale pulse edge. Enable the DAC once and leave it on, because its reference needs about 75 us to start from `alc_en` (a transient of the DAC alone on the bias block, at tt and ss_cold).
 
 ## Ambient-light code rule
 
@@ -361,7 +383,7 @@ The `model` bench trims the part with transistors at 1.8 V and 27 C, sweeps the 
 
 These come from the `model` runs of `.ci/run` on commit 243760c, with the transistors on the whole extracted macro and the model's block benches on each block's own extraction. Against the transistor benches of the same run, the model's bandwidth is 3% high at tt (124.8 kHz), 2% low at ss_cold (128.6 kHz) and 5% high at ff_hot (112.2 kHz), and its noise is within 2% (167.4, 151.9 and 191.2 pA). The model's noise holds the load's 4kT/RL but not the other poly resistors, which the noise bench counts. No row holds the bandwidth or the noise of the model (`doc/notes/model-poles.md`).
 
-`make record` runs the `model` bench at the three corners and then a 4 s record on the model, with 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. It keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.10% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.07% to 0.09%. The figures come from `make record` on commit ad120c8 (`doc/pulse_record.md`), from the model with its parameters taken from the extracted core.
+`make record` runs the `model` bench at the three corners and then a 4 s record on the model, with 50 us pulses of 0.5 uA at 100 Hz on an ambient photocurrent that steps from 0.1 to 0.6 uA at 2 s, with the model's noise and the follower window. It keeps every pulse inside the output window at the three corners. The pulse gain falls across the ambient step by 0.03% at ff_hot to 0.10% at ss_cold. Without the noise the fall is 0.02% to 0.09%, so most of it comes from the bend of the output conductance along the output range, and you should expect it when the ambient light moves the output's baseline. The pulse-to-pulse spread from noise is 0.07% to 0.09%. The figures come from `make record` on commit dda1691 (`doc/pulse_record.md`), from the model with its parameters taken from the extracted blocks, the DAC's included.
 
 For large signals, such as a change of the DAC code, the model runs the input stage as a loop in time (`model.InputStage`). `in` drives `g` through the pole pair fitted to the response of `g`, M1's current follows `g` by a gate sweep of the mirror block, and `g` moves no faster than the slews measured on 2 uA input edges of the input-stage block. The loop saturates where `g` reaches its slew, so the excess current charges the photodiode's 20 pF and `in` moves. When the DAC sources more than the photodiode sinks, M1 turns off, `g` goes to the supply, `in` rises until the DAC's cascodes give way, and the output sits at the window's floor until the mirror recovers. The DAC enters with its current at every code, its full-code current against v(in) and its noise at full code, from `benches/model_alc.sp`, which holds `in` at the channel's voltage, takes `pb` from the bias block and puts a noise source beside each poly resistor. A code change moves the gate charge of the units whose switches change onto the reference line `pr`, and every unit that is on then carries the line's error until the reference diode recovers it, in about 10 us. The model takes that transient from the same block bench, which records the DAC's current over a change from code 111 to 127 and back, and scales it by the units switched and by the new code's current (`model.alc_change_current`). The chain from `g` to `out_i` and the follower are linear sections after the loop, and the output is clipped to the window of 0.085 to 0.86 V.
 
@@ -381,7 +403,7 @@ The model's figures come from `signoff sim signoff/receiver.toml model --corner 
 
 ![Long pulse record on the model](plot_pulse_record.png)
 
-The record then steps the ambient light from 0.1 to 4 uA and back, with the code set between pulses by the host's rule (see Ambient-light code rule). After the step up, 5 to 9 pulses are lost, the first ones because the output clips and the last ones while the code approaches the band, and after the step down 6 to 8, while the DAC still sources more than the photodiode sinks. The settled gain with 4 uA cancelled is within 0.06% of the gain without ambient light, and the pulse-to-pulse spread of the 1.0 uA pulses is 0.045% to 0.056% (`doc/pulse_record.md`).
+The record then steps the ambient light from 0.1 to 4 uA and back, with the code set between pulses by the host's rule (see Ambient-light code rule). After the step up, 5 to 9 pulses are lost, the first ones because the output clips and the last ones while the code approaches the band, and after the step down 5 to 8, while the DAC still sources more than the photodiode sinks. The settled gain with 4 uA cancelled is within 0.06% of the gain without ambient light, and the pulse-to-pulse spread of the 1.0 uA pulses is 0.045% to 0.055% (`doc/pulse_record.md`).
 
 ![Ambient-light steps on the model](plot_ambient_record.png)
 
@@ -391,8 +413,8 @@ A full-scale pulse from 0.1 to 1.2 uA and back settles to 0.5% of its step in th
 
 | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rising (us) | 8.65 | 11.05 | 9.07 |
-| Falling (us) | 12.65 | 15.13 | 12.78 |
+| Rising (us) | 8.61 | 11.08 | 9.03 |
+| Falling (us) | 12.65 | 15.14 | 12.79 |
 
 ## Whole macro against its schematic
 

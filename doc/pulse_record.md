@@ -4,13 +4,13 @@
 
 The model ran a 4 s record of 50 us pulses of 0.5 uA at 100 Hz. The ambient photocurrent steps from 0.1 to 0.6 uA at 2 s. The noise is drawn from the model's density with seed 1, and the output is clipped to the follower window of 0.085 to 0.86 V. Each pulse's gain is its settled top against the base just before it, over the pulse current. The same record without noise gives the change that the bend of the output conductance alone makes.
 
-The parameters come from `signoff sim signoff/receiver.toml model --corner CORNER --samples 0` on commit fa51bfa plus uncommitted changes, 2026-12-26, with every block of the channel from its own extraction and the DAC from its schematic. The code is the one that the transistor trim chose in the same run.
+The parameters come from `signoff sim signoff/receiver.toml model --corner CORNER --samples 0` on commit dda1691 plus uncommitted changes, 2026-12-26, with every block of the channel, the DAC included, from its own extraction. The code is the one that the transistor trim chose in the same run.
 
 | Corner | Code | Model transimpedance (kohm) | Gain before the step (kohm) | Gain after (kohm) | Change (ppm) | Change without noise (ppm) | Pulse-to-pulse spread (%) | Clipped samples |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 | 497.03 | 497.18 | 496.91 | -543 | -443 | 0.077 | 0 |
-| ss_cold | 6 | 612.93 | 613.16 | 612.58 | -956 | -871 | 0.068 | 0 |
-| ff_hot | 5 | 382.74 | 382.82 | 382.71 | -311 | -193 | 0.091 | 0 |
+| tt | 5 | 497.03 | 497.18 | 496.91 | -542 | -442 | 0.077 | 0 |
+| ss_cold | 6 | 612.96 | 613.19 | 612.61 | -952 | -867 | 0.068 | 0 |
+| ff_hot | 5 | 382.73 | 382.81 | 382.69 | -309 | -192 | 0.091 | 0 |
 
 ![Long pulse record on the model](plot_pulse_record.png)
 
@@ -22,17 +22,17 @@ The settling time is that of the output after the DAC code steps from 111 to 127
 
 | Corner | Ambient step (uA) | Pulses lost | Last lost pulse | Gain change (%) | Code after | Dark output after (V) | Periods out of range |
 |---|---|---|---|---|---|---|---|
-| tt | 0.1 to 4 | 7 | 7 | -0.0552 | 100 | 0.1891 | 0 |
-| tt | 4 to 0.1 | 7 | 7 | 0.0302 | 0 | 0.1142 | 0 |
-| ss_cold | 0.1 to 4 | 9 | 9 | -0.0547 | 116 | 0.1835 | 0 |
-| ss_cold | 4 to 0.1 | 8 | 8 | 0.0350 | 0 | 0.1176 | 0 |
-| ff_hot | 0.1 to 4 | 5 | 5 | -0.0568 | 85 | 0.1949 | 0 |
-| ff_hot | 4 to 0.1 | 6 | 6 | 0.0296 | 0 | 0.1165 | 0 |
+| tt | 0.1 to 4 | 6 | 6 | -0.0536 | 96 | 0.1810 | 0 |
+| tt | 4 to 0.1 | 7 | 7 | 0.0287 | 0 | 0.1141 | 0 |
+| ss_cold | 0.1 to 4 | 9 | 9 | -0.0544 | 111 | 0.1828 | 0 |
+| ss_cold | 4 to 0.1 | 8 | 8 | 0.0349 | 0 | 0.1175 | 0 |
+| ff_hot | 0.1 to 4 | 5 | 5 | -0.0572 | 81 | 0.1979 | 0 |
+| ff_hot | 4 to 0.1 | 5 | 5 | 0.0300 | 0 | 0.1165 | 0 |
 
 | Corner | DAC full scale (uA) | Largest DAC step (uA) | Slew of g up, down (V/us) | Settling after 16 codes (us) | Pulse-to-pulse spread (%) |
 |---|---|---|---|---|---|
-| tt | 4.762 | 0.0375 | 0.0525, 0.1014 | 13.19 | 0.050 |
-| ss_cold | 4.153 | 0.0328 | 0.0491, 0.0914 | 13.68 | 0.045 |
-| ff_hot | 5.522 | 0.0435 | 0.0662, 0.1058 | 12.80 | 0.056 |
+| tt | 4.983 | 0.0393 | 0.0525, 0.1014 | 29.55 | 0.050 |
+| ss_cold | 4.341 | 0.0343 | 0.0491, 0.0915 | 29.44 | 0.045 |
+| ff_hot | 5.782 | 0.0455 | 0.0662, 0.1058 | 30.48 | 0.055 |
 
 ![Ambient-light steps on the model](plot_ambient_record.png)

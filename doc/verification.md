@@ -158,6 +158,6 @@ Each fault is a patch in `tests/faults/`. The `faults` check of a configuration 
 
 On commit f9b27cc, in a clone with an empty HOME, every configuration ended in SIGNOFF PASS. `make channel` took 130 s, and the whole run took 17 minutes on 8 cores and 95.1 minutes of CPU time, 13.6 minutes of it in the channel's configuration. The `integration` bench took 74 s there, and the three planted faults of the channel, one of them an integration run, 104 s. The trim's 120 mismatch samples keep every core busy for the first 6 minutes, and the `step` bench, which starts after them, sets the tail of the channel's configuration.
 
-On commit 04722cb, with the DAC drawn into the macro, `.ci/run` was stopped in the receiver's configuration after 30 minutes. `make channel` had taken 723 s, `signoff/alc.toml` ended in SIGNOFF PASS in 275 s, and the trim's mismatch samples finished at about 1.9 a minute, ten times slower than before (`doc/notes/alc-simulation-cost.md`). No complete CI run covers the DAC yet.
+On commit 04722cb, with the DAC drawn into the macro, `.ci/run` was stopped in the receiver's configuration after 30 minutes, and a later run of that commit took 6,134 s in the receiver's configuration alone. The causes and the changes that brought the run back within its time are in `doc/notes/alc-simulation-cost.md`. On commit dda1691, in a clone with an empty HOME, the receiver's configuration ended in SIGNOFF OPEN with the DAC's noise row as its only open item, the follower block's configuration failed (its loop deck at tt reached the poly model's false root in HSPICE compatibility mode, with the kit MOSFETs written as plain devices), and every other configuration ended in SIGNOFF PASS. `make channel` took 276 s, the receiver's configuration 1,947 s, and the whole run 44 minutes and 229.6 minutes of CPU time, against a budget of 30 minutes on 8 cores and 180 minutes. The next commit runs the block configurations outside that mode, and each of them then ended in SIGNOFF PASS when run alone (`signoff run signoff/NAME.toml`); no whole CI run covers that commit yet.
 
 After a CI run, `python3 -m lumen.results build/signoff/receiver/spec/table.md --readme README.md --datasheet doc/datasheet.md` writes the run's table into both documents between their markers. The datasheet gets every row with its Source column, and the README only the rows whose text appears in `signoff/receiver.limits.toml`.

@@ -33,4 +33,10 @@ Looser tolerances (abstol 1e-12, vntol 1e-6), a shunt on every node (`rshunt`), 
 | pad sweep at tt, one deck (hand run, no compatibility mode) | 30.8 s, 1,976 iterations | 3.8 s, 155 iterations |
 | pad sweep at tt with mismatch, sample 5 (hand run, no compatibility mode) | 43.9 s | 14.3 s (kit MOSFETs rewritten only) |
 | `make channel` in `.ci/run` | 723 s (commit 04722cb) | 305 s (commit 0888e3a) |
-| `.ci/run`, CPU time | run stopped past two hours (commit 04722cb) | 331 min (commit 0888e3a, before the transient steps, the tester's sweeps reused at tt and the poly overflow let through) |
+| `.ci/run`, CPU time | run stopped past two hours (commit 04722cb) | 331 min (commit 0888e3a, before the transient steps, the tester's sweeps reused at tt and the poly overflow let through); 211.8 min (commit a690e31, with `make crossings` at low priority beside it); 229.6 min (commit dda1691, with `make record` beside it) |
+
+## Where it stands
+
+The CI run on commit dda1691 took 44 minutes and 229.6 minutes of CPU time, against a budget of 30 minutes on 8 cores and 180 minutes, so the cost is not yet within budget. In its receiver configuration the trim's 123 runs took about 74 minutes of the run's time, the pulse bench's 83 runs 25, the step bench 18 and the model bench 14. A trim sample costs 28 to 45 s: its first sweep, without a start state, and its first sweep at the corner's supply and temperature each take 8 to 16 s of gmin stepping and fresh operating points, and every other sweep 3 to 4 s, of which about 2.5 s is ngspice's start (the kit's model files, the setup of 5,089 equations and the nodesets) rather than iterations. The failing second point of every dc sweep (above) costs about a hundred iterations each time. Those are the next places to cut.
+
+In that run the follower block's loop deck at tt reached the poly model's false root in HSPICE compatibility mode with the kit MOSFETs written as plain devices, though not outside that mode nor with the kit's subcircuits, so the block configurations also leave that mode (`signoff/include/corners.toml`); each of them then ended in SIGNOFF PASS when run alone.
