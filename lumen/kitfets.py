@@ -149,6 +149,10 @@ class Hoister:
 
     def device(self, fields):
         """The M line of one kit MOSFET instance split into fields."""
+        return self._device(fields)[0]
+
+    def _device(self, fields):
+        """The M line of one kit MOSFET instance split into fields, and the key of its family."""
         positional = [field for field in fields if "=" not in field]
         if len(positional) != 6:
             raise KitError(f"unexpected kit MOSFET line: {' '.join(fields)[:80]}")
@@ -175,7 +179,7 @@ class Hoister:
             expression = _substitute(expression, values)
             number = _number(expression)
             parts.append(f"{name}={number:.12g}" if number is not None else f"{name}={{{expression}}}")
-        return " ".join(parts)
+        return " ".join(parts), key
 
     def cards(self, keys):
         """Model cards of the given families, each with only the bins that its instances use."""
@@ -208,7 +212,6 @@ class Hoister:
         """text with the kit MOSFETs inside its subcircuits as M lines, and the families it made."""
         before = set(self.families)
         used = []
-        names = {}
         lines, depth, rewritten = [], 0, False
         for line in text.splitlines():
             fields = line.split()
@@ -221,13 +224,8 @@ class Hoister:
             elif head == ".ends":
                 depth -= 1
             elif depth > 0 and head.startswith("x") and any(KIT_FET.match(field) for field in fields[1:]):
-                line = self.device(fields)
+                line, key = self._device(fields)
                 rewritten = True
-                if not names:
-                    names = {family: key for key, family in self.families.items()}
-                family = line.split()[5]
-                key = names.get(family) or next(k for k, v in self.families.items() if v == family)
-                names[family] = key
                 if key not in used:
                     used.append(key)
             lines.append(line)

@@ -284,6 +284,7 @@ class Simulator:
                 except kitfets.KitError as error:
                     raise SimulationError(f"{self.netlist}: {error}") from None
                 self._cells_families = set(used)
+                self._cells_sizes = {key: set(self.hoister.sizes[key]) for key in used}
             else:
                 self._cells_families = set()
             self._fast_cells = self.folder / "cells_fast.spice"
@@ -297,6 +298,11 @@ class Simulator:
         try:
             body, used, _ = self.hoister.rewrite(body)
             missing = [key for key in used if key not in self._cells_families]
+            grown = [key for key in used if key in self._cells_families and self.hoister.sizes[key] != self._cells_sizes[key]]
+            if grown:
+                # The cells hold only the bins of their own sizes
+                raise SimulationError(f"deck body: a {grown[0][0]} of a size that the netlist lacks, whose bin "
+                                      "the written cards leave out")
             return (self.hoister.cards(missing) if missing else "") + body
         except kitfets.KitError as error:
             raise SimulationError(f"deck body: {error}") from None
@@ -533,9 +539,9 @@ def _walk_conditions(simulator, run, start, step):
         vdd = vdd_from + (simulator.vdd - vdd_from) * share
         temp = temp_from + (simulator.temp - temp_from) * share
         print(f"first point at {vdd:.4g} V and {temp:.4g} C on the way to the deck's conditions", file=sys.stderr)
-        outputs = run(f"_step{index}", start, start, step, state, at=simulator.at(vdd, temp))
-        data = outputs["sweep.dc"]
-        problem = _problems(simulator.at(vdd, temp), data)[-1]
+        between = simulator.at(vdd, temp)
+        outputs = run(f"_step{index}", start, start, step, state, at=between)
+        problem = _problems(between, outputs["sweep.dc"])[-1]
         if problem is not None:
             raise SimulationError(f"at {vdd:.4g} V and {temp:.4g} C: {problem}")
         state = _read_state(outputs["state.dc"])
