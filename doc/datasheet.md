@@ -1,6 +1,6 @@
 # Athwart-Lumen photodiode receiver
 
-Athwart-Lumen turns the current of a photodiode into a voltage that an ADC can sample. It is meant for the optical pulse channel of a wearable health sensor on SKY130. A pulse of 0.1 to 1.2 uA gives an output of about 0.11 to 0.66 V at typical, through a 500 kohm transimpedance, and the whole channel draws about 10 uA from a 1.62 to 1.98 V supply (the window and power rows of the specification table below, transistors of the whole extracted macro).
+Athwart-Lumen turns the current of a photodiode into a voltage that an ADC can sample. It is meant for the optical pulse channel of a wearable health sensor on SKY130. A pulse of 0.1 to 1.2 uA gives an output of about 0.11 to 0.66 V at typical, through a 500 kohm transimpedance, and the whole channel draws about 10 uA from a 1.62 to 1.98 V supply with the ambient-light DAC disabled, as after reset, and 1.7 uA more at tt with it enabled, beyond the current that the DAC delivers into `in` (the window and power rows of the specification table below and the DAC's standing current in its table under Ambient-light cancellation, transistors of the whole extracted macro).
 
 The transimpedance element is a PMOS current mirror. A flipped voltage follower holds the photodiode node `in` near 0.84 V and drives the mirror's gate, and the mirror's output current flows into a 500 kohm poly load. A follower buffers the load voltage for the ADC. The mirror's output conductance would make the output current depend on the output voltage, so two error-current devices, M3 and M4, sense 2/9 of the output and feed a current back into `in` that cancels it. M3 is a 4-bit array that you set once per part in production, so the trim procedure is part of the product.
 
